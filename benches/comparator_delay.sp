@@ -1,0 +1,109 @@
+comparator decision delay at 1 mV and 0.1 mV on the sum nodes
+
+* Two quantizers, each with its own clock generator so every strobe carries its real load. Only u is driven
+* (x1 = x2 = 0), and comparator A is read. A first run at u = 0.5 +/- 0.03 finds the sum-node gain and zero,
+* and a second run sets the sum-node differential of comparator A to 1 mV and 0.1 mV at the strobe.
+
+.param period=31.25n du1=0.03 du2=-0.03
+
+vdd vdd 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
+rclk clk_src clk 50
+
+* references with the modulator's own decoupling
+vrefp vrefp_src 0 {vrefp}
+rrefp vrefp_src vrefp 50
+crefp vrefp 0 10p
+vrefn vrefn_src 0 {vrefn}
+rrefn vrefn_src vrefn 50
+crefn vrefn 0 10p
+vvcm vcm_src 0 {vcm}
+rvcm vcm_src vcm 50
+cvcm vcm 0 10p
+
+* integrator states held at zero
+vstate state_src 0 {vcm}
+rx1p state_src x1p 50
+rx1n state_src x1n 50
+rx2p state_src x2p 50
+rx2n state_src x2n 50
+
+* quantizer at the 1 mV level
+vu1p u1p_src 0 {vcm+0.25*(0.5+du1)}
+ru1p u1p_src u1p 50
+vu1n u1n_src 0 {vcm-0.25*(0.5+du1)}
+ru1n u1n_src u1n 50
+xclock1 clk phi1_1 phi1b_1 phi1e_1 phi2_1 phi2b_1 phi2e_1 strobe1 vdd 0 clock_gen
+xq1 u1p u1n x1p x1n x2p x2n vrefp vrefn vcm strobe1 phi1_1 phi1b_1 phi1e_1 phi2_1 phi2b_1 phi2e_1
++ da1_p da1_n db1_p db1_n qa1 qb1 vdd 0 quantizer
+
+* quantizer at the 0.1 mV level
+vu2p u2p_src 0 {vcm+0.25*(0.5+du2)}
+ru2p u2p_src u2p 50
+vu2n u2n_src 0 {vcm-0.25*(0.5+du2)}
+ru2n u2n_src u2n 50
+xclock2 clk phi1_2 phi1b_2 phi1e_2 phi2_2 phi2b_2 phi2e_2 strobe2 vdd 0 clock_gen
+xq2 u2p u2n x1p x1n x2p x2n vrefp vrefn vcm strobe2 phi1_2 phi1b_2 phi1e_2 phi2_2 phi2b_2 phi2e_2
++ da2_p da2_n db2_p db2_n qa2 qb2 vdd 0 quantizer
+
+* dac nand inputs in integrator1
+cda1p da1_p 0 10f
+cda1n da1_n 0 10f
+cdb1p db1_p 0 10f
+cdb1n db1_n 0 10f
+cda2p da2_p 0 10f
+cda2n da2_n 0 10f
+cdb2p db2_p 0 10f
+cdb2n db2_n 0 10f
+
+.control
+set num_threads=1
+save vdd strobe1 strobe2 da1_p da1_n da2_p da2_n xq1.sum_a_p xq1.sum_a_n xq2.sum_a_p xq2.sum_a_n
+
+* calibration run, third strobe
+tran 5p 85n 0 50p
+let half = v(vdd)[0] / 2
+let sum_a1 = v(xq1.sum_a_p) - v(xq1.sum_a_n)
+let sum_a2 = v(xq2.sum_a_p) - v(xq2.sum_a_n)
+meas tran cal_at1 when v(strobe1)=half rise=1 td=70n
+meas tran cal_at2 when v(strobe2)=half rise=1 td=70n
+let cal_t1 = cal_at1 - 50p
+let cal_t2 = cal_at2 - 50p
+meas tran cal_sum1 find sum_a1 at=$&cal_t1
+meas tran cal_sum2 find sum_a2 at=$&cal_t2
+let slope = (cal_sum1 - cal_sum2) / 0.06
+let zero = -0.03 - cal_sum2 / slope
+let d1 = zero + 1e-3 / slope
+let d2 = zero + 0.1e-3 / slope
+alterparam du1 = $&d1
+alterparam du2 = $&d2
+reset
+
+* measured run
+tran 5p 85n 0 50p
+let half = v(vdd)[0] / 2
+let sum_a1 = v(xq1.sum_a_p) - v(xq1.sum_a_n)
+let sum_a2 = v(xq2.sum_a_p) - v(xq2.sum_a_n)
+meas tran strobe1_at when v(strobe1)=half rise=1 td=70n
+meas tran strobe2_at when v(strobe2)=half rise=1 td=70n
+let t1 = strobe1_at - 50p
+let t2 = strobe2_at - 50p
+meas tran sum1 find sum_a1 at=$&t1
+meas tran sum2 find sum_a2 at=$&t2
+
+* Either line may rise at 0.1 mV, and the first one counts. Both are low until the latch resolves.
+let lines1 = v(da1_p) + v(da1_n)
+let lines2 = v(da2_p) + v(da2_n)
+meas tran decision1_at when lines1=half rise=1 td=$&strobe1_at
+meas tran decision2_at when lines2=half rise=1 td=$&strobe2_at
+let delay_1mv = (decision1_at - strobe1_at) * 1e9
+let delay_0p1mv = (decision2_at - strobe2_at) * 1e9
+let sum_1mv = sum1 * 1e3
+let sum_0p1mv = sum2 * 1e3
+echo "sum_1mv_mv = $&sum_1mv"
+echo "sum_0p1mv_mv = $&sum_0p1mv"
+echo "delay_1mv_ns = $&delay_1mv"
+echo "delay_0p1mv_ns = $&delay_0p1mv"
+rusage time
+.endc
+.end

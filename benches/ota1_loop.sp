@@ -1,0 +1,188 @@
+inis-dual ota1_loop: OTA1 differential and common-mode loop gains, integrator1 held in phi2
+.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
+
+* supply and references, decoupled as in dsm_core
+vsupply vdd 0 {vdd}
+vrefp_source vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 50
+vrefn_source vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 50
+vvcm_source vcm_s 0 {vcm}
+rvcm vcm_s vcm 50
+xdecap_p1 vrefp 0 cap_cmim w=58u l=58u
+xdecap_p2 vrefp 0 cap_cmim w=58u l=58u
+xdecap_n1 vrefn 0 cap_cmim w=58u l=58u
+xdecap_n2 vrefn 0 cap_cmim w=58u l=58u
+xdecap_c1 vcm 0 cap_cmim w=58u l=58u
+xdecap_c2 vcm 0 cap_cmim w=58u l=58u
+
+* reference current, 10 uA from a 1 Mohm, 1 pF source
+iiref 0 iref 10u
+riref iref 0 1meg
+ciref iref 0 1p
+
+* clocks held in the integration phase
+vphi1 phi1_s 0 0
+rphi1 phi1_s phi1 50
+vphi1b phi1b_s 0 {dvdd}
+rphi1b phi1b_s phi1b 50
+vphi1e phi1e_s 0 0
+rphi1e phi1e_s phi1e 50
+vphi2 phi2_s 0 {dvdd}
+rphi2 phi2_s phi2 50
+vphi2b phi2b_s 0 0
+rphi2b phi2b_s phi2b 50
+vphi2e phi2e_s 0 {dvdd}
+rphi2e phi2e_s phi2e 50
+
+* decision v = 0 (half A straight, half B crossed), wide mode, reset released
+vda_p da_p_s 0 {dvdd}
+rda_p da_p_s da_p 1k
+vda_n da_n_s 0 0
+rda_n da_n_s da_n 1k
+vdb_p db_p_s 0 0
+rdb_p db_p_s db_p 1k
+vdb_n db_n_s 0 {dvdd}
+rdb_n db_n_s db_n 1k
+vnarrow narrow_s 0 0
+rnarrow narrow_s narrow 1k
+vrst rst_s 0 0
+rrst rst_s rst 1k
+
+* input at zero, its switches are open in phi2
+vinp_source vinp_s 0 {vcm}
+rinp vinp_s vinp 50
+vinn_source vinn_s 0 {vcm}
+rinn vinn_s vinn 50
+
+* the integrators as in dsm_core
+xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
++ phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
+xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc
++ phi1 phi1b phi1e phi2 phi2b phi2e rst vdd 0 integrator2
+
+* The quantizer samples x1 and x2 in phi1 only, so in phi2 it leaves only its open switches on them.
+cwire_x1p x1p 0 15f
+cwire_x1n x1n 0 15f
+cwire_x2p x2p 0 15f
+cwire_x2n x2n 0 15f
+
+* Operating point of the held phase
+* Nodes that only capacitors reach in phi2 get 1 Gohm to their phi1 level. The CMFB nodes get the
+* settled switched-capacitor relation through 1 MH, which is open from well below the loop bandwidths.
+rhold_sum1p xint1.sum_p vrefn 1g
+rhold_sum1n xint1.sum_n vrefn 1g
+rhold_cg1p xint1.x2_side_p vcm 1g
+rhold_cg1n xint1.x2_side_n vcm 1g
+rhold_sum2p xint2.sum_p vrefn 1g
+rhold_sum2n xint2.sum_n vrefn 1g
+rhold_bot2p xint2.bottom_p vcm 1g
+rhold_bot2n xint2.bottom_n vcm 1g
+ecmfb1 cmfb1_dc 0 vol='(v(x1p) + v(x1n))/2 - v(vcm) + v(vbn)'
+lcmfb1 cmfb1_dc xint1.xota.cmfb 1meg
+ecmfb2 cmfb2_dc 0 vol='(v(x2p) + v(x2n))/2 - v(vcm) + v(vbn)'
+lcmfb2 cmfb2_dc xint2.xota.cmfb 1meg
+
+* test currents, switched on one pair at a time
+itest_outp 0 x1p dc 0 ac 0
+itest_outn x1n 0 dc 0 ac 0
+itest_sump 0 xint1.sum_p dc 0 ac 0
+itest_sumn xint1.sum_n 0 dc 0 ac 0
+itest_cmp 0 x1p dc 0 ac 0
+itest_cmn 0 x1n dc 0 ac 0
+itest_cmfb 0 xint1.xota.cmfb dc 0 ac 0
+
+.option method=gear reltol=1e-3
+.save v(x1p) v(x1n) v(xint1.sum_p) v(xint1.sum_n) v(xint1.xota.cmfb)
+
+.control
+set num_threads=1
+
+* Loop gain without a series source in the cell: two shunt current injections, one at the loop
+* output and one at the loop input node, give Bode's return ratio of the OTA exactly.
+* Run 1 gives z = v(out)/i and b = v(in)/v(out), run 2 gives m = v(out)/v(in) and y = i/v(in),
+* and then t = b (b y z - m) / (1 - b m) and the loop gain is t / (1 - t).
+
+* differential loop, injection at the outputs then at the summing nodes
+alter itest_outp acmag=1
+alter itest_outn acmag=1
+ac dec 20 10k 10g
+let vo = v(x1p) - v(x1n)
+let vi = v(xint1.sum_p) - v(xint1.sum_n)
+let dm_z = vo
+let dm_b = vi / vo
+alter itest_outp acmag=0
+alter itest_outn acmag=0
+alter itest_sump acmag=1
+alter itest_sumn acmag=1
+ac dec 20 10k 10g
+let vo = v(x1p) - v(x1n)
+let vi = v(xint1.sum_p) - v(xint1.sum_n)
+let dm_m = vo / vi
+let dm_y = 1 / vi
+alter itest_sump acmag=0
+alter itest_sumn acmag=0
+
+* common-mode loop, injection at the outputs then at the CMFB node
+alter itest_cmp acmag=0.5
+alter itest_cmn acmag=0.5
+ac dec 20 10k 10g
+let vo = (v(x1p) + v(x1n)) / 2
+let cm_z = vo
+let cm_b = v(xint1.xota.cmfb) / vo
+alter itest_cmp acmag=0
+alter itest_cmn acmag=0
+alter itest_cmfb acmag=1
+ac dec 20 10k 10g
+let vo = (v(x1p) + v(x1n)) / 2
+let cm_m = vo / v(xint1.xota.cmfb)
+let cm_y = 1 / v(xint1.xota.cmfb)
+
+* return ratios
+let dm_t = ac1.dm_b * (ac1.dm_b * ac2.dm_y * ac1.dm_z - ac2.dm_m) / (1 - ac1.dm_b * ac2.dm_m)
+let dm_loop = dm_t / (1 - dm_t)
+let cm_t = ac3.cm_b * (ac3.cm_b * cm_y * ac3.cm_z - cm_m) / (1 - ac3.cm_b * cm_m)
+let cm_loop = cm_t / (1 - cm_t)
+let dm_mag = mag(dm_loop)
+let dm_phase = 180 / pi * cph(dm_loop)
+let cm_mag = mag(cm_loop)
+let cm_phase = 180 / pi * cph(cm_loop)
+
+* OTA gain at 10 kHz from the same runs, g over the real part of the output admittance
+let dm_cap = ac1.dm_b * ac2.dm_y / (1 - ac1.dm_b * ac2.dm_m)
+let dm_out = 1 / (ac1.dm_z * (1 - ac1.dm_b * ac2.dm_m)) - dm_cap
+let dm_gm = dm_cap - ac2.dm_m * (dm_out + dm_cap)
+let dc_gain_db = 20 * log10(real(dm_gm[0]) / real(dm_out[0]))
+
+let dm_cross = -1
+let cm_cross = -1
+meas ac dm_cross when dm_mag=1 fall=1
+meas ac cm_cross when cm_mag=1 fall=1
+if dm_cross < 0
+  echo "error: the differential loop gain never falls through 1"
+  quit 1
+end
+if cm_cross < 0
+  echo "error: the common-mode loop gain never falls through 1"
+  quit 1
+end
+meas ac dm_phase_cross find dm_phase at=dm_cross
+meas ac cm_phase_cross find cm_phase at=cm_cross
+let phase_margin_deg = 180 + dm_phase_cross
+let cm_phase_margin_deg = 180 + cm_phase_cross
+let dm_loop_gain_db = 20 * log10(dm_mag[0])
+let cm_loop_gain_db = 20 * log10(cm_mag[0])
+let dm_crossover_mhz = dm_cross / 1e6
+let cm_crossover_mhz = cm_cross / 1e6
+
+echo "dc_gain_db = $&dc_gain_db"
+echo "phase_margin_deg = $&phase_margin_deg"
+echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
+echo "loop_gain_db = $&dm_loop_gain_db"
+echo "cm_loop_gain_db = $&cm_loop_gain_db"
+echo "crossover_mhz = $&dm_crossover_mhz"
+echo "cm_crossover_mhz = $&cm_crossover_mhz"
+rusage time
+.endc
+.end

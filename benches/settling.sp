@@ -1,0 +1,114 @@
+inis-dual settling: first integrator, full-scale step at 32 MHz into its real load
+.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
+.param period=31.25n edge=100p
+.param reset_cycles=10
+.param release={reset_cycles * period}
+.param stop_clock={(reset_cycles + 2) * period}
+.param tstop={stop_clock + 90n}
+.csparam period={period}
+.csparam reset_cycles={reset_cycles}
+
+* supply and references, decoupled as in dsm_core
+vsupply vdd 0 {vdd}
+vrefp_source vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 50
+vrefn_source vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 50
+vvcm_source vcm_s 0 {vcm}
+rvcm vcm_s vcm 50
+xdecap_p1 vrefp 0 cap_cmim w=58u l=58u
+xdecap_p2 vrefp 0 cap_cmim w=58u l=58u
+xdecap_n1 vrefn 0 cap_cmim w=58u l=58u
+xdecap_n2 vrefn 0 cap_cmim w=58u l=58u
+xdecap_c1 vcm 0 cap_cmim w=58u l=58u
+xdecap_c2 vcm 0 cap_cmim w=58u l=58u
+
+* reference current, 10 uA from a 1 Mohm, 1 pF source
+iiref 0 iref 10u
+riref iref 0 1meg
+ciref iref 0 1p
+
+* The clock runs for the reset cycles and the two step cycles, then stays low, so the step's phi2 is held.
+* Its next rising edge would come 15.6 ns after the last falling one, later than the 0.4 Ts sample,
+* so this one run gives both the sample and the held final value.
+vclk clk_s 0 pulse(0 {dvdd} 0 {edge} {edge} {period/2 - edge} {period} {reset_cycles + 2})
+rclk clk_s clk 50
+vnarrow narrow_s 0 0
+rnarrow narrow_s narrow 1k
+vrst rst_s 0 pwl(0 {dvdd} {release} {dvdd} {release + edge} 0)
+rrst rst_s rst 1k
+
+* The first step cycle takes x1' from 0 to -0.5 (input -FS, DAC at 0) and the second from -0.5 to +0.5
+* (input +FS, DAC at -1). The quantizer's own input is held at zero, so its decisions are 0 and then -1.
+vinp_source vinp_s 0 pwl(0 {vcm - 0.25} {stop_clock - 1.25 * period} {vcm - 0.25} {stop_clock - 1.25 * period + edge} {vcm + 0.25})
+rinp vinp_s vinp 50
+vinn_source vinn_s 0 pwl(0 {vcm + 0.25} {stop_clock - 1.25 * period} {vcm + 0.25} {stop_clock - 1.25 * period + edge} {vcm - 0.25})
+rinn vinn_s vinn 50
+rquant_p vcm quant_inp 50
+rquant_n vcm quant_inn 50
+
+* the loop filter and its load, as in dsm_core
+xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
+xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
++ phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
+xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc
++ phi1 phi1b phi1e phi2 phi2b phi2e rst vdd 0 integrator2
+xquant quant_inp quant_inn x1p x1n x2p x2n vrefp vrefn vcm strobe phi1 phi1b phi1e phi2 phi2b phi2e
++ da_p da_n db_p db_n qa qb vdd 0 quantizer
+cload_qa qa 0 20f
+cload_qb qb 0 20f
+
+* wire between blocks, as in dsm_core
+cwire_phi1 phi1 0 30f
+cwire_phi1b phi1b 0 30f
+cwire_phi1e phi1e 0 30f
+cwire_phi2 phi2 0 30f
+cwire_phi2b phi2b 0 30f
+cwire_phi2e phi2e 0 30f
+cwire_strobe strobe 0 20f
+cwire_x1p x1p 0 10f
+cwire_x1n x1n 0 10f
+cwire_x2p x2p 0 10f
+cwire_x2n x2n 0 10f
+cwire_da_p da_p 0 10f
+cwire_da_n da_n 0 10f
+cwire_db_p db_p 0 10f
+cwire_db_n db_n 0 10f
+cwire_vbp vbp 0 20f
+cwire_vbpc vbpc 0 20f
+cwire_vbn vbn 0 20f
+cwire_vbnc vbnc 0 20f
+
+* half supply for the edge measures
+vhalf half 0 {dvdd / 2}
+
+.option method=gear reltol=1e-3
+.save v(x1p) v(x1n) v(x2p) v(x2n) v(phi2) v(half) v(da_n) v(db_n)
+.tran 20p {tstop} 0 50p
+
+.control
+set num_threads=1
+run
+let x1 = v(x1p) - v(x1n)
+
+* last phi2 rise, the step cycle
+let steps = reset_cycles + 2
+meas tran phi2_rise when v(phi2)=v(half) rise=$&steps
+let t_start = phi2_rise - 0.2n
+let t_sample = phi2_rise + 0.4 * period
+let t_final = phi2_rise + 80n
+meas tran x1_start find x1 at=$&t_start
+meas tran x1_sample find x1 at=$&t_sample
+meas tran x1_final find x1 at=$&t_final
+
+* DAC at -1 in the step cycle
+meas tran da_crossed find v(da_n) at=$&t_sample
+meas tran db_crossed find v(db_n) at=$&t_sample
+
+* error as a share of the step
+let error_pct = 100 * abs(x1_final - x1_sample) / abs(x1_final - x1_start)
+echo "error_pct = $&error_pct"
+rusage time
+.endc
+.end

@@ -1,0 +1,98 @@
+inis-dual reference current at v = 0: mean VREFP current into integrator1 during phi2
+.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
+.param period=31.25n edge=100p
+.param reset_cycles=2 cycles=8
+.param release={reset_cycles * period}
+.param tstop={cycles * period}
+.csparam period={period}
+.csparam cycles={cycles}
+
+* supply and references, decoupled as in dsm_core
+vsupply vdd 0 {vdd}
+vrefp_source vrefp_s 0 {vrefp}
+rrefp vrefp_s vrefp 50
+vrefn_source vrefn_s 0 {vrefn}
+rrefn vrefn_s vrefn 50
+vvcm_source vcm_s 0 {vcm}
+rvcm vcm_s vcm 50
+xdecap_p1 vrefp 0 cap_cmim w=58u l=58u
+xdecap_p2 vrefp 0 cap_cmim w=58u l=58u
+xdecap_n1 vrefn 0 cap_cmim w=58u l=58u
+xdecap_n2 vrefn 0 cap_cmim w=58u l=58u
+xdecap_c1 vcm 0 cap_cmim w=58u l=58u
+xdecap_c2 vcm 0 cap_cmim w=58u l=58u
+vsense_refp vrefp vrefp_int1 0
+
+* reference current, 10 uA from a 1 Mohm, 1 pF source
+iiref 0 iref 10u
+riref iref 0 1meg
+ciref iref 0 1p
+
+* clock, wide mode, reset
+vclk clk_s 0 pulse(0 {dvdd} {period/2} {edge} {edge} {period/2 - edge} {period})
+rclk clk_s clk 50
+vnarrow narrow_s 0 0
+rnarrow narrow_s narrow 1k
+vrst rst_s 0 pwl(0 {dvdd} {release} {dvdd} {release + edge} 0)
+rrst rst_s rst 1k
+
+* zero input
+rinp vcm vinp 50
+rinn vcm vinn 50
+
+* Comparator A decides 1 and comparator B decides 0 in every cycle. Both lines follow the strobe,
+* which gives the return-to-zero timing of a comparator with no delay.
+rda_p strobe da_p 1k
+rda_n da_n 0 1k
+rdb_p db_p 0 1k
+rdb_n strobe db_n 1k
+
+* integrator1, its clock and bias, and its next stage
+xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
+xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp_int1 vrefn vcm vbp vbpc vbn vbnc
++ phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
+xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc
++ phi1 phi1b phi1e phi2 phi2b phi2e rst vdd 0 integrator2
+
+* feedforward load of the quantizer, two comparators
+cff_x1p x1p 0 400f
+cff_x1n x1n 0 400f
+cff_x2p x2p 0 334f
+cff_x2n x2n 0 334f
+
+* wire between blocks, as in dsm_core
+cwire_phi1 phi1 0 30f
+cwire_phi1b phi1b 0 30f
+cwire_phi1e phi1e 0 30f
+cwire_phi2 phi2 0 30f
+cwire_phi2b phi2b 0 30f
+cwire_phi2e phi2e 0 30f
+cwire_strobe strobe 0 20f
+cwire_da_p da_p 0 10f
+cwire_da_n da_n 0 10f
+cwire_db_p db_p 0 10f
+cwire_db_n db_n 0 10f
+
+vhalf half 0 {dvdd / 2}
+
+.option method=gear reltol=1e-3
+.save i(vsense_refp) v(phi2) v(half)
+.tran 20p {tstop} 0 50p
+
+.control
+set num_threads=1
+run
+
+* mean over the phi2 windows of the last four cycles
+let stop = cycles * period
+let start = stop - 4 * period
+let in_phi2 = v(phi2) gt v(half)
+let drawn = i(vsense_refp) * in_phi2
+meas tran charge integ drawn from=$&start to=$&stop
+meas tran phi2_time integ in_phi2 from=$&start to=$&stop
+let iref_phi2_ua = 1e6 * charge / phi2_time
+echo "iref_phi2_ua = $&iref_phi2_ua"
+rusage time
+.endc
+.end

@@ -1,0 +1,53 @@
+* OTA1, gain-boosted folded cascode with PMOS inputs and switched-capacitor CMFB
+* Multi-finger junctions: as = ad = W*0.34u*(ng+1)/(2*ng), ps = pd = (ng+1)*(W/ng+0.34u).
+* A bias unit is 10 um / 0.5 um PMOS or 5 um / 1 um NMOS, about 12 uA at tt and 10.5 uA at slow_cold. vbnc is not used here.
+
+.subckt ota1 inp inn outp outn vcm vbp vbpc vbn vbnc phi1 phi1b phi2 phi2b vdd vss
+
+* input pair
+xtail tail vbp vdd vdd sg13_lv_pmos w=480u l=0.5u ng=48 as=83.3p ad=83.3p ps=506.7u pd=506.7u        $ 48 units, 500 uA to the pair at slow_cold for 150 V/us a side into 1.65 pF
+xinp foldn inp tail tail sg13_lv_pmos w=160u l=0.2u ng=16 as=28.9p ad=28.9p ps=175.8u pd=175.8u      $ 1.8 uA/um, gm/ID 16 at L=0.2u (tables/gmid tt), gm 4.5 mS tt and 3.6 mS slow_hot
+xinn foldp inn tail tail sg13_lv_pmos w=160u l=0.2u ng=16 as=28.9p ad=28.9p ps=175.8u pd=175.8u      $ matched to xinp
+
+* folding sinks, half on the CMFB node
+xsinkp foldp vbn vss vss sg13_lv_nmos w=125u l=1u ng=25 as=22.1p ad=22.1p ps=138.8u pd=138.8u         $ 25 units, 2.4 uA/um, gm/ID 16 at L=1u (tables/gmid tt), long for a high fold resistance
+xsinkn foldn vbn vss vss sg13_lv_nmos w=125u l=1u ng=25 as=22.1p ad=22.1p ps=138.8u pd=138.8u         $ matched to xsinkp
+xctrlp foldp cmfb vss vss sg13_lv_nmos w=115u l=1u ng=23 as=20.4p ad=20.4p ps=128.2u pd=128.2u        $ 23 units, a unit above the source and pair currents
+xctrln foldn cmfb vss vss sg13_lv_nmos w=115u l=1u ng=23 as=20.4p ad=20.4p ps=128.2u pd=128.2u        $ matched to xctrlp
+
+* cascodes
+xcasnp outp boostp foldp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=18.7p ad=18.7p ps=113.7u pd=113.7u   $ 2.9 uA/um, gm/ID 15 at L=0.5u (tables/gmid tt), gain 17
+xcasnn outn boostn foldn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=18.7p ad=18.7p ps=113.7u pd=113.7u   $ matched to xcasnp
+xcaspp outp vbpc srcp vdd sg13_lv_pmos w=196u l=0.5u ng=28 as=34.51p ad=34.51p ps=212.9u pd=212.9u     $ 1.5 uA/um, gm/ID 15 at L=0.5u (tables/gmid tt), gain 34 at slow_hot
+xcaspn outn vbpc srcn vdd sg13_lv_pmos w=196u l=0.5u ng=28 as=34.51p ad=34.51p ps=212.9u pd=212.9u     $ matched to xcaspp
+xsrcp srcp vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ 24 units, above the half pair current that slewing takes
+xsrcn srcn vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ matched to xsrcp
+
+* NMOS cascode boosters
+* The booster sources sit on the tail node, so the fold node follows the input common mode.
+xboostp boostp foldp tail vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u          $ 0.8 uA/um at L=1u, gm/ID 20 (tables/gmid tt), bulk at vdd lifts Vsg so the fold node sits 0.2 to 0.3 V
+xboostn boostn foldn tail vdd sg13_lv_pmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u          $ matched to xboostp
+xloadp boostp vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                $ 8 uA, booster gain 10 to 12
+xloadn boostn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                $ matched to xloadp
+
+* CMFB sense and switched capacitors
+xcsensep outp cmfb cap_cmim w=8u l=8u                                      $ 96 fF, small next to the 1.5 pF load
+xcsensen outn cmfb cap_cmim w=8u l=8u                                      $ matched to xcsensep
+xcswp topp botp cap_cmim w=6u l=6u                                         $ 54 fF, about half the sense cap
+xcswn topn botn cap_cmim w=6u l=6u                                         $ matched to xcswp
+
+* CMFB switches
+xs1pn topp phi1 vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u               $ gate pair, worst 18 kohm at 0.54 V (slow_cold), tau 1 ns on 54 fF
+xs1pp topp phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u              $ PMOS half of the gate pair
+xs1nn topn phi1 vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u               $ as xs1pn
+xs1np topn phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u              $ as xs1pp
+xs1bp botp phi1 vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ NMOS alone, 7 kohm at 0.45 V (slow_cold), vbn stays lower at every corner
+xs1bn botn phi1 vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ as xs1bp
+xs2pn topp phi2 outp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ as xs1pn
+xs2pp topp phi2b outp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ as xs1pp
+xs2nn topn phi2 outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ as xs1pn
+xs2np topn phi2b outn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ as xs1pp
+xs2bp botp phi2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ as xs1bp, cmfb sits near vbn
+xs2bn botn phi2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ as xs1bp
+
+.ends ota1

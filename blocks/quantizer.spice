@@ -1,0 +1,132 @@
+* three-level quantizer: feedforward sums, two comparators, decision lines and output latches
+
+.include comparator.spice
+
+.subckt quantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm strobe phi1 phi1b phi1e phi2 phi2b phi2e
++ da_p da_n db_p db_n qa qb vdd vss
+
+* Both comparators share the bottom plates of Cu, C1 and C2, so one switch set serves both sums.
+* The bottom plates follow u, x1 and x2 until phi2 rises, not only during phi1. The sums float from phi2e onwards,
+* so a plate switch opening before the comparators resolve would put its charge injection straight into the decision.
+* Worst on-resistance figures are ss, 1.08 V, -40 C. A 10/10 um transmission gate measured 6 kohm at 0.6 V there.
+
+* input u while phi2 is low
+xu_pn bot_u_p phi2b vinp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tg 3/3 um, worst 20 kohm, tau 1.8 ns on two Cu in series with their sums
+xu_pp bot_u_p phi2 vinp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ pmos half of the same tg
+xu_nn bot_u_n phi2b vinn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xu_pn
+xu_np bot_u_n phi2 vinn vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xu_pp
+
+* state x1 while phi2 is low
+xx1_pn bot_x1_p phi2b x1p vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ tg 8/8 um, worst 7.5 kohm, tau 1.9 ns on about 250 fF
+xx1_pp bot_x1_p phi2 x1p vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ pmos half of the same tg
+xx1_nn bot_x1_n phi2b x1n vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xx1_pn
+xx1_np bot_x1_n phi2 x1n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xx1_pp
+
+* state x2 while phi2 is low
+xx2_pn bot_x2_p phi2b x2p vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ tg 6/6 um, worst 10 kohm, tau 2.3 ns on about 230 fF
+xx2_pp bot_x2_p phi2 x2p vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ pmos half of the same tg
+xx2_nn bot_x2_n phi2b x2n vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xx2_pn
+xx2_np bot_x2_n phi2 x2n vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xx2_pp
+
+* bottom-plate reset on phi2
+* Every plate and both sums are reset to vrefp through pmos switches. Near vcm an nmos at 1.08 V is nearly off,
+* and a short between the p and n plates left them floating apart by up to 0.2 V at slow_cold, which carried one
+* cycle's sum into the next. From vrefp the sums settle about 0.2 V lower in phi1, so the preamplifier stays on.
+xu_rp bot_u_p phi2b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ worst 3.4 kohm at vrefp, tau 0.3 ns on two Cu
+xu_rn bot_u_n phi2b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xu_rp
+xx1_rp bot_x1_p phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.7 ns on two C1
+xx1_rn bot_x1_n phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx1_rp
+xx2_rp bot_x2_p phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.6 ns on two C2
+xx2_rn bot_x2_n phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx2_rp
+
+* shared capacitors, top plate on the sum nodes
+* cap_cmim has no fringe term worth counting, so the weights follow the areas exactly (32.7, 130.9, 109.1 um2).
+xcu_ap sum_a_p bot_u_p cap_cmim w=5.72u l=5.72u $ Cu 49 fF
+xcu_an sum_a_n bot_u_n cap_cmim w=5.72u l=5.72u $ Cu 49 fF
+xcu_bp sum_b_p bot_u_p cap_cmim w=5.72u l=5.72u $ Cu 49 fF
+xcu_bn sum_b_n bot_u_n cap_cmim w=5.72u l=5.72u $ Cu 49 fF
+xc1_ap sum_a_p bot_x1_p cap_cmim w=11.44u l=11.44u $ C1 196 fF, weight 4
+xc1_an sum_a_n bot_x1_n cap_cmim w=11.44u l=11.44u $ C1 196 fF
+xc1_bp sum_b_p bot_x1_p cap_cmim w=11.44u l=11.44u $ C1 196 fF
+xc1_bn sum_b_n bot_x1_n cap_cmim w=11.44u l=11.44u $ C1 196 fF
+xc2_ap sum_a_p bot_x2_p cap_cmim w=10.44u l=10.45u $ C2 164 fF, weight 3.33
+xc2_an sum_a_n bot_x2_n cap_cmim w=10.44u l=10.45u $ C2 164 fF
+xc2_bp sum_b_p bot_x2_p cap_cmim w=10.44u l=10.45u $ C2 164 fF
+xc2_bn sum_b_n bot_x2_n cap_cmim w=10.44u l=10.45u $ C2 164 fF
+
+* threshold +0.5 for comparator A
+* One Cth plate of each pair stays on vrefn and the other steps from vrefn to vrefp, which gives the same
+* 0.5 V differential step as two opposite plates and needs no switch near vcm.
+xth_a_up th_a_n phi2 vrefp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ passes vrefp, worst 2.2 kohm on 25 fF
+xth_a_down th_a_n phi2 vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vrefn, worst 3 kohm on 25 fF
+xcth_ap sum_a_p vrefn cap_cmim w=5u l=3.27u $ Cth 24.5 fF, half of Cu
+xcth_an sum_a_n th_a_n cap_cmim w=5u l=3.27u $ Cth 24.5 fF
+
+* threshold -0.5 for comparator B
+xth_b_up th_b_p phi2 vrefp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xth_a_up
+xth_b_down th_b_p phi2 vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xth_a_down
+xcth_bp sum_b_p th_b_p cap_cmim w=5u l=3.27u $ Cth 24.5 fF
+xcth_bn sum_b_n vrefn cap_cmim w=5u l=3.27u $ Cth 24.5 fF
+
+* sum reset on phi2e
+xphi2eb_n phi2eb phi2e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv2 into four pmos gates, about 15 fF, 60 ps (tables/delay tt)
+xphi2eb_p phi2eb phi2e vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ inv2
+xsum_a_rp sum_a_p phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.9 ns on about 550 fF
+xsum_a_rn sum_a_n phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xsum_a_rp
+xsum_b_rp sum_b_p phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xsum_a_rp
+xsum_b_rn sum_b_n phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xsum_a_rp
+
+* preamplifiers
+* The StrongARM input pair draws its channel charge when the strobe rises. On the floating sums that charge came
+* back through the signal-dependent plate switches and moved the decision by 5 to 10 mV, so each sum now sees
+* only the gate of a preamplifier that is on all the time, and the latch kicks the preamplifier output instead.
+xpre_a_tail pre_a_tail vcm vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 8, 19, 39 uA at slow_cold, tt, fast_cold, long for a stable current
+xpre_a_inp pre_a_n sum_a_p pre_a_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 40 um2 for offset, weak inversion (gm/ID 30 at L=1u, tables/gmid slow_cold)
+xpre_a_inn pre_a_p sum_a_n pre_a_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xpre_a_inp
+xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode load, output near 0.55 V at slow_cold for the latch pair
+xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xpre_a_loadp
+xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the diode, gain 6 to 8 with no hysteresis at any corner
+xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xpre_a_crossp
+
+xpre_b_tail pre_b_tail vcm vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xpre_a_tail
+xpre_b_inp pre_b_n sum_b_p pre_b_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as xpre_a_inp
+xpre_b_inn pre_b_p sum_b_n pre_b_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as xpre_a_inp
+xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xpre_a_loadp
+xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xpre_a_loadp
+xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpre_a_crossp
+xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpre_a_crossp
+
+* comparators, their output inverters drive the decision lines
+xcomp_a pre_a_p pre_a_n strobe da_p da_n vdd vss comparator
+xcomp_b pre_b_p pre_b_n strobe db_p db_n vdd vss comparator
+
+* output latches, nor sr set by the p line and cleared by the n line
+xqa_n1 qa da_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2 into 20 fF
+xqa_n2 qa qa_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2
+xqa_p1 qa_mid da_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stacked pull-up, 3 um each for about 150 ps into 20 fF (tables/delay tt)
+xqa_p2 qa qa_hold qa_mid vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stacked pull-up
+xqah_n1 qa_hold da_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
+xqah_n2 qa_hold qa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
+xqah_p1 qa_hold_mid da_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
+xqah_p2 qa_hold qa qa_hold_mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
+
+xqb_n1 qb db_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xqa_n1
+xqb_n2 qb qb_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xqa_n2
+xqb_p1 qb_mid db_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xqa_p1
+xqb_p2 qb qb_hold qb_mid vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xqa_p2
+xqbh_n1 qb_hold db_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
+xqbh_n2 qb_hold qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
+xqbh_p1 qb_hold_mid db_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
+xqbh_p2 qb_hold qb qb_hold_mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
+
+* wire
+cw_sum_a_p sum_a_p vss 5f
+cw_sum_a_n sum_a_n vss 5f
+cw_sum_b_p sum_b_p vss 5f
+cw_sum_b_n sum_b_n vss 5f
+cw_da_p da_p vss 10f
+cw_da_n da_n vss 10f
+cw_db_p db_p vss 10f
+cw_db_n db_n vss 10f
+
+.ends quantizer

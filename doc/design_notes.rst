@@ -1,0 +1,112 @@
+Design notes
+============
+
+Each entry is a failure met while building the first transistor-level cut,
+with its cause and the fix that is in the netlists now. Figures come from
+plain ngspice runs of block decks unless a signoff bench is named.
+
+OTA1 and OTA2
+-------------
+
+Plain folded cascode short of gain
+   A plain folded cascode gave only 40 to 49 dB, because the lv NMOS
+   intrinsic gain is 20 to 34 even at L = 1 um and the fold node carries
+   about 530 uA. The NMOS cascodes are now gain-boosted, each by one PMOS
+   whose source sits on the tail node.
+
+Booster gain of 3 to 5
+   The first boosters had their bulk on the tail, L = 0.3 um and a high
+   current density, which left them near the edge of saturation. They now
+   use L = 1 um, bulk at vdd and a low density, for a gain of 10 to 12.
+
+PMOS current sources in triode at slow_hot
+   vbpc came from a single weak diode and sat only 0.26 V below the source
+   gate. It now comes from a two-device stack, a weak top device over a
+   diode at the cascode density.
+
+Mirror ratios off by 30 to 45 %
+   The narrow-width effect made 2 um bias fingers carry a different density
+   from the 9 um OTA fingers. bias_gen now uses the OTA finger width.
+
+Reference mirror legs at other drain voltages
+   The legs sit 0.15 to 0.45 V above the diode, so the unit current moves
+   with the corner (12.2 uA at tt, 10.5 uA at slow_cold). The unit counts
+   are sized for slew at slow_cold. A cascoded mirror was not used, because
+   the 1 Mohm shunt of the IREF source penalises a higher iref node.
+
+OTA1 gain of 55.5 dB at slow_hot
+   The fold node fell below the sink's saturation voltage. The booster
+   width went from 8 to 10 um, which gives 56.9 dB there and costs swing at
+   fast_cold (about -0.1 V a side from the fold node at 0.43 V).
+
+OTA2 phase margin of 47 degrees at slow_cold
+   The bottom-plate short of integrator2 (about 15 kohm there) adds a lead
+   to the feedback factor and pushed the crossover to 435 MHz. The OTA2
+   cascodes were shortened and its input gm cut to about 0.6 mS, which gives
+   91.7 degrees.
+
+CMFB switches too slow
+   1/2 um gate pairs measured about 160 kohm at 0.54 V at slow_cold. They are
+   now 4/8 um pairs (18 kohm) with 2 um NMOS on the bias side (7 kohm at
+   0.45 V).
+
+False 12 kHz crossover in the OTA2 loop bench
+   The 1 kH inductor that sets the CMFB node's operating point still loaded
+   it at low frequency. It is now 1 MH.
+
+Integrators and switches
+------------------------
+
+Summing-node short failed at slow_cold start-up
+   The summing-node common mode is not defined at the operating point and
+   started at 0.62 to 0.72 V, where an NMOS short between the two summing
+   nodes does not conduct, so x1 was not cleared. During reset each summing
+   node is now tied to vrefn, which also keeps the OTA input common mode
+   low. The outputs keep their differential short.
+
+Reset left 0.1 V on x1 at slow_cold
+   The 5/10 um output transmission gate measured about 25 kohm near 0.55 V,
+   and OTA1 amplified the drop that each Cs1 dump put across the summing
+   ties. The ties are now 20 um (160 ohm) and the output gate 20/40 um
+   (6.2 kohm worst). About 20 mV differential is left at release.
+
+Clock generator
+---------------
+
+Non-overlap gap too small
+   The first cut gave 0.32 ns at tt and 0.22 ns at fast_cold, because its
+   feedback stages were too fast. The feedback inverters now use L = 0.3 um
+   and the drivers were resized, which gives 0.35 to 0.84 ns over the four
+   corners.
+
+Comparator and quantizer
+------------------------
+
+Latch NMOS dominated the offset
+   At 2/0.13 um it gave 3.8 of the 4.2 mV offset sigma, because the input
+   stage gain is only about 2.8 with Vgs fixed by vcm. It was enlarged to
+   3/0.5 um, which only partly helps.
+
+Plate switches opened before the decision
+   With the feedforward bottom plates sampled on phi1, their switches opened
+   about 0.2 ns after the strobe, before the comparators resolved, and
+   their charge injection went straight into the floating sums. The plates
+   now follow u, x1 and x2 until phi2 rises.
+
+Glitches on the decision lines
+   With a weak latch PMOS both latch nodes sagged to mid-supply and both
+   return-to-zero lines glitched, which would briefly connect both DAC
+   sides. The latch PMOS is now 4/0.2 um and the output inverters switch
+   below mid-supply.
+
+Floating comparator tail
+   In reset the tail floated, so the pair followed the higher input, its gate
+   capacitance on the floating sum depended on the sign of the input, and
+   the sum common mode pumped above vdd over successive cycles. A tail
+   pull-up PMOS fixes it at about 0.15 ns of delay.
+
+Strobe kick on the floating sums
+   When the strobe rises, the input pair's channels form and pull the
+   floating sums down by 0.1 to 0.8 V in common mode. That transient returns
+   through bottom-plate switches whose on-resistance depends on the signal,
+   and leaves a 5 to 10 mV differential error in the decision window.
