@@ -100,9 +100,8 @@ itest_cmfb 0 xint1.xota.cmfb dc 0 ac 0
 set num_threads=1
 
 * Loop gain without a series source in the cell: two shunt current injections, one at the loop
-* output and one at the loop input node, give Bode's return ratio of the OTA exactly.
-* Run 1 gives z = v(out)/i and b = v(in)/v(out), run 2 gives m = v(out)/v(in) and y = i/v(in),
-* and then t = b (b y z - m) / (1 - b m) and the loop gain is t / (1 - t).
+* output and one at the loop input node, give Bode's return ratio of the OTA exactly. The post
+* script combines the four ratios of each loop (inis_dual/loop_gain.py).
 
 * differential loop, injection at the outputs then at the summing nodes
 alter itest_outp acmag=1
@@ -139,50 +138,7 @@ let vo = (v(x1p) + v(x1n)) / 2
 let cm_m = vo / v(xint1.xota.cmfb)
 let cm_y = 1 / v(xint1.xota.cmfb)
 
-* return ratios
-let dm_t = ac1.dm_b * (ac1.dm_b * ac2.dm_y * ac1.dm_z - ac2.dm_m) / (1 - ac1.dm_b * ac2.dm_m)
-let dm_loop = dm_t / (1 - dm_t)
-let cm_t = ac3.cm_b * (ac3.cm_b * cm_y * ac3.cm_z - cm_m) / (1 - ac3.cm_b * cm_m)
-let cm_loop = cm_t / (1 - cm_t)
-let dm_mag = mag(dm_loop)
-let dm_phase = 180 / pi * cph(dm_loop)
-let cm_mag = mag(cm_loop)
-let cm_phase = 180 / pi * cph(cm_loop)
-
-* OTA gain at 10 kHz from the same runs, g over the real part of the output admittance
-let dm_cap = ac1.dm_b * ac2.dm_y / (1 - ac1.dm_b * ac2.dm_m)
-let dm_out = 1 / (ac1.dm_z * (1 - ac1.dm_b * ac2.dm_m)) - dm_cap
-let dm_gm = dm_cap - ac2.dm_m * (dm_out + dm_cap)
-let dc_gain_db = 20 * log10(real(dm_gm[0]) / real(dm_out[0]))
-
-let dm_cross = -1
-let cm_cross = -1
-meas ac dm_cross when dm_mag=1 fall=1
-meas ac cm_cross when cm_mag=1 fall=1
-if dm_cross < 0
-  echo "error: the differential loop gain never falls through 1"
-  quit 1
-end
-if cm_cross < 0
-  echo "error: the common-mode loop gain never falls through 1"
-  quit 1
-end
-meas ac dm_phase_cross find dm_phase at=dm_cross
-meas ac cm_phase_cross find cm_phase at=cm_cross
-let phase_margin_deg = 180 + dm_phase_cross
-let cm_phase_margin_deg = 180 + cm_phase_cross
-let dm_loop_gain_db = 20 * log10(dm_mag[0])
-let cm_loop_gain_db = 20 * log10(cm_mag[0])
-let dm_crossover_mhz = dm_cross / 1e6
-let cm_crossover_mhz = cm_cross / 1e6
-
-echo "dc_gain_db = $&dc_gain_db"
-echo "phase_margin_deg = $&phase_margin_deg"
-echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
-echo "loop_gain_db = $&dm_loop_gain_db"
-echo "cm_loop_gain_db = $&cm_loop_gain_db"
-echo "crossover_mhz = $&dm_crossover_mhz"
-echo "cm_crossover_mhz = $&cm_crossover_mhz"
+wrdata loop.txt ac1.dm_z ac1.dm_b ac2.dm_m ac2.dm_y ac3.cm_z ac3.cm_b cm_m cm_y
 rusage time
 .endc
 .end

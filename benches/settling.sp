@@ -90,25 +90,12 @@ vhalf half 0 {dvdd / 2}
 .control
 set num_threads=1
 run
-let x1 = v(x1p) - v(x1n)
-
-* last phi2 rise, the step cycle
+wrdata settling.txt v(x1p) v(x1n) v(phi2) v(da_n) v(db_n)
 let steps = reset_cycles + 2
-meas tran phi2_rise when v(phi2)=v(half) rise=$&steps
-let t_start = phi2_rise - 0.2n
-let t_sample = phi2_rise + 0.4 * period
-let t_final = phi2_rise + 80n
-meas tran x1_start find x1 at=$&t_start
-meas tran x1_sample find x1 at=$&t_sample
-meas tran x1_final find x1 at=$&t_final
-
-* DAC at -1 in the step cycle
-meas tran da_crossed find v(da_n) at=$&t_sample
-meas tran db_crossed find v(db_n) at=$&t_sample
-
-* error as a share of the step
-let error_pct = 100 * abs(x1_final - x1_sample) / abs(x1_final - x1_start)
-echo "error_pct = $&error_pct"
+let supply = v(half)[0] * 2
+echo "period $&period" > record.txt
+echo "step_edge $&steps" >> record.txt
+echo "vdd $&supply" >> record.txt
 rusage time
 .endc
 .end
