@@ -106,7 +106,44 @@ Floating comparator tail
    pull-up PMOS fixes it at about 0.15 ns of delay.
 
 Strobe kick on the floating sums
-   When the strobe rises, the input pair's channels form and pull the
-   floating sums down by 0.1 to 0.8 V in common mode. That transient returns
-   through bottom-plate switches whose on-resistance depends on the signal,
-   and leaves a 5 to 10 mV differential error in the decision window.
+   When the strobe rose, the input pair's channels formed and pulled the
+   floating sums down by 0.1 to 0.8 V in common mode. That transient
+   returned through bottom-plate switches whose on-resistance depends on
+   the signal and left a 5 to 10 mV differential error in the decision
+   window, so 4 of 8 static test decisions at tt were wrong. Each sum now
+   drives an always-on preamplifier (NMOS pair 40/1 um, diode loads with a
+   cross-coupled half) and the StrongARM sits behind it, so the sums see a
+   constant gate load and the latch kicks the preamplifier outputs. Every
+   threshold now lies within 0.03 of Vref of its ideal value for eight
+   mixes of u, x1 and x2 at tt and slow_cold, and the StrongARM input pair
+   shrank to 8/0.4 um.
+
+NMOS resets near vcm were off at slow_cold
+   The p-to-n shorts on the feedforward bottom plates and on Cth did not
+   conduct near vcm at 1.08 V and -40 C. The plates floated up to 0.2 V
+   apart, each sum carried the previous cycle's plate levels, and the
+   decisions were not even monotonic in y. Every plate and both sums are
+   now reset to vrefp through PMOS switches. One Cth plate of each pair
+   stays on vrefn and the other steps from vrefn to vrefp.
+
+Preamplifier switched off by a vrefn reset
+   A first reset of the sums to vrefn turned the NMOS preamplifier off, and
+   its turn-on in phi1 left a mix-dependent error of about 5 mV. The vrefp
+   reset keeps it on in both phases.
+
+Feedforward weights off by 1 %
+   cap_cmim has almost no fringe term, so sizes chosen with one gave C1/Cu
+   = 4.035 and C2/Cu = 3.37, a threshold error of 0.03 at x2 = 0.81. The
+   areas now give 1 : 4 : 3.333 : 0.5 exactly.
+
+Comparator delay bench voided by a failed measure
+   At 0.1 mV the decision may go either way, and the measure on the line
+   that stays low failed. The delay is now taken on the sum of the two
+   return-to-zero lines, which are both low until the latch resolves.
+
+Modulator run stopped with "timestep too small"
+   One narrow-mode run of the whole modulator at tt stopped at 9.1 us with
+   "Timestep too small, trouble with node vrefp", with the maximum step at
+   a 32nd of the clock period. The runs now use a 0.5 ns maximum step and
+   the option rshunt = 1e12 (1 Tohm from every node to ground), and the
+   same case then completes.

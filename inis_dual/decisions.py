@@ -19,7 +19,7 @@ class RecordError(ValueError):
     """The decision record is missing, short or garbled."""
 
 
-def read_meta(path):
+def read_meta(path, required=REQUIRED_KEYS):
     if not os.path.isfile(path):
         raise RecordError(f"missing record file {path}")
     meta = {}
@@ -37,28 +37,34 @@ def read_meta(path):
             if not math.isfinite(value):
                 raise RecordError(f"{path}:{number}: {words[0]} is not finite")
             meta[words[0]] = value
-    for key in REQUIRED_KEYS:
+    for key in required:
         if key not in meta:
             raise RecordError(f"{path}: no {key}")
-    if meta["period"] <= 0 or meta["vdd"] <= 0 or meta["cycles"] < 1:
-        raise RecordError(f"{path}: period, vdd and cycles must be positive")
+    for key in ("period", "vdd", "cycles"):
+        if key in meta and meta[key] <= 0:
+            raise RecordError(f"{path}: {key} must be positive")
     return meta
 
 
-def read_waves(path):
+def read_table(path, columns, min_rows=2):
+    """Numbers written by wrdata, exactly columns wide, all finite."""
     if not os.path.isfile(path):
-        raise RecordError(f"missing waveform file {path}")
+        raise RecordError(f"missing file {path}")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise RecordError(f"{path}: unreadable ({error})") from error
-    if data.shape[0] < 2 or data.shape[1] < 4:
-        raise RecordError(f"{path}: expected columns time, v(qa) [time], v(qb)")
+    if data.shape[1] != columns or data.shape[0] < min_rows:
+        raise RecordError(f"{path}: expected {columns} columns and {min_rows} rows at least")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise RecordError(f"{path}: the scale is not monotonic or a value is not finite")
+    return data
+
+
+def read_waves(path):
     # wrdata repeats the scale before every vector
-    time, qa, qb = data[:, 0], data[:, 1], data[:, -1]
-    if not np.all(np.isfinite(data)) or np.any(np.diff(time) < 0):
-        raise RecordError(f"{path}: time is not monotonic or a value is not finite")
-    return time, qa, qb
+    data = read_table(path, 4)
+    return data[:, 0], data[:, 1], data[:, 3]
 
 
 def sample_codes(time, qa, qb, meta):

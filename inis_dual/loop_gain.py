@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from .decisions import RecordError
+from .decisions import RecordError, read_table
 
 COLUMNS = ("dm_z", "dm_b", "dm_m", "dm_y", "cm_z", "cm_b", "cm_m", "cm_y")
 
@@ -48,19 +48,12 @@ def crossover(freq, loop):
 
 
 def read(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"missing file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable ({error})") from error
-    if data.shape[1] != 3 * len(COLUMNS) or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: expected frequency, real and imaginary columns for {len(COLUMNS)} vectors")
+    # wrdata repeats the frequency before the real and imaginary part of every vector
+    data = read_table(path, 3 * len(COLUMNS), min_rows=10)
     freq = data[:, 0]
     if np.any(np.diff(freq) <= 0):
         raise RecordError(f"{path}: frequency is not increasing")
-    waves = {name: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k, name in enumerate(COLUMNS)}
-    return freq, waves
+    return freq, {name: data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k, name in enumerate(COLUMNS)}
 
 
 def figures(freq, waves):

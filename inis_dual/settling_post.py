@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from .decisions import RecordError, read_meta
+from .decisions import RecordError, read_meta, read_table
 
 BEFORE = 0.2e-9
 SAMPLE_SHARE = 0.4
@@ -45,38 +45,12 @@ def settling_error_pct(time, x1, phi2, dac_crossed, period, step_edge, vdd):
 
 
 def load(folder):
-    meta = read_meta_settling(os.path.join(folder, "record.txt"))
-    path = os.path.join(folder, "settling.txt")
-    if not os.path.isfile(path):
-        raise RecordError(f"missing waveform file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise RecordError(f"{path}: unreadable ({error})") from error
-    if data.shape[1] != 10 or data.shape[0] < 10 or not np.all(np.isfinite(data)):
-        raise RecordError(f"{path}: expected five waves after their time columns")
+    meta = read_meta(os.path.join(folder, "record.txt"), ("period", "step_edge", "vdd"))
+    # wrdata repeats the time before each of the five waves
+    data = read_table(os.path.join(folder, "settling.txt"), 10, min_rows=10)
     time = data[:, 0]
     x1 = data[:, 1] - data[:, 3]
     return time, x1, data[:, 5], {"da_n": data[:, 7], "db_n": data[:, 9]}, meta
-
-
-def read_meta_settling(path):
-    if not os.path.isfile(path):
-        raise RecordError(f"missing record file {path}")
-    text = open(path).read()
-    meta = {}
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) != 2:
-            raise RecordError(f"{path}: expected 'key value', got {line!r}")
-        try:
-            meta[words[0]] = float(words[1])
-        except ValueError as error:
-            raise RecordError(f"{path}: {words[1]!r} is not a number") from error
-    for key in ("period", "step_edge", "vdd"):
-        if key not in meta:
-            raise RecordError(f"{path}: no {key}")
-    return meta
 
 
 def main():
