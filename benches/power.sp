@@ -5,6 +5,7 @@ inis-dual power: supply power over 32 cycles after 32 to settle, -6 dBFS tone
 .param settle_end={release + 32 * period}
 .param tstop={settle_end + 32 * period}
 
+.csparam tstop={tstop}
 .option method=gear reltol=1e-3
 .save v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vsupply) i(vrefp_source) i(vrefn_source) i(vvcm_source) v(par_period)
 .tran 20p {tstop} 0 0.5n
@@ -14,6 +15,10 @@ set num_threads=1
 run
 let period = v(par_period)[0]
 let stop = time[length(time) - 1]
+if stop < 0.999 * tstop
+  echo "error: the transient ended at $&stop s, before its stop time"
+  quit 1
+end
 let start = stop - 32 * period
 meas tran supply_current avg i(vsupply) from=$&start to=$&stop
 meas tran refp_current avg i(vrefp_source) from=$&start to=$&stop

@@ -4,6 +4,7 @@ inis-dual startup: 1 us supply ramp with the clock running, 64 cycles after
 .param clock_start=0 reset_cycles={ramp / period}
 .param tstop={ramp + 64 * period}
 
+.csparam tstop={tstop}
 .option method=gear reltol=1e-3
 .save v(vcm) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(par_period)
 .tran 20p {tstop} 0 0.5n
@@ -13,6 +14,10 @@ set num_threads=1
 run
 let period = v(par_period)[0]
 let stop = time[length(time) - 1]
+if stop < 0.999 * tstop
+  echo "error: the transient ended at $&stop s, before its stop time"
+  quit 1
+end
 let start = stop - period
 let cm1_wave = (v(xcore.x1p) + v(xcore.x1n)) / 2 - v(vcm)
 let cm2_wave = (v(xcore.x2p) + v(xcore.x2n)) / 2 - v(vcm)

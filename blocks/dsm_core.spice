@@ -3,12 +3,18 @@
 .subckt dsm_core vinp vinn vrefp vrefn vcm iref clk narrow rst qa qb vdd vss
 
 * reference decoupling, 10 pF on each line
-xdecap_p1 vrefp vss cap_cmim w=58u l=58u    $ 5 pF, with its twin 10 pF, 50 ohm sources settle in 0.55 ns
-xdecap_p2 vrefp vss cap_cmim w=58u l=58u    $ twin of xdecap_p1
-xdecap_n1 vrefn vss cap_cmim w=58u l=58u    $ as xdecap_p1
-xdecap_n2 vrefn vss cap_cmim w=58u l=58u    $ twin of xdecap_n1
-xdecap_c1 vcm vss cap_cmim w=58u l=58u      $ as xdecap_p1
-xdecap_c2 vcm vss cap_cmim w=58u l=58u      $ twin of xdecap_c1
+xdecap_p1 vrefp_decap vss cap_cmim w=58u l=58u    $ 5 pF, with its twin 10 pF, 50 ohm sources settle in 0.55 ns
+xdecap_p2 vrefp_decap vss cap_cmim w=58u l=58u    $ twin of xdecap_p1
+xdecap_n1 vrefn_decap vss cap_cmim w=58u l=58u    $ as xdecap_p1
+xdecap_n2 vrefn_decap vss cap_cmim w=58u l=58u    $ twin of xdecap_n1
+xdecap_c1 vcm_decap vss cap_cmim w=58u l=58u      $ as xdecap_p1
+xdecap_c2 vcm_decap vss cap_cmim w=58u l=58u      $ twin of xdecap_c1
+
+* Each decoupling array sits behind an estimated 2 ohm of routing. Without it the 55 mohm MIM
+* series resistance makes the reference node too stiff for ngspice's Newton steps at the phi2 edges.
+rwire_vrefp vrefp vrefp_decap 2
+rwire_vrefn vrefn vrefn_decap 2
+rwire_vcm vcm vcm_decap 2
 
 * clock and bias
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd vss clock_gen

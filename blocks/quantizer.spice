@@ -28,16 +28,27 @@ xx2_pp bot_x2_p phi2 x2p vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.6
 xx2_nn bot_x2_n phi2b x2n vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xx2_pn
 xx2_np bot_x2_n phi2 x2n vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xx2_pp
 
-* bottom-plate reset on phi2
+* reset window, phi2 and phi2e both high
+* The vrefp resets and the signal switches share a node, and the signal switches open on phi2 and close on
+* phi2b. The window from the rise of phi2 to the fall of phi2e keeps the two apart at both edges, so no
+* edge ever joins u, x1, x2 or vrefn to vrefp.
+xwindow_na reset_b phi2 window_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 into six pmos gates, about 35 fF, 70 ps (tables/delay tt)
+xwindow_nb window_mid phi2e vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 stack
+xwindow_pa reset_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 pull-up
+xwindow_pb reset_b phi2e vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 pull-up
+xwindow_inv_n reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inv1 into two 1 um gates
+xwindow_inv_p reset reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv1
+
+* bottom-plate reset in the reset window
 * Every plate and both sums are reset to vrefp through pmos switches. Near vcm an nmos at 1.08 V is nearly off,
 * and a short between the p and n plates left them floating apart by up to 0.2 V at slow_cold, which carried one
 * cycle's sum into the next. From vrefp the sums settle about 0.2 V lower in phi1, so the preamplifier stays on.
-xu_rp bot_u_p phi2b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ worst 3.4 kohm at vrefp, tau 0.3 ns on two Cu
-xu_rn bot_u_n phi2b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xu_rp
-xx1_rp bot_x1_p phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.7 ns on two C1
-xx1_rn bot_x1_n phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx1_rp
-xx2_rp bot_x2_p phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.6 ns on two C2
-xx2_rn bot_x2_n phi2b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx2_rp
+xu_rp bot_u_p reset_b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ worst 3.4 kohm at vrefp, tau 0.3 ns on two Cu
+xu_rn bot_u_n reset_b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xu_rp
+xx1_rp bot_x1_p reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.7 ns on two C1
+xx1_rn bot_x1_n reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx1_rp
+xx2_rp bot_x2_p reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.6 ns on two C2
+xx2_rn bot_x2_n reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx2_rp
 
 * shared capacitors, top plate on the sum nodes
 * cap_cmim has no fringe term worth counting, so the weights follow the areas exactly (32.7, 130.9, 109.1 um2).
@@ -58,13 +69,13 @@ xc2_bn sum_b_n bot_x2_n cap_cmim w=10.44u l=10.45u $ C2 164 fF
 * One Cth plate of each pair stays on vrefn and the other steps from vrefn to vrefp, which gives the same
 * 0.5 V differential step as two opposite plates and needs no switch near vcm.
 xth_a_up th_a_n phi2 vrefp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ passes vrefp, worst 2.2 kohm on 25 fF
-xth_a_down th_a_n phi2 vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vrefn, worst 3 kohm on 25 fF
+xth_a_down th_a_n reset vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vrefn, worst 3 kohm on 25 fF
 xcth_ap sum_a_p vrefn cap_cmim w=5u l=3.27u $ Cth 24.5 fF, half of Cu
 xcth_an sum_a_n th_a_n cap_cmim w=5u l=3.27u $ Cth 24.5 fF
 
 * threshold -0.5 for comparator B
 xth_b_up th_b_p phi2 vrefp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xth_a_up
-xth_b_down th_b_p phi2 vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xth_a_down
+xth_b_down th_b_p reset vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xth_a_down
 xcth_bp sum_b_p th_b_p cap_cmim w=5u l=3.27u $ Cth 24.5 fF
 xcth_bn sum_b_n vrefn cap_cmim w=5u l=3.27u $ Cth 24.5 fF
 

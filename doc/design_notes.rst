@@ -141,9 +141,26 @@ Comparator delay bench voided by a failed measure
    that stays low failed. The delay is now taken on the sum of the two
    return-to-zero lines, which are both low until the latch resolves.
 
-Modulator run stopped with "timestep too small"
-   One narrow-mode run of the whole modulator at tt stopped at 9.1 us with
-   "Timestep too small, trouble with node vrefp", with the maximum step at
-   a 32nd of the clock period. The runs now use a 0.5 ns maximum step and
-   the option rshunt = 1e12 (1 Tohm from every node to ground), and the
-   same case then completes.
+Modulator runs stopped with "timestep too small"
+   Runs of the whole modulator stopped with "Timestep too small, trouble
+   with node vrefp" in about one run in four, at tt and at both slow
+   corners, always within 2 ns of a clock edge. Three things were changed.
+   The options abstol = 1e-10 and vntol = 1e-5 (100 pA and 10 uV, far
+   below anything the benches measure) and rshunt = 1e12 let a slow_hot
+   case that stopped at 142 ns complete, in 59 s of CPU for 17 cycles
+   (reltol = 1e-4 also completes it but takes 125 s; rshunt or maxord = 2
+   alone do not). The feedforward plate resets of the quantizer no longer
+   share an edge with the signal switches (see below). A narrow-mode case at
+   tt still stopped at 8.44 us, at the same instant with itl4 = 100, and
+   completed once each 10 pF decoupling array was put behind an estimated
+   2 ohm of routing, which keeps the stiff 55 mohm MIM series resistance off
+   the reference node that the switches load.
+
+Plate resets overlapped the signal switches
+   The vrefp resets of the feedforward bottom plates turned on at the same
+   edge at which the signal switches turned off, and the two Cth switches
+   (PMOS to vrefp, NMOS to vrefn, both gated by phi2) formed an inverter
+   between the references. For the length of each edge x1, x2, u and vrefn
+   were joined to vrefp. The resets now run in a window from the rise of phi2
+   to the fall of phi2e (one NAND and one inverter), which opens after the
+   signal switches and closes before them.

@@ -67,8 +67,9 @@ run that covers it now. A run named "pending" is on the list that CI prints
      - Two return-to-zero lines per half, both low until the StrongARM
        resolves, ANDed with phi2 at the DAC drivers. The SR latch serves
        only the digital output.
-     - Review bench ``comparator_delay`` (1 mV and 0.1 mV at slow_cold) and
-       the agreement rows.
+     - Review bench ``comparator_delay`` (1 mV and 0.1 mV at slow_cold,
+       timed from the strobe to the decision line, ahead of the NAND and
+       inverter of the DAC driver) and the agreement rows.
    * - 6
      - The zero level is off by half the Cs1 half mismatch, which costs the
        narrow figure 1 to 5 dB at 1 to 3 sigma.
