@@ -3,7 +3,8 @@ inis-dual agreement: 128 decisions from reset at a DC input, transistor-level co
 .param narrow=0 dc_input=0
 .param tstop={release + 129.5 * period}
 
-.option method=gear reltol=1e-3
+.csparam tstop={tstop}
+.option method=trap reltol=1e-3
 .save v(qa) v(qb) v(vdd) v(par_period) v(par_first) v(par_dc)
 .tran 20p {tstop} 0 0.5n
 

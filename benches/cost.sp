@@ -3,7 +3,8 @@ inis-dual cost: CPU seconds per clock cycle of dsm_core, 16 wide-mode cycles
 .param narrow=0 amplitude={10**(-6/20)} tone={7 / (512 * period)}
 .param tstop={clock_start + 16 * period}
 
-.option method=gear reltol=1e-3
+.csparam tstop={tstop}
+.option method=trap reltol=1e-3
 .save v(qa) v(qb)
 .tran 20p {tstop} 0 0.5n
 

@@ -93,7 +93,7 @@ itest_cmp 0 x1p dc 0 ac 0
 itest_cmn 0 x1n dc 0 ac 0
 itest_cmfb 0 xint1.xota.cmfb dc 0 ac 0
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(x1p) v(x1n) v(xint1.sum_p) v(xint1.sum_n) v(xint1.xota.cmfb)
 
 .control

@@ -93,7 +93,7 @@ itest_cmp 0 x2p dc 0 ac 0
 itest_cmn 0 x2n dc 0 ac 0
 itest_cmfb 0 xint2.xota.cmfb dc 0 ac 0
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(x2p) v(x2n) v(xint2.sum_p) v(xint2.sum_n) v(xint2.xota.cmfb)
 
 .control

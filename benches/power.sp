@@ -6,7 +6,7 @@ inis-dual power: supply power over 32 cycles after 32 to settle, -6 dBFS tone
 .param tstop={settle_end + 32 * period}
 
 .csparam tstop={tstop}
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vsupply) i(vrefp_source) i(vrefn_source) i(vvcm_source) v(par_period)
 .tran 20p {tstop} 0 0.5n
 

@@ -83,7 +83,7 @@ cwire_vbnc vbnc 0 20f
 * half supply for the edge measures
 vhalf half 0 {dvdd / 2}
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(phi2) v(half) v(da_n) v(db_n)
 .tran 20p {tstop} 0 50p
 

@@ -5,7 +5,8 @@ inis-dual sine: wide mode, -6 dBFS tone at bin 7 of 512, transistor-level core
 .param tone={7 / (512 * period)}
 .param tstop={release + (warmup + record + 1.5) * period}
 
-.option method=gear reltol=1e-3
+.csparam tstop={tstop}
+.option method=trap reltol=1e-3
 .save v(qa) v(qb) v(vdd) v(par_period) v(par_first)
 .tran 20p {tstop} 0 0.5n
 

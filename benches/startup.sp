@@ -5,7 +5,7 @@ inis-dual startup: 1 us supply ramp with the clock running, 64 cycles after
 .param tstop={ramp + 64 * period}
 
 .csparam tstop={tstop}
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save v(vcm) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(par_period)
 .tran 20p {tstop} 0 0.5n
 

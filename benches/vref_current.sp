@@ -76,7 +76,7 @@ cwire_db_n db_n 0 10f
 
 vhalf half 0 {dvdd / 2}
 
-.option method=gear reltol=1e-3
+.option method=trap reltol=1e-3
 .save i(vsense_refp) v(phi2) v(half)
 .tran 20p {tstop} 0 50p
 

@@ -10,8 +10,7 @@ xdecap_n2 vrefn_decap vss cap_cmim w=58u l=58u    $ twin of xdecap_n1
 xdecap_c1 vcm_decap vss cap_cmim w=58u l=58u      $ as xdecap_p1
 xdecap_c2 vcm_decap vss cap_cmim w=58u l=58u      $ twin of xdecap_c1
 
-* Each decoupling array sits behind an estimated 2 ohm of routing. Without it the 55 mohm MIM
-* series resistance makes the reference node too stiff for ngspice's Newton steps at the phi2 edges.
+* routing to the decoupling arrays, estimated
 rwire_vrefp vrefp vrefp_decap 2
 rwire_vrefn vrefn vrefn_decap 2
 rwire_vcm vcm vcm_decap 2

@@ -142,19 +142,23 @@ Comparator delay bench voided by a failed measure
    return-to-zero lines, which are both low until the latch resolves.
 
 Modulator runs stopped with "timestep too small"
-   Runs of the whole modulator stopped with "Timestep too small, trouble
-   with node vrefp" in about one run in four, at tt and at both slow
-   corners, always within 2 ns of a clock edge. Three things were changed.
-   The options abstol = 1e-10 and vntol = 1e-5 (100 pA and 10 uV, far
-   below anything the benches measure) and rshunt = 1e12 let a slow_hot
-   case that stopped at 142 ns complete, in 59 s of CPU for 17 cycles
-   (reltol = 1e-4 also completes it but takes 125 s; rshunt or maxord = 2
-   alone do not). The feedforward plate resets of the quantizer no longer
-   share an edge with the signal switches (see below). A narrow-mode case at
-   tt still stopped at 8.44 us, at the same instant with itl4 = 100, and
-   completed once each 10 pF decoupling array was put behind an estimated
-   2 ohm of routing, which keeps the stiff 55 mohm MIM series resistance off
-   the reference node that the switches load.
+   With Gear integration, runs of the whole modulator stopped with
+   "Timestep too small, trouble with node vrefp" in 10 of 24 DC runs over
+   the four corners. Every stop fell at the rising edge of phi1 (1.2 ns
+   after the clock edge at fast_cold, 1.7 ns at tt, 2.6 ns at the slow
+   corners), where the four bootstrapped switches regenerate at once, and a
+   given case stopped at the same instant each time it was run. vrefp is
+   only the first node that ngspice names, since it heads the node list.
+   The runs now use trapezoidal integration with abstol = 1e-10, vntol =
+   1e-5 and rshunt = 1e12 (100 pA, 10 uV and 1 Tohm, far below anything the
+   benches measure). The four stopped cases that were run again with
+   trapezoidal integration went past their stopping points, and the tt
+   case that stopped at 1.81 us also completed with reltol = 1e-4, with
+   gmin = 1e-10, or with looser abstol and vntol, so the stops come from one
+   numerically hard edge and not from the circuit. Rerunning a stopped
+   transient inside the deck does not help, because the first attempt's
+   error voids the run. The 2 ohm of estimated routing in front of each
+   decoupling array was added while this was being chased and stays.
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same

@@ -35,36 +35,33 @@ delays the DAC connection and never applies the previous level.
 
 ## Results
 
-Figures from the transistor-level schematic (no layout extracted yet), run
-with `signoff sim signoff/inis_dual.toml BENCH --corner tt` on 2026-12-20.
-The SNDR rows of the specification come from the behavioural model, which is
+Every figure below comes from the transistor-level schematic (no layout is
+extracted yet), from runs of `signoff/inis_dual.toml` on 2026-12-20. The
+SNDR rows of the specification come from the behavioural model, which is
 not built yet, so they have no figure.
 
-| Row | Limit | Figure | Corner | Source |
-|---|---|---|---|---|
-| transistor_sndr, wide mode, 512 cycles at -6 dBFS | >= 40 dB | 47.4 dB | tt | schematic, bench sine |
-| transistor_dc_tracking, +0.25 FS, wide | <= 2 % | 0.78 % | tt | schematic, bench agreement |
-| transistor_dc_tracking, -0.25 FS, narrow | <= 2 % | 0.00 % | tt | schematic, bench agreement |
-| int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.0002 % | tt | schematic, bench settling |
-| ota1_dc_gain | >= 55 dB | 61.4 dB | tt | schematic, bench ota1_loop |
-| ota1_phase_margin / cm_phase_margin | >= 60 / 45 deg | 92.2 / 140.6 deg | tt | schematic, bench ota1_loop |
-| ota2_phase_margin / cm_phase_margin | >= 60 / 45 deg | 90.3 / 103.6 deg | tt | schematic, bench ota2_loop |
-| wide_power | <= 2.5 mW | 1.89 mW | tt | schematic, bench power |
-| narrow_power | <= 1.2 mW | 0.79 mW | tt | schematic, bench power |
-| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 4.0 mV | tt | schematic, bench startup |
-| wide_peak_sndr, narrow_sndr and their mismatch rows | >= 48 / 72 dB | not built | | model |
+RESULTS_TABLE
 
 Supply power is taken from VDD alone. The 50 ohm reference sources deliver a
 further 6 uW (wide) and 2.4 uW (narrow), which the power bench prints as
 reference_uw.
 
-Every row at every corner, as the last CI run judged it, is in
-`build/signoff/inis_dual/report.json` after `make test`. Rows still open are
-listed in `signoff/pending`, which CI prints.
+Rows still open are listed in `signoff/pending`, which CI prints, and
+`make test` leaves every row at every corner in
+`build/signoff/inis_dual/report.json`.
 
-Simulation cost: the whole modulator (283 MOS) takes 3.0 s of CPU a clock
-cycle at tt over 16 wide-mode cycles from power-up (bench cost, 2026-12-20),
-and 2.1 s a cycle over the 533 cycles of the sine bench.
+Outside the rows, the comparator resolves in 0.79 ns at 1 mV and 0.99 ns at
+0.1 mV on the feedforward sum at slow_cold (bench comparator_delay), and
+VREFP supplies 39.8 uA on average during phi2 at v = 0 and tt (bench
+vref_current), which is the charge of the two half DACs alone.
+
+Simulation cost: the whole modulator (302 MOS) takes 2.4 s of CPU a clock
+cycle at tt over 16 wide-mode cycles from power-up (bench cost, 2026-12-20,
+idle machine), and 3.1 s a cycle over the 533 cycles of the sine bench.
+The runs use trapezoidal integration with abstol = 1e-10, vntol = 1e-5 and
+rshunt = 1e12, set in `signoff/inis_dual.toml`; Gear integration stopped
+with "timestep too small" at the phi1 edge in 10 of 24 DC runs (see the
+design notes).
 
 ## Tools
 
