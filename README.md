@@ -40,7 +40,27 @@ extracted yet), from runs of `signoff/inis_dual.toml` on 2026-12-20. The
 SNDR rows of the specification come from the behavioural model, which is
 not built yet, so they have no figure.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure (corner) | Every corner | Source |
+|---|---|---|---|---|
+| transistor_sndr, wide mode, 512 cycles at -6 dBFS | >= 40 dB | 51.9 dB (tt) | tt only | schematic, bench sine |
+| transistor_dc_tracking, 128 decisions from reset | <= 2 % | 0.78 % (fast_cold, narrow, +/-0.25 FS) | 22 of 24 runs; 0.00 % in all six at tt; two runs stop in ngspice (pending) | schematic, bench agreement |
+| int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.091 % (slow_cold) | tt 0.0008, slow_hot 0.0007, fast_cold 0.0014 % | schematic, bench settling |
+| ota1_dc_gain | >= 55 dB | 56.7 dB (slow_hot) | tt 61.5, slow_cold 61.4, fast_cold 60.7 dB | schematic, bench ota1_loop |
+| ota1_phase_margin | >= 60 deg | 90.7 deg (fast_cold) | 92.0 to 94.4 deg elsewhere | schematic, bench ota1_loop |
+| ota1_cm_phase_margin | >= 45 deg | 134.8 deg (slow_cold) | 140.5 to 153.1 deg elsewhere | schematic, bench ota1_loop |
+| ota2_phase_margin | >= 60 deg | 87.5 deg (fast_cold) | 90.3 to 92.0 deg elsewhere | schematic, bench ota2_loop |
+| ota2_cm_phase_margin | >= 45 deg | 101.2 deg (slow_cold) | 102.6 to 109.0 deg elsewhere | schematic, bench ota2_loop |
+| wide_power | <= 2.5 mW | 1.91 mW (tt) | tt only | schematic, bench power |
+| narrow_power | <= 1.2 mW | 0.82 mW (tt) | tt only | schematic, bench power |
+| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 33.1 mV (fast_cold, OTA2) | tt 16.9, slow_hot 10.3, slow_cold 1.7 mV | schematic, bench startup |
+| wide_peak_sndr, narrow_sndr and their mismatch and stretch rows | >= 48 / 72 dB | no figure | the model is not built | model |
+| model_agreement | <= 2 % | no figure | the model is not built | model |
+
+These figures come from `make test` on a fresh clone at 19:53 on 2026-12-20
+(`signoff run signoff/inis_dual.toml`). Its one failure outside the pending list was the DC tracking
+row, which is now listed. OTA1's loop crosses over at 166 MHz at slow_hot
+and 252 to 343 MHz elsewhere, which at a feedback factor of 0.6 puts its
+GBW at 275 MHz or more.
 
 Supply power is taken from VDD alone. The 50 ohm reference sources deliver a
 further 6 uW (wide) and 2.4 uW (narrow), which the power bench prints as
@@ -57,7 +77,9 @@ vref_current), which is the charge of the two half DACs alone.
 
 Simulation cost: the whole modulator (302 MOS) takes 2.4 s of CPU a clock
 cycle at tt over 16 wide-mode cycles from power-up (bench cost, 2026-12-20,
-idle machine), and 3.1 s a cycle over the 533 cycles of the sine bench.
+idle machine), and 2.3 s a cycle over the 533 cycles of the sine bench
+(1235 s, the longest run of CI). A whole `signoff run` takes about 26
+minutes on 8 cores.
 The runs use trapezoidal integration with abstol = 1e-10, vntol = 1e-5 and
 rshunt = 1e12, set in `signoff/inis_dual.toml`; Gear integration stopped
 with "timestep too small" at the phi1 edge in 10 of 24 DC runs (see the
