@@ -24,14 +24,16 @@ supply range is 1.08 to 1.32 V and the temperature range -40 to 125 C.
                |                  ^ da, db (RZ)           ^ Cg (wide only) <-------------------------+
                +--TG--> Cu ------------------- C1 (x1) ----------------------- C2 (x2) --+--> two passive sums (+Cth, -Cth)
                                                                                          v
- CLK --> clock_gen --> phi1, phi1e, phi2, phi2e, strobe         comparator A (+0.5)   comparator B (-0.5)
+ CLK --> clock_gen --> phi1, phi1e, phi2, phi2e, strobe    preamp, comparator A (+0.5)  preamp, comparator B (-0.5)
  IREF, NARROW --> bias_gen --> vbp, vbpc, vbn, vbnc               | da_p/da_n            | db_p/db_n
                                                                   +--> SR latch --> QA   +--> SR latch --> QB
 ```
 
-The output code is v = QA + QB - 1. Each comparator drives one half of the
-first sampling capacitor through two return-to-zero lines, so a late decision
-delays the DAC connection and never applies the previous level.
+The output code is v = QA + QB - 1. Each sum drives an always-on
+preamplifier, so the StrongARM's kickback never reaches the floating sum
+nodes. Each comparator drives one half of the first sampling capacitor
+through two return-to-zero lines, so a late decision delays the DAC
+connection and never applies the previous level.
 
 ## Results
 
