@@ -58,9 +58,11 @@ not built yet, so they have no figure.
 | wide_peak_sndr, narrow_sndr and their mismatch and stretch rows | >= 48 / 72 dB | no figure | the model is not built | model |
 | model_agreement | <= 2 % | no figure | the model is not built | model |
 
-These figures come from `make test` on a fresh clone at 19:53 on 2026-12-20
-(`signoff run signoff/inis_dual.toml`). Its one failure outside the pending list was the DC tracking
-row, which is now listed. OTA1's loop crosses over at 166 MHz at slow_hot
+These figures come from `make test` on a fresh clone, run at 19:53 and
+again at 20:23 on 2026-12-20 (`signoff run signoff/inis_dual.toml`), which
+gave the same figures. The first run's one failure outside the pending list
+was the DC tracking row, which is now listed, and the second ended SIGNOFF
+OPEN. OTA1's loop crosses over at 166 MHz at slow_hot
 and 252 to 343 MHz elsewhere, which at a feedback factor of 0.6 puts its
 GBW at 275 MHz or more.
 
@@ -79,9 +81,9 @@ vref_current), which is the charge of the two half DACs alone.
 
 Simulation cost: the whole modulator (302 MOS) takes 2.4 s of CPU a clock
 cycle at tt over 16 wide-mode cycles from power-up (bench cost, 2026-12-20,
-idle machine), and 2.3 s a cycle over the 533 cycles of the sine bench
-(1235 s, the longest run of CI). A whole `signoff run` takes about 26
-minutes on 8 cores.
+idle machine), and 1.8 to 2.3 s a cycle over the 533 cycles of the sine
+bench (985 s and 1235 s of CPU in the two runs above, the longest run of
+CI). A whole `signoff run` takes 21 to 26 minutes on 8 cores.
 The runs use trapezoidal integration with abstol = 1e-10, vntol = 1e-5 and
 rshunt = 1e12, set in `signoff/inis_dual.toml`; Gear integration stopped
 with "timestep too small" at the phi1 edge in 10 of 24 DC runs (see the
