@@ -116,19 +116,19 @@ xqa_n1 qa da_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2
 xqa_n2 qa qa_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2
 xqa_p1 qa_mid da_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stacked pull-up, 3 um each for about 150 ps into 20 fF (tables/delay tt)
 xqa_p2 qa qa_hold qa_mid vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ stacked pull-up
-xqah_n1 qa_hold da_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
-xqah_n2 qa_hold qa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
-xqah_p1 qa_hold_mid da_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
-xqah_p2 qa_hold qa qa_hold_mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
+xqah_n1 qa_hold da_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding side, loads only the qa gate pair, minimum width
+xqah_n2 qa_hold qa vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding side, loads only the qa gate pair, minimum width
+xqah_p1 qa_hold_mid da_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holding-side pull-up, one small gate to drive
+xqah_p2 qa_hold qa qa_hold_mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holding-side pull-up, one small gate to drive
 
 xqb_n1 qb db_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xqa_n1
 xqb_n2 qb qb_hold vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xqa_n2
 xqb_p1 qb_mid db_n vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xqa_p1
 xqb_p2 qb qb_hold qb_mid vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xqa_p2
-xqbh_n1 qb_hold db_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
-xqbh_n2 qb_hold qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ internal node, minimum
-xqbh_p1 qb_hold_mid db_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
-xqbh_p2 qb_hold qb qb_hold_mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ internal node
+xqbh_n1 qb_hold db_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding side, loads only the qb gate pair, minimum width
+xqbh_n2 qb_hold qb vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding side, loads only the qb gate pair, minimum width
+xqbh_p1 qb_hold_mid db_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holding-side pull-up, one small gate to drive
+xqbh_p2 qb_hold qb qb_hold_mid vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ holding-side pull-up, one small gate to drive
 
 * wire
 cw_sum_a_p sum_a_p vss 5f

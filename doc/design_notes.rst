@@ -141,24 +141,28 @@ Comparator delay bench voided by a failed measure
    that stays low failed. The delay is now taken on the sum of the two
    return-to-zero lines, which are both low until the latch resolves.
 
-Modulator runs stopped with "timestep too small"
+Modulator runs stopped with "timestep too small" (still open)
    With Gear integration, runs of the whole modulator stopped with
    "Timestep too small, trouble with node vrefp" in 10 of 24 DC runs over
-   the four corners. Every stop fell at the rising edge of phi1 (1.2 ns
-   after the clock edge at fast_cold, 1.7 ns at tt, 2.6 ns at the slow
-   corners), where the four bootstrapped switches regenerate at once, and a
-   given case stopped at the same instant each time it was run. vrefp is
-   only the first node that ngspice names, since it heads the node list.
+   the four corners. Every one of those stops fell on the rising edge of
+   phi1 (1.2 ns after the clock edge at fast_cold, 1.7 ns at tt, 2.4 to
+   2.6 ns at the slow corners), and a given case stopped at the same instant
+   each time it was run. In the saved waveforms of the tt case, phi1 was
+   halfway up and the bootstrapped switches were starting to turn on; vrefp
+   itself moved by less than 1 mV. The cause inside ngspice was not found.
+   The tt case also completed with reltol = 1e-4, with gmin = 1e-10, with
+   looser abstol and vntol, or with trapezoidal integration, while itl4 =
+   100 and maxord = 2 did not help.
    The runs now use trapezoidal integration with abstol = 1e-10, vntol =
    1e-5 and rshunt = 1e12 (100 pA, 10 uV and 1 Tohm, far below anything the
-   benches measure). The four stopped cases that were run again with
-   trapezoidal integration went past their stopping points, and the tt
-   case that stopped at 1.81 us also completed with reltol = 1e-4, with
-   gmin = 1e-10, or with looser abstol and vntol, so the stops come from one
-   numerically hard edge and not from the circuit. Rerunning a stopped
-   transient inside the deck does not help, because the first attempt's
-   error voids the run. The 2 ohm of estimated routing in front of each
-   decoupling array was added while this was being chased and stays.
+   benches measure). All four Gear stops of the last comparison completed
+   that way, but two other DC runs still stop: slow_hot dc_input = 0.25 in
+   the wide mode at 142 ns (rising edge of phi2) and slow_cold dc_input =
+   0.25 in the narrow mode at 1.64 us (rising edge of phi1). Those two stay
+   on the pending list. Rerunning a stopped transient inside the deck does
+   not help, because the first attempt's error voids the run. The 2 ohm of
+   estimated routing in front of each decoupling array was added while this
+   was being chased and stays.
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same

@@ -75,9 +75,9 @@ Rows still open are listed in `signoff/pending`, which CI prints, and
 `build/signoff/inis_dual/report.json`.
 
 Outside the rows, the comparator resolves in 0.79 ns at 1 mV and 0.99 ns at
-0.1 mV on the feedforward sum at slow_cold (bench comparator_delay), and
-VREFP supplies 39.8 uA on average during phi2 at v = 0 and tt (bench
-vref_current), which is the charge of the two half DACs alone.
+0.1 mV on the feedforward sum at slow_cold (bench comparator_delay run by
+`signoff sim` as `make review` does, schematic, 2026-12-20), and VREFP supplies 39.8 uA on average during phi2 at v = 0 and tt (bench
+vref_current, same run), which is the charge of the two half DACs alone.
 
 Simulation cost: the whole modulator (302 MOS) takes 2.4 s of CPU a clock
 cycle at tt over 16 wide-mode cycles from power-up (bench cost, 2026-12-20,
