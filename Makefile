@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget sim cost test pytest signoff review clean
+.PHONY: all venv tables budget sim cost test pytest signoff review crossings mismatch clean
 
 all: test
 
@@ -48,6 +48,15 @@ test: pytest signoff
 review: venv
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
+
+# Crossings of the supply, temperature and passive ranges, outside CI
+crossings: venv
+	signoff run crossings/crossings.toml
+
+# Capacitor ratios over 30 mismatch samples, then the sine bench over three
+mismatch: venv
+	signoff sim signoff/inis_dual.toml cap_ratio --corner tt --samples 30 --out build/mismatch/cap_ratio
+	signoff sim signoff/inis_dual.toml sine --corner tt --samples 3 --out build/mismatch/sine
 
 clean:
 	rm -rf build spec

@@ -56,8 +56,10 @@ run that covers it now. A run named "pending" is on the list that CI prints
        u(n) - v(n-1) into the sum.
      - blocks
      - Each half has its own bottom-plate node and its own bootstrapped
-       switch (four in all). Cu has its own plain switch and is reset to
-       VCM.
+       switch (four in all). Cu has its own plain switch. Like every
+       feedforward plate it is reset to VREFP in the reset window of phi2,
+       because an NMOS reset near VCM does not conduct at slow_cold (see
+       the design notes).
      - Benches ``sine`` and ``agreement``, and the review bench
        ``vref_current`` (v = 0, reference current during phi2).
    * - 5
