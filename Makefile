@@ -3,10 +3,12 @@
 PYTHON_HOST ?= python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
+# Python with the klayout module, for the layout script
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget sim cost test pytest signoff review clean
+.PHONY: all venv tables budget layout sim cost test pytest signoff review clean
 
 all: test
 
@@ -25,19 +27,23 @@ tables: venv
 budget: venv
 	$(PYTHON) -m inis_dual.budget
 
+# integrator1 layout: build/gds/integrator1.gds, and doc/integrator1_layout.png, which is generated
+layout:
+	$(KLAYOUT_PYTHON) layout/integrator1.py --png
+
 # Transistor-level modulator at tt: 512-cycle sine, then the DC runs
-sim: venv
+sim: venv layout
 	signoff sim signoff/inis_dual.toml sine --corner tt
 	signoff sim signoff/inis_dual.toml agreement --corner tt
 
 # CPU seconds per clock cycle of dsm_core, 16 cycles at tt
-cost: venv
+cost: venv layout
 	signoff sim signoff/inis_dual.toml cost --corner tt
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -45,7 +51,7 @@ signoff: venv
 test: pytest signoff
 
 # Design-review runs outside the rows
-review: venv
+review: venv layout
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
 

@@ -48,6 +48,11 @@ rquant_p vcm quant_inp 50
 rquant_n vcm quant_inn 50
 
 * the loop filter and its load, as in dsm_core
+* Where these blocks are cells of the configuration, signoff drops these copies and supplies its own.
+.include $ROOT/blocks/clock_gen.spice
+.include $ROOT/blocks/bias_gen.spice
+.include $ROOT/blocks/integrator2.spice
+.include $ROOT/blocks/quantizer.spice
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
 xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc

@@ -98,17 +98,4 @@ xrst_outp outp rst_b outn vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80
 xrstb_n rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static gate drive, minimum size
 xrstb_p rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static gate drive, minimum size
 
-* wire
-cwire_sum_p sum_p vss 5f
-cwire_sum_n sum_n vss 5f
-cwire_top_p top_p vss 5f
-cwire_top_n top_n vss 5f
-cwire_vrefp vrefp vss 20f
-cwire_vrefn vrefn vss 20f
-cwire_phi1 phi1 vss 10f
-cwire_phi1b phi1b vss 10f
-cwire_phi1e phi1e vss 10f
-cwire_phi2 phi2 vss 10f
-cwire_phi2b phi2b vss 5f
-
 .ends integrator1

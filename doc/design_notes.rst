@@ -172,3 +172,31 @@ Plate resets overlapped the signal switches
    were joined to vrefp. The resets now run in a window from the rise of phi2
    to the fall of phi2e (one NAND and one inverter), which opens after the
    signal switches and closes before them.
+
+Layout of integrator1
+---------------------
+
+Bootstrap gates loaded by their own wiring
+   The first drawing spread each bootstrapped switch over the NMOS row, the
+   PMOS row and the capacitor row, so its gate, boot_top and boot_bottom
+   nets ran through the metal 4 columns. The gate net carried 144 fF of
+   wiring against the 152 fF boot capacitor, the switches hardly turned on
+   at the slow corners, and in the settling bench x1 moved by 15 mV where it
+   should have moved by 0.25 V (slow_cold, extracted). Each switch is now a
+   cluster of its own NMOS, PMOS and boot_top well under its own capacitor,
+   whose plates both reach down into the cluster's channel. The gate net now
+   carries about 18 fF.
+
+Wiring on the OTA1 nodes
+   With every track at minimum spacing, the extraction put 198 fF between
+   outp and outn, about 300 fF on each summing node and 420 fF on each fold
+   node, and OTA1's loop crossover at tt fell from 252 to 175 MHz. Sensitive
+   nets (outputs, summing nodes, top plates, fold nodes, CMFB node) now
+   keep 2.6 um from their neighbours, the nets with the most risers take the
+   lowest tracks, and the rows are aligned to the metal 4 columns. The
+   outputs now carry about 220 fF, the summing nodes 125 fF and the fold
+   nodes 175 fF. With these, int1_settling at slow_cold is 0.30 % on the
+   extracted netlist against 0.09 % on the schematic. The same netlist with
+   every wiring capacitor removed gives 0.086 %, and with only those on the
+   OTA1 nets removed 0.20 %, so the clock, DAC drive and plate wiring takes
+   the larger share.
