@@ -54,6 +54,7 @@ test: pytest signoff
 review: venv layout
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
+	signoff sim signoff/integrator1.toml cs1_halves --corner tt
 
 clean:
 	rm -rf build spec

@@ -189,14 +189,24 @@ Bootstrap gates loaded by their own wiring
 
 Wiring on the OTA1 nodes
    With every track at minimum spacing, the extraction put 198 fF between
-   outp and outn, about 300 fF on each summing node and 420 fF on each fold
+   outp and outn, about 320 fF on each summing node and 430 fF on each fold
    node, and OTA1's loop crossover at tt fell from 252 to 175 MHz. Sensitive
    nets (outputs, summing nodes, top plates, fold nodes, CMFB node) now
-   keep 2.6 um from their neighbours, the nets with the most risers take the
+   keep at least 2.6 um from their neighbours, the nets with the most risers take the
    lowest tracks, and the rows are aligned to the metal 4 columns. The
    outputs now carry about 220 fF, the summing nodes 125 fF and the fold
-   nodes 175 fF. With these, int1_settling at slow_cold is 0.30 % on the
-   extracted netlist against 0.09 % on the schematic. The same netlist with
-   every wiring capacitor removed gives 0.086 %, and with only those on the
-   OTA1 nets removed 0.20 %, so the clock, DAC drive and plate wiring takes
-   the larger share.
+   nodes 175 fF. With these, int1_settling at slow_cold is 0.27 % on the
+   extracted netlist against 0.09 % on the schematic. In the previous
+   version of the drawing (0.30 % there) the extracted netlist with every
+   wiring capacitor removed gave 0.086 %, and with only those on the OTA1
+   nets removed 0.20 %, so the clock, DAC drive and plate wiring takes the
+   larger share.
+
+Cs1 halves 0.23 % apart
+   In the first array both capacitor rows had their bottom plates below and
+   their top plates above, so the bottom-plate tracks of the Cs1 row ran
+   under the summing-node tabs of the Ci1 row, each half over a different
+   length. The cs1_halves bench gave a charge gain ratio A/B of 0.99767 at
+   tt, enough to cost the narrow mode about 2 dB. The Cs1 row is now
+   flipped (top plates down, bottom plates up), so its bottom-plate tracks
+   share a channel only with the Ci1 output tabs, and the ratio is 0.99981.

@@ -125,7 +125,8 @@ run that covers it now. A run named "pending" is on the list that CI prints
      - The charge gain of each half is measured on the extracted
        integrator1 to 0.01 %, and that ratio becomes the mean of the
        model's half mismatch, with the random draw added on top.
-     - Pending until the layout and the model exist.
+     - Bench ``cs1_halves`` on the extracted integrator1 (``make review``);
+       its use in the model is pending until the model exists.
 
 Checked and found to hold: the loop equations give NTF = (1 - z^-1)^2 and
 STF = 1 with delaying integrators; the feedforward weights give 1 : 4 :

@@ -37,8 +37,8 @@ connection and never applies the previous level.
 
 ## Results
 
-Every figure below comes from the transistor-level schematic (no layout is
-extracted yet), from runs of `signoff/inis_dual.toml` on 2026-12-20. The
+Every figure below comes from the transistor-level schematic, with estimated
+wire loads and before integrator1 was drawn, from runs of `signoff/inis_dual.toml` on 2026-12-20. The
 SNDR rows of the specification come from the behavioural model, which is
 not built yet, so they have no figure.
 
@@ -89,6 +89,50 @@ rshunt = 1e12, set in `signoff/inis_dual.toml`; Gear integration stopped
 with "timestep too small" at the phi1 edge in 10 of 24 DC runs (see the
 design notes).
 
+## integrator1 layout
+
+`layout/integrator1.py` draws integrator1 on the kit's PCells and writes
+`build/gds/integrator1.gds` (`make layout`, which also renders
+`doc/integrator1_layout.png`). OTA1 takes three device rows: the NMOS row with
+the fold and CMFB sinks interdigitated, the PMOS row with the tail and the
+interdigitated sources and cascodes, and the input pair in its own well on
+the tail, in common centroid (ABBA BAAB). The switches, the DAC switches with
+their drivers, and the four bootstrapped switches follow in three more rows.
+Each bootstrapped switch sits under its own capacitor, because wiring on its
+gate shares the boot charge. Ci1 and both Cs1 halves form one
+common-centroid array in a ring of dummies, and the small capacitors (boot,
+Cg pair, CMFB) form a row of their own.
+
+Every terminal rises on metal 2 into the channel above its row, where each
+net has one metal 3 track, and nets that reach more than one channel run on
+metal 4 columns at the right edge. The settling row is signed off on the
+extracted netlist in `signoff/integrator1.toml`, and `signoff/inis_dual.toml`
+simulates the same extraction wherever integrator1 appears.
+
+| Figure | Extracted layout | Schematic | Run |
+|---|---|---|---|
+| DRC, LVS | 0 errors, match | | `signoff run signoff/integrator1.toml` |
+| Area | 187,951 um2 (404 x 465 um) | | same run |
+| Wiring capacitance | 3.45 pF in all | estimated loads | same run |
+| int1_settling, tt | 0.052 % | 0.0008 % | same run |
+| int1_settling, slow_hot | 0.061 % | 0.0007 % | same run |
+| int1_settling, slow_cold | 0.275 % | 0.091 % | same run |
+| int1_settling, fast_cold | 0.012 % | 0.0014 % | same run |
+| OTA1 DC gain, tt | 61.7 dB | 61.5 dB | `signoff sim signoff/inis_dual.toml ota1_loop --corner tt` |
+| OTA1 phase margin, tt | 92.3 deg | 92.0 deg | same run |
+| OTA1 CM phase margin, tt | 138.9 deg | 140.5 deg | same run |
+| OTA1 loop crossover, tt | 191 MHz | 252 MHz | same run |
+| int1_settling in the modulator configuration, tt | 0.052 % | 0.0008 % | `signoff sim signoff/inis_dual.toml settling --corner tt` |
+| Cs1 charge gain, half A / half B, tt | 0.24971 / 0.24975, ratio 0.99981 | | `signoff sim signoff/integrator1.toml cs1_halves --corner tt` |
+
+All runs are from 2026-12-20. The schematic column is the README's earlier
+figure with estimated wire loads. The longest simulation of the integrator1
+run is settling at slow_hot, 190 s of CPU, and the whole run takes 7 minutes
+on two cores. The extracted outputs carry about 220 fF of wiring and the
+summing nodes about 125 fF, and the slow_cold error is three times the
+schematic one (see the design notes). The Cs1 ratio becomes the mean half
+mismatch of the behavioural model once that exists.
+
 ## Tools
 
 The project needs ngspice 45 with the OSDI PSP models of the IHP SG13G2 kit
@@ -105,7 +149,8 @@ make sim      # transistor-level modulator at tt: 512-cycle sine, then the DC tr
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
-Both create the Python environment in `.venv` (pinned numpy, scipy,
+`make layout` runs the layout script with `$PYTHON_EXE` (a Python with the
+klayout module). Both create the Python environment in `.venv` (pinned numpy, scipy,
 matplotlib and pytest) on first use. Other targets: `make tables` rebuilds
 the gm/ID and gate-delay tables, `make budget` prints the noise and OTA
 budget with the ideal-loop figures, `make cost` runs the cost bench and
@@ -120,5 +165,6 @@ budget with the ideal-loop figures, `make cost` runs the cost bench and
 | `inis_dual/` | budget, ideal loop and the measurements that the benches' post scripts run |
 | `tables/` | gm/ID and gate-delay tables with the decks and scripts that generate them |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the integrator1 layout script |
 | `tests/` | pytest cases, and the planted faults under `tests/faults/` |
-| `doc/` | design review table and design notes |
+| `doc/` | design review table, design notes and the generated layout picture |
