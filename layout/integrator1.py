@@ -298,7 +298,8 @@ class Channel:
 
     def __init__(self, y):
         self.y = y
-        self.drops = []   # (x, y, net, kind): kind m1 (metal 2 riser), m5 (bottom plate tab), tm1 (top plate tab)
+        # (x, y, net, kind), kind m1 (metal 2 riser), m5 or m5_up (bottom plate tab), tm1 or tm1_down (top plate tab)
+        self.drops = []
         self.tracks = {}
 
     def assign(self):
@@ -316,8 +317,7 @@ class Channel:
 
 
 def build(widths=None):
-    """Draw everything. Given the row widths of a first pass, rows are aligned to the right,
-    next to the metal 4 columns, which shortens every track."""
+    """Draws everything. Given the widths of a first pass, rows align right, next to the columns."""
     d = Drawing()
     ota = ota_devices()
     integ = integrator_devices()
@@ -512,8 +512,8 @@ def draw_routing(d, rows, channels):
             x += gap - 0.6
         columns[net] = x + width / 2
         x += width + gap
-    unused = [net for net in PORTS if net not in columns]
-    for net in unused:
+    # ports that no device uses (vbnc, phi2e) still get a labelled stub
+    for net in [net for net in PORTS if net not in columns]:
         columns[net] = x + TRACK_WIDTH / 2
         x += TRACK_WIDTH + 0.6
 
@@ -552,7 +552,6 @@ def draw_routing(d, rows, channels):
                 d.via(3, columns[net], track)
             d.box("m3", lo, track - width / 2, hi, track + width / 2)
 
-    bottom = min(ch.y for ch in channels)
     top = max(ch.top for ch in channels)
     for net, x in columns.items():
         tracks = [ch.tracks[net] for ch in channels if net in ch.tracks]
