@@ -125,7 +125,10 @@ simulates the same extraction wherever integrator1 appears.
 | int1_settling in the modulator configuration, tt | 0.052 % | 0.0008 % | `signoff sim signoff/inis_dual.toml settling --corner tt` |
 | Cs1 charge gain, half A / half B, tt | 0.24971 / 0.24975, ratio 0.99981 | | `signoff sim signoff/integrator1.toml cs1_halves --corner tt` |
 
-All runs are from 2026-12-20. The schematic column is the README's earlier
+At the other corners the extracted OTA1 loop gives 56.2 dB, 94.5 deg and
+153.2 deg at slow_hot, 61.4 dB, 94.8 deg and 133.1 deg at slow_cold, and
+61.6 dB, 90.3 deg and 139.8 deg at fast_cold (gain, phase margin, CM phase
+margin, same bench). All runs are from 2026-12-20. The schematic column is the README's earlier
 figure with estimated wire loads. The longest simulation of the integrator1
 run is settling at slow_hot, 190 s of CPU, and the whole run takes 7 minutes
 on two cores. The extracted outputs carry about 220 fF of wiring and the
