@@ -134,7 +134,9 @@ run is settling at slow_hot, 190 s of CPU, and the whole run takes 7 minutes
 on two cores. The extracted outputs carry about 220 fF of wiring and the
 summing nodes about 125 fF, and the slow_cold error is three times the
 schematic one (see the design notes). The Cs1 ratio becomes the mean half
-mismatch of the behavioural model once that exists.
+mismatch of the behavioural model once that exists. The same cs1_halves deck
+run outside signoff with reltol = 1e-4 instead of 1e-5 gave a ratio of
+0.9998063 against 0.9998059, so the figure is resolved far below 0.01 %.
 
 ## Tools
 
