@@ -79,6 +79,17 @@ Non-overlap gap too small
    and the drivers were resized, which gives 0.35 to 0.84 ns over the four
    corners.
 
+Gap of 1.6 ns with integrator1 extracted
+   The gap had been set on clock_gen alone with estimated loads. In the
+   running modulator with integrator1 extracted, phi1 carries 150 fF and
+   phi1b 125 fF of wiring inside integrator1 alone, and the inv2 and inv4
+   drivers stretched the gap from the fall of phi2 to the rise of phi1 to
+   1.6 ns at tt (1.0 ns on the schematic), against the 1.0 ns bound. The
+   phase drivers are now inv8 to inv16, the gates nand2 and the late
+   inverters L = 0.2 um, which gives 0.33 to 0.93 ns over the four corners
+   (bench clock_gap, 2026-12-20). The new rows clock_gap_min and
+   clock_gap_max hold it there.
+
 Comparator and quantizer
 ------------------------
 
