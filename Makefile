@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget sim cost test pytest signoff review clean
+.PHONY: all venv tables budget sim cost offset test pytest signoff review clean
 
 all: test
 
@@ -34,6 +34,14 @@ sim: venv
 cost: venv
 	signoff sim signoff/inis_dual.toml cost --corner tt
 
+# Comparator offsets over 30 mismatch samples at each corner
+OFFSET_CORNERS := tt slow_hot slow_cold fast_cold
+offset: venv
+	@status=0; for corner in $(OFFSET_CORNERS); do \
+	  signoff sim signoff/inis_dual.toml comparator_offset --samples 30 --corner $$corner \
+	    --out build/offset/$$corner || status=1; \
+	done; exit $$status
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
@@ -47,6 +55,7 @@ test: pytest signoff
 # Design-review runs outside the rows
 review: venv
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
+	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_hot
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
 
 clean:

@@ -54,7 +54,7 @@ xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
 xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e rst vdd 0 integrator2
-xquant quant_inp quant_inn x1p x1n x2p x2n vrefp vrefn vcm strobe phi1 phi1b phi1e phi2 phi2b phi2e
+xquant quant_inp quant_inn x1p x1n x2p x2n vrefp vrefn vcm vbn phi1 phi1b phi1e phi2 phi2b phi2e
 + da_p da_n db_p db_n qa qb vdd 0 quantizer
 cload_qa qa 0 20f
 cload_qb qb 0 20f

@@ -26,7 +26,7 @@ xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e rst vdd vss integrator2
 
 * quantizer and decision lines
-xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm strobe phi1 phi1b phi1e phi2 phi2b phi2e
+xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm vbn phi1 phi1b phi1e phi2 phi2b phi2e
 + da_p da_n db_p db_n qa qb vdd vss quantizer
 
 * wire between blocks, estimated for a 300 um core

@@ -2,7 +2,7 @@
 
 .include comparator.spice
 
-.subckt quantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm strobe phi1 phi1b phi1e phi2 phi2b phi2e
+.subckt quantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm vbn phi1 phi1b phi1e phi2 phi2b phi2e
 + da_p da_n db_p db_n qa qb vdd vss
 
 * Both comparators share the bottom plates of Cu, C1 and C2, so one switch set serves both sums.
@@ -32,21 +32,22 @@ xx2_np bot_x2_n phi2 x2n vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.6
 * The vrefp resets and the signal switches share a node, and the signal switches open on phi2 and close on
 * phi2b. The window from the rise of phi2 to the fall of phi2e keeps the two apart at both edges, so no
 * edge ever joins u, x1, x2 or vrefn to vrefp.
-xwindow_na reset_b phi2 window_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 into six pmos gates, about 35 fF, 70 ps (tables/delay tt)
+xwindow_na reset_b phi2 window_mid vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 into four pmos gates and an inverter, about 30 fF, 70 ps (tables/delay tt)
 xwindow_nb window_mid phi2e vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 stack
 xwindow_pa reset_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 pull-up
 xwindow_pb reset_b phi2e vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ nand2 pull-up
-xwindow_inv_n reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inv1 into two 1 um gates
+xwindow_inv_n reset reset_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inv1 into two 1 um and two 4 um gates, about 15 fF
 xwindow_inv_p reset reset_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv1
 
 * bottom-plate reset in the reset window
-* Every plate and both sums are reset to vrefp through pmos switches. Near vcm an nmos at 1.08 V is nearly off,
-* and a short between the p and n plates left them floating apart by up to 0.2 V at slow_cold, which carried one
-* cycle's sum into the next. From vrefp the sums settle about 0.2 V lower in phi1, so the preamplifier stays on.
+* Both sums are reset to vrefp, the u and x2 plates to vrefp and the x1 plates to vrefn. Near vcm an nmos at
+* 1.08 V is nearly off, and a short between the p and n plates left them floating apart by up to 0.2 V at
+* slow_cold, which carried one cycle's sum into the next. C1 nearly equals Cu + C2, so the plates' common-mode
+* steps cancel in phi1 and the sums stay within about 10 mV of vrefp, where the preamplifier offset was stored.
 xu_rp bot_u_p reset_b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ worst 3.4 kohm at vrefp, tau 0.3 ns on two Cu
 xu_rn bot_u_n reset_b vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xu_rp
-xx1_rp bot_x1_p reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.7 ns on two C1
-xx1_rn bot_x1_n reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx1_rp
+xx1_rp bot_x1_p reset vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst about 1.5 kohm at vrefn, tau 0.6 ns on two C1
+xx1_rn bot_x1_n reset vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx1_rp
 xx2_rp bot_x2_p reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.6 ns on two C2
 xx2_rn bot_x2_n reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx2_rp
 
@@ -79,8 +80,8 @@ xth_b_down th_b_p reset vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps
 xcth_bp sum_b_p th_b_p cap_cmim w=5u l=3.27u $ Cth 24.5 fF
 xcth_bn sum_b_n vrefn cap_cmim w=5u l=3.27u $ Cth 24.5 fF
 
-* sum reset on phi2e
-xphi2eb_n phi2eb phi2e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv2 into four pmos gates, about 15 fF, 60 ps (tables/delay tt)
+* sum and offset-storage reset on phi2e
+xphi2eb_n phi2eb phi2e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv2 into eight pmos gates, about 25 fF, 70 ps (tables/delay tt)
 xphi2eb_p phi2eb phi2e vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ inv2
 xsum_a_rp sum_a_p phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ worst 1.7 kohm at vrefp, tau 0.9 ns on about 550 fF
 xsum_a_rn sum_a_n phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xsum_a_rp
@@ -89,27 +90,95 @@ xsum_b_rn sum_b_n phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p p
 
 * preamplifiers
 * The StrongARM input pair draws its channel charge when the strobe rises. On the floating sums that charge came
-* back through the signal-dependent plate switches and moved the decision by 5 to 10 mV, so each sum now sees
-* only the gate of a preamplifier that is on all the time, and the latch kicks the preamplifier output instead.
-xpre_a_tail pre_a_tail vcm vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 8, 19, 39 uA at slow_cold, tt, fast_cold, long for a stable current
-xpre_a_inp pre_a_n sum_a_p pre_a_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ 40 um2 for offset, weak inversion (gm/ID 30 at L=1u, tables/gmid slow_cold)
-xpre_a_inn pre_a_p sum_a_n pre_a_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ matches xpre_a_inp
-xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ diode load, output near 0.55 V at slow_cold for the latch pair
-xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xpre_a_loadp
-xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ half the diode, gain 6 to 8 with no hysteresis at any corner
-xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matches xpre_a_crossp
+* back through the signal-dependent plate switches and moved the decision by 5 to 10 mV, so each sum sees only
+* the gate of a preamplifier that is on all the time, and the latch kicks the preamplifier output instead.
+* The preamplifier offset is cancelled on the coupling capacitors below, so its devices are small and its
+* gate load on the sums stays low.
+xpre_a_tail pre_a_tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u $ four vbn bias units, about 48 uA at tt in the wide mode and 2/5 of it in the narrow mode
+xpre_a_inp pre_a_n sum_a_p pre_a_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ its offset is stored, so it is sized for gate load and headroom, near weak inversion
+xpre_a_inn pre_a_p sum_a_n pre_a_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xpre_a_inp
+xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ diode load, short and wide for a low vsg, so the input pair stays saturated with its gates at vrefp
+xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches xpre_a_loadp
+xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ 0.85 of the diode, gain 5 to 7 with no hysteresis
+xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ matches xpre_a_crossp
 
-xpre_b_tail pre_b_tail vcm vss vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xpre_a_tail
-xpre_b_inp pre_b_n sum_b_p pre_b_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as xpre_a_inp
-xpre_b_inn pre_b_p sum_b_n pre_b_tail vss sg13_lv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ as xpre_a_inp
-xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xpre_a_loadp
-xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xpre_a_loadp
-xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpre_a_crossp
-xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xpre_a_crossp
+xpre_b_tail pre_b_tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u $ as xpre_a_tail
+xpre_b_inp pre_b_n sum_b_p pre_b_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xpre_a_inp
+xpre_b_inn pre_b_p sum_b_n pre_b_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xpre_a_inp
+xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xpre_a_loadp
+xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xpre_a_loadp
+xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ as xpre_a_crossp
+xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ as xpre_a_crossp
 
-* comparators, their output inverters drive the decision lines
-xcomp_a pre_a_p pre_a_n strobe da_p da_n vdd vss comparator
-xcomp_b pre_b_p pre_b_n strobe db_p db_n vdd vss comparator
+* output offset storage
+* While phi2e holds both sums at vrefp, the comparator side of each coupling capacitor is tied to vrefp, so the
+* capacitor stores the preamplifier's own output offset. The ties open on the same phi2eb edge as the sum
+* resets, and the plates keep their reset levels until phi2 falls, so the sums do not move before the ties open.
+xaz_a_cp pre_a_p cmp_a_p cap_cmim w=8u l=8u $ 96 fF, several times the StrongARM input
+xaz_a_cn pre_a_n cmp_a_n cap_cmim w=8u l=8u $ matches xaz_a_cp
+xaz_a_rp cmp_a_p phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ worst about 10 kohm at vrefp, tau near 1.5 ns in a 14 ns window
+xaz_a_rn cmp_a_n phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xaz_a_rp
+xaz_b_cp pre_b_p cmp_b_p cap_cmim w=8u l=8u $ as xaz_a_cp
+xaz_b_cn pre_b_n cmp_b_n cap_cmim w=8u l=8u $ as xaz_a_cp
+xaz_b_rp cmp_b_p phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xaz_a_rp
+xaz_b_rn cmp_b_n phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xaz_a_rp
+
+* comparator clock
+* The StrongARMs are reset inside the offset-storage window, so no latch reset disturbs the floating coupling
+* capacitors between storage and strobe. The reset waits for a late copy of phi2e, which leaves the decision
+* about 4 ns after phi2e rises (scaled with the mode by vbn, like the clock), and the decision lines are held
+* through phi2 by their own latches below.
+xlate_pre late_b phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ precharge in phi1, so the late phase stays high through the gap after phi2e
+xlate_sw late_b phi2e late_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ discharge only while phi2e is high
+xlate_src late_mid vbn vss vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a fraction of one vbn unit sets the delay
+xlate_cap late_b vss cap_cmim w=3u l=3u $ delay capacitor
+xlate_inv_n phi2e_late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inv1 into the nor
+xlate_inv_p phi2e_late late_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv1
+
+xclk_na sa_clk phi1e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2 into two comparator clocks and wire, about 45 fF
+xclk_nb sa_clk phi2e_late vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2
+xclk_pa clk_mid phi2e_late vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ stacked pull-up, the rising edge starts the decision
+xclk_pb sa_clk phi1e clk_mid vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ stacked pull-up, phi1e nearest the output
+
+xcomp_a cmp_a_p cmp_a_n sa_clk out_a_p out_a_n vdd vss comparator
+xcomp_b cmp_b_p cmp_b_n sa_clk out_b_p out_b_n vdd vss comparator
+
+* decision line hold, nor latches set by the comparator and cleared by phi1e
+xda_p_n1 da_p phi1e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2 into the dac nands, sr latch and wire, about 30 fF
+xda_p_n2 da_p hold_a_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2
+xda_p_p1 da_p_mid phi1e vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ stacked pull-up, 6 um each for the 30 fF line
+xda_p_p2 da_p hold_a_p da_p_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ stacked pull-up
+xhold_a_p_n1 hold_a_p out_a_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2 into one line gate pair, about 10 fF
+xhold_a_p_n2 hold_a_p da_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ holding side, minimum width
+xhold_a_p_p1 hold_a_p_mid da_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pull-up
+xhold_a_p_p2 hold_a_p out_a_p hold_a_p_mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ stacked pull-up
+
+xda_n_n1 da_n phi1e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xda_p_n1
+xda_n_n2 da_n hold_a_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xda_p_n1
+xda_n_p1 da_n_mid phi1e vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xda_p_p1
+xda_n_p2 da_n hold_a_n da_n_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xda_p_p1
+xhold_a_n_n1 hold_a_n out_a_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xhold_a_p_n1
+xhold_a_n_n2 hold_a_n da_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xhold_a_p_n2
+xhold_a_n_p1 hold_a_n_mid da_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xhold_a_p_p1
+xhold_a_n_p2 hold_a_n out_a_n hold_a_n_mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xhold_a_p_p1
+
+xdb_p_n1 db_p phi1e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xda_p_n1
+xdb_p_n2 db_p hold_b_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xda_p_n1
+xdb_p_p1 db_p_mid phi1e vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xda_p_p1
+xdb_p_p2 db_p hold_b_p db_p_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xda_p_p1
+xhold_b_p_n1 hold_b_p out_b_p vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xhold_a_p_n1
+xhold_b_p_n2 hold_b_p db_p vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xhold_a_p_n2
+xhold_b_p_p1 hold_b_p_mid db_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xhold_a_p_p1
+xhold_b_p_p2 hold_b_p out_b_p hold_b_p_mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xhold_a_p_p1
+
+xdb_n_n1 db_n phi1e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xda_p_n1
+xdb_n_n2 db_n hold_b_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xda_p_n1
+xdb_n_p1 db_n_mid phi1e vdd vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xda_p_p1
+xdb_n_p2 db_n hold_b_n db_n_mid vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xda_p_p1
+xhold_b_n_n1 hold_b_n out_b_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xhold_a_p_n1
+xhold_b_n_n2 hold_b_n db_n vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ as xhold_a_p_n2
+xhold_b_n_p1 hold_b_n_mid db_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xhold_a_p_p1
+xhold_b_n_p2 hold_b_n out_b_n hold_b_n_mid vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xhold_a_p_p1
 
 * output latches, nor sr set by the p line and cleared by the n line
 xqa_n1 qa da_n vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2 into 20 fF
@@ -135,6 +204,11 @@ cw_sum_a_p sum_a_p vss 5f
 cw_sum_a_n sum_a_n vss 5f
 cw_sum_b_p sum_b_p vss 5f
 cw_sum_b_n sum_b_n vss 5f
+cw_cmp_a_p cmp_a_p vss 2f
+cw_cmp_a_n cmp_a_n vss 2f
+cw_cmp_b_p cmp_b_p vss 2f
+cw_cmp_b_n cmp_b_n vss 2f
+cw_sa_clk sa_clk vss 5f
 cw_da_p da_p vss 10f
 cw_da_n da_n vss 10f
 cw_db_p db_p vss 10f

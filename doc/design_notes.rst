@@ -141,6 +141,84 @@ Comparator delay bench voided by a failed measure
    that stays low failed. The delay is now taken on the sum of the two
    return-to-zero lines, which are both low until the latch resolves.
 
+Preamplifier current followed vcm
+   The preamplifier tails took their gate from vcm, so their current ran
+   from 8 uA at slow_cold to 39 uA at fast_cold and ignored the mode pin.
+   At slow_hot about 3 % of one decision was still on the preamplifier
+   outputs at the next strobe. Each tail is now four vbn bias units, so it
+   follows IREF and the mode pin like every other current in the
+   modulator.
+
+Latch reset charge on the coupling capacitors
+   With the preamplifier offset stored on series capacitors (see the offset
+   entry below), the StrongARM was first reset at the start of phi1, after
+   the storage ties had opened. The reset pulled the floating comparator
+   inputs up to 1.46 V, above vdd, and left a differential step of about
+   4 mV that depended on the previous decision. The StrongARMs are now
+   reset inside the storage window, on a late copy of phi2e, and the
+   decision lines are held through phi2 by NOR latches that phi1e clears.
+
+Decision cut short by the comparator reset
+   The first clock for the StrongARMs was a NOR of phi1e and phi2e, which
+   left them only the non-overlap gap to decide. At 0.1 mV on the sum
+   neither line rose at slow_cold. The reset now waits for a late phase,
+   a small vbn current discharging a capacitor from the rise of phi2e,
+   which gives the StrongARMs 2.2 ns (fast_cold) to 4.1 ns (slow_cold)
+   from the strobe. Because the delay comes from vbn it grows by 2.5 times
+   in the narrow mode, as the clock period does.
+
+Offset stored at one common mode and used at another
+   With every feedforward plate reset to vrefp, the sums fell by about
+   0.2 V in phi1. The preamplifier stored its offset with its input pair
+   near triode (0.06 V across it at tt for one sizing) and used it in
+   saturation, so the stored value was not the offset at the decision
+   (4.7 mV at the sum in one mismatch sample). The x1 plates are now reset
+   to vrefn through NMOS switches. C1 nearly equals Cu + C2, so the plate
+   steps cancel in common mode and the sums stay within about 10 mV of
+   vrefp in both phases. The preamplifier loads are short and wide for a
+   low source-gate voltage, which keeps the input pair saturated with its
+   gates at vrefp (at least 0.18 V across it at every corner).
+
+Comparator offset above 0.028 of Vref at slow_hot (still open)
+   The first cut had an offset sigma of 0.035 of Vref at y at tt, against
+   0.028, and the preamplifier gate load brought the sum gain down to about
+   33 mV per unit of y. The bench comparator_offset finds both thresholds
+   by bisection over 9 short transients (one mismatch sample in about 30 s
+   of CPU), and the rows comparator_a_offset_sigma and
+   comparator_b_offset_sigma take sigma over 30 fixed seeds (``make
+   offset``). Three attempts were made, all with the preamplifier biased
+   from vbn. Figures are sigma and mean of the offset in units of Vref at
+   y, from the schematic, bench comparator_offset on 2026-12-20.
+
+   ======= ================================================ ========= ================ ================
+   Attempt Change                                           Corner    A sigma (mean)   B sigma (mean)
+   ======= ================================================ ========= ================ ================
+   1       preamplifier offset stored on 96 fF series       tt        0.034 (+0.008)   0.021 (-0.001)
+           capacitors, 8/0.5 um input pair, 24 uA tail
+   2       preamplifier gain raised from about 5 to 10      tt        0.043 (+0.011)   0.046 (+0.002)
+           (16/0.5 um pair, 48 uA, cross pair at 0.8)
+   3       x1 plates reset to vrefn, short wide loads,      tt        0.027 (-0.003)   0.025 (-0.006)
+           48 uA, StrongARM reset on a late phase           slow_hot  0.053 (-0.010)   0.049 (-0.010)
+   ======= ================================================ ========= ================ ================
+
+   Attempts 1 and 2 clocked the StrongARM with the NOR of phi1e and phi2e,
+   and in attempt 2 only 28 of the 30 samples gave a value. The sum gain rose from 33 to 49 mV per unit of y at tt in
+   attempt 3 (50 mV at slow_hot). Attempt 2 failed because the offset was
+   stored in triode (next entry). In attempt 3 the offset is met at tt and
+   missed at slow_hot by a factor of 1.9, where the preamplifier gain at
+   the StrongARM input falls from about 5.3 to 4.0 and the StrongARM runs
+   with its inputs at vrefp. The next steps are a second gain stage inside
+   the storage loop and a lower common mode at the StrongARM input.
+
+Offset bench scatter with the time step
+   For the circuit of attempt 1, the nominal threshold of one comparator
+   moved by up to 0.012 of Vref between maximum steps of 50 ps, 0.2 ns and
+   0.5 ns with reltol = 1e-3, and by 0.005 with reltol = 1e-4 at twice the
+   CPU time. The bench keeps the project's reltol and a 0.5 ns maximum
+   step, so each sample can carry a numerical error of up to about 0.01,
+   which adds about 6 % to a sigma of 0.028 if it is independent of the
+   mismatch.
+
 Modulator runs stopped with "timestep too small" (still open)
    With Gear integration, runs of the whole modulator stopped with
    "Timestep too small, trouble with node vrefp" in 10 of 24 DC runs over

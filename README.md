@@ -30,10 +30,13 @@ supply range is 1.08 to 1.32 V and the temperature range -40 to 125 C.
 ```
 
 The output code is v = QA + QB - 1. Each sum drives an always-on
-preamplifier, so the StrongARM's kickback never reaches the floating sum
-nodes. Each comparator drives one half of the first sampling capacitor
-through two return-to-zero lines, so a late decision delays the DAC
-connection and never applies the previous level.
+preamplifier biased from vbn, so the StrongARM's kickback never reaches the
+floating sum nodes. The preamplifier's own offset is stored on series
+capacitors while phi2e holds both sums at vrefp, and the StrongARMs are
+reset inside that window. Each comparator drives one half of the first
+sampling capacitor through two return-to-zero lines, held through phi2 by
+small latches, so a late decision delays the DAC connection and never
+applies the previous level.
 
 ## Results
 
