@@ -1,6 +1,7 @@
 comparator offsets of the quantizer, referred to y in units of Vref, by bisection
 
-* One quantizer with its own clock generator and bias. Only u is driven (x1 = x2 = 0), so y = u.
+* One quantizer with its own clock generator and bias. The states x1 and x2 are held (zero by default),
+* so y = u + 4 x1 + 3.333 x2 in units of Vref and each threshold is searched in u.
 * Each bisection step is one short transient from the reset phase: a first cycle at y = 0, then
 * comparator A decides on ua in the second cycle and comparator B on ub in the third. u moves during
 * phi2, while the plates are held. The first decision after the operating point is not used, because
@@ -16,6 +17,9 @@ comparator offsets of the quantizer, referred to y in units of Vref, by bisectio
 .param read_b={clock_start + 2.5 * period + 4n}
 .param tstop={read_b + 0.2n}
 .param ua=0.5 ub=-0.5
+.param x1=0 x2=0
+.csparam x1={x1}
+.csparam x2={x2}
 .csparam read_a={read_a}
 .csparam read_b={read_b}
 .csparam tstop={tstop}
@@ -43,12 +47,15 @@ rclk clk_src clk 50
 vnarrow narrow_src 0 {narrow * vdd}
 rnarrow narrow_src narrow 1k
 
-* integrator states held at zero
-vstate state_src 0 {vcm}
-rx1p state_src x1p 50
-rx1n state_src x1n 50
-rx2p state_src x2p 50
-rx2n state_src x2n 50
+* integrator states held
+vx1p x1p_src 0 {vcm + 0.25 * x1}
+rx1p x1p_src x1p 50
+vx1n x1n_src 0 {vcm - 0.25 * x1}
+rx1n x1n_src x1n 50
+vx2p x2p_src 0 {vcm + 0.25 * x2}
+rx2p x2p_src x2p 50
+vx2n x2n_src 0 {vcm - 0.25 * x2}
+rx2n x2n_src x2n 50
 
 * input u: 0, then ua, then ub
 vup up_src 0 pwl(0 {vcm} {move_a} {vcm} {move_a + edge} {vcm + 0.25 * ua} {move_b} {vcm + 0.25 * ua}
@@ -80,10 +87,18 @@ set num_threads=1
 save da_p da_n db_p db_n strobe xquant.sum_a_p xquant.sum_a_n
 
 * bracket of +/-0.25 around each ideal threshold, 9 halvings to 1e-3
-set low_a = 0.25
-set high_a = 0.75
-set low_b = -0.75
-set high_b = -0.25
+let ideal_a = 0.5 - 4 * x1 - 3.333 * x2
+let ideal_b = -0.5 - 4 * x1 - 3.333 * x2
+let edge = ideal_a - 0.25
+set low_a = "$&edge"
+let edge = ideal_a + 0.25
+set high_a = "$&edge"
+let edge = ideal_b - 0.25
+set low_b = "$&edge"
+let edge = ideal_b + 0.25
+set high_b = "$&edge"
+set ideal_a_value = "$&ideal_a"
+set ideal_b_value = "$&ideal_b"
 let step = 0
 while step < 9
   let mid_a = ($low_a + $high_a) / 2
@@ -127,9 +142,9 @@ while step < 9
   let step = $step_value + 1
 end
 
-let offset_a = ($low_a + $high_a) / 2 - 0.5
-let offset_b = ($low_b + $high_b) / 2 + 0.5
-let sum_gain = 1e3 * ($sum_second - $sum_first) / ($mid_second - 0.5)
+let offset_a = ($low_a + $high_a) / 2 - ($ideal_a_value)
+let offset_b = ($low_b + $high_b) / 2 - ($ideal_b_value)
+let sum_gain = 1e3 * ($sum_second - $sum_first) / ($mid_second - ($ideal_a_value))
 * A threshold at the edge of the bracket has no value, so the run gives none and the row fails.
 if abs(offset_a) < 0.248
   echo "offset_a = $&offset_a"

@@ -164,7 +164,8 @@ Decision cut short by the comparator reset
    neither line rose at slow_cold. The reset now waits for a late phase,
    a small vbn current discharging a capacitor from the rise of phi2e,
    which gives the StrongARMs 2.2 ns (fast_cold) to 4.1 ns (slow_cold)
-   from the strobe. Because the delay comes from vbn it grows by 2.5 times
+   from the strobe (bench comparator_delay, schematic, 2026-12-20). The
+   slowest decision at 0.1 mV is 1.13 ns at slow_hot. Because the delay comes from vbn it grows by 2.5 times
    in the narrow mode, as the clock period does.
 
 Offset stored at one common mode and used at another
@@ -179,7 +180,7 @@ Offset stored at one common mode and used at another
    low source-gate voltage, which keeps the input pair saturated with its
    gates at vrefp (at least 0.18 V across it at every corner).
 
-Comparator offset above 0.028 of Vref at slow_hot (still open)
+Comparator offset above 0.028 of Vref at slow_hot and fast_cold (still open)
    The first cut had an offset sigma of 0.035 of Vref at y at tt, against
    0.028, and the preamplifier gate load brought the sum gain down to about
    33 mV per unit of y. The bench comparator_offset finds both thresholds
@@ -199,16 +200,29 @@ Comparator offset above 0.028 of Vref at slow_hot (still open)
            (16/0.5 um pair, 48 uA, cross pair at 0.8)
    3       x1 plates reset to vrefn, short wide loads,      tt        0.027 (-0.003)   0.025 (-0.006)
            48 uA, StrongARM reset on a late phase           slow_hot  0.053 (-0.010)   0.049 (-0.010)
+                                                            slow_cold 0.027 (-0.002)   0.026 (-0.004)
+                                                            fast_cold 0.035 (-0.000)   0.033 (-0.010)
    ======= ================================================ ========= ================ ================
 
    Attempts 1 and 2 clocked the StrongARM with the NOR of phi1e and phi2e,
-   and in attempt 2 only 28 of the 30 samples gave a value. The sum gain rose from 33 to 49 mV per unit of y at tt in
-   attempt 3 (50 mV at slow_hot). Attempt 2 failed because the offset was
-   stored in triode (next entry). In attempt 3 the offset is met at tt and
-   missed at slow_hot by a factor of 1.9, where the preamplifier gain at
-   the StrongARM input falls from about 5.3 to 4.0 and the StrongARM runs
-   with its inputs at vrefp. The next steps are a second gain stage inside
-   the storage loop and a lower common mode at the StrongARM input.
+   and in attempt 2 only 28 of the 30 samples gave a value. In attempt 3,
+   4 of the 30 fast_cold samples stopped with "timestep too small" at node
+   vrefp, each at the comparator reset about 2.2 ns after a strobe, so the
+   fast_cold figures are over the other 26 and signoff reports that row as
+   not measured there. The tt and slow_hot runs of attempt 3 and the first
+   26 slow_cold samples used a reset-window inverter of twice the final
+   width (see the timestep entry below). The sum gain rose from 33 to 49 mV
+   per unit of y at tt in attempt 3 (50 mV at slow_hot, 48 mV at
+   fast_cold). Attempt 2 failed
+   because the offset was stored in triode (see the entry on the common
+   mode above). In attempt 3 the offset is met at tt and slow_cold and
+   missed at fast_cold by a factor of 1.25 and at slow_hot by 1.9, where
+   the preamplifier gain to the StrongARM input falls from about 5.3 to
+   4.0 and the StrongARM runs with its inputs at vrefp. The next steps are
+   a second gain stage inside the storage loop and a lower common mode at
+   the StrongARM input. Without mismatch, the thresholds at tt lie within
+   0.0064 of their ideal values for five mixes (x1 = +/-0.1, x2 = +/-0.12
+   and zero).
 
 Offset bench scatter with the time step
    For the circuit of attempt 1, the nominal threshold of one comparator
@@ -241,6 +255,12 @@ Modulator runs stopped with "timestep too small" (still open)
    not help, because the first attempt's error voids the run. The 2 ohm of
    estimated routing in front of each decoupling array was added while this
    was being chased and stays.
+   The first netlist of the reworked quantizer stopped the same way at tt
+   in the sine run (4.56 us) and in the agreement run at dc_input = 0.25
+   (0.94 us), both on the phi1 edge. Halving the width of the reset-window
+   inverter in the quantizer, a change with no effect on the function,
+   moved both runs past their stops (both whole runs completed), so the
+   stop depends on small numerical changes and is not fixed by this.
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same

@@ -77,12 +77,53 @@ Rows still open are listed in `signoff/pending`, which CI prints, and
 `make test` leaves every row at every corner in
 `build/signoff/inis_dual/report.json`.
 
-Outside the rows, the comparator resolves in 0.79 ns at 1 mV and 0.99 ns at
-0.1 mV on the feedforward sum at slow_cold (bench comparator_delay run by
-`signoff sim` as `make review` does, schematic, 2026-12-20), and VREFP supplies 39.8 uA on average during phi2 at v = 0 and tt (bench
-vref_current, same run), which is the charge of the two half DACs alone.
+The quantizer was reworked after the runs above (preamplifier biased from
+vbn, offset storage, held decision lines). With it, on 2026-12-20 and from
+the schematic: settling at tt gives 0.0013 %, and agreement at tt with
+dc_input = 0.25 in the wide mode gives a DC tracking error of 0 %, startup
+at fast_cold gives 32.1 mV, and sine at tt gives 51.1 dB in 1195 s of CPU
+(2.2 s a cycle, 347 MOS). The other rows and corners have not been rerun with this
+quantizer. The first netlist of this quantizer, with the reset-window
+inverter at twice its present width, stopped with "timestep too small" at
+the phi1 edge in both the sine run (4.56 us) and the agreement run
+(0.94 us), the open problem of the design notes.
 
-Simulation cost: the whole modulator (302 MOS) takes 2.4 s of CPU a clock
+Comparator offset, referred to y in units of Vref (bench comparator_offset,
+30 fixed seeds, `make offset`, schematic, 2026-12-20). The project rows
+comparator_a_offset_sigma and comparator_b_offset_sigma hold sigma to
+0.028, the budget of the design review.
+
+| Corner | A sigma | A mean | B sigma | B mean | Sum gain (mV per unit of y) |
+|---|---|---|---|---|---|
+| tt | 0.027 | -0.003 | 0.025 | -0.006 | 49.0 |
+| slow_hot | 0.053 | -0.010 | 0.049 | -0.010 | 50.2 |
+| slow_cold | 0.027 | -0.002 | 0.026 | -0.004 | 49.4 |
+| fast_cold | 0.035 | -0.000 | 0.033 | -0.010 | 47.7 |
+
+slow_hot and fast_cold miss the 0.028 budget, and the design notes record
+the three attempts. The fast_cold figures are over 26 samples, because 4
+runs stopped with "timestep too small" at the comparator reset. Outside the rows, bench comparator_delay (run by `signoff sim` as
+`make review` does, schematic, 2026-12-20) gives these decision times from
+the strobe on the feedforward sum, and a 1 mV input decides correctly
+right after a cycle at u = -1 (y 1.5 below the threshold) at every corner.
+
+| Corner | 1 mV | 0.1 mV | Decision window | Shift after u = -1 | Preamplifier tail, wide | Preamplifier tail, narrow |
+|---|---|---|---|---|---|---|
+| tt | 0.52 ns | 0.62 ns | 2.7 ns | 0.06 mV | 51.6 uA | 23.3 uA |
+| slow_hot | 0.91 ns | 1.13 ns | 3.3 ns | 0.18 mV | 47.0 uA | 21.2 uA |
+| slow_cold | 0.82 ns | 1.02 ns | 4.1 ns | 0.20 mV | 42.5 uA | 20.3 uA |
+| fast_cold | 0.33 ns | 0.40 ns | 2.2 ns | 0.01 mV | 59.4 uA | 27.5 uA |
+
+The decision window runs from the strobe to the comparator reset, and the
+shift is what is left of the large input at the sum, in the same units as
+the 1 mV input. The narrow-mode currents come from the same bench with
+narrow = 1 (still at 32 MHz).
+
+VREFP supplies 39.8 uA on average during phi2 at v = 0 and tt (bench
+vref_current, first-cut quantizer), which is the charge of the two half
+DACs alone.
+
+Simulation cost: the first-cut modulator (302 MOS) takes 2.4 s of CPU a clock
 cycle at tt over 16 wide-mode cycles from power-up (bench cost, 2026-12-20,
 idle machine), and 1.8 to 2.3 s a cycle over the 533 cycles of the sine
 bench (985 s and 1235 s of CPU in the two runs above, the longest run of
@@ -105,6 +146,7 @@ failure is on the pending list.
 
 ```
 make sim      # transistor-level modulator at tt: 512-cycle sine, then the DC tracking runs
+make offset   # comparator offsets, 30 mismatch samples at each corner
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
