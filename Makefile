@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget layout sim cost test pytest signoff review crossings mismatch clean
+.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch clean
 
 all: test
 
@@ -40,6 +40,14 @@ sim: venv layout
 cost: venv layout
 	signoff sim signoff/inis_dual.toml cost --corner tt
 
+# Comparator offsets over 30 mismatch samples at each corner
+OFFSET_CORNERS := tt slow_hot slow_cold fast_cold
+offset: venv layout
+	@status=0; for corner in $(OFFSET_CORNERS); do \
+	  signoff sim signoff/inis_dual.toml comparator_offset --samples 30 --corner $$corner \
+	    --out build/offset/$$corner || status=1; \
+	done; exit $$status
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
@@ -53,6 +61,7 @@ test: pytest signoff
 # Design-review runs outside the rows
 review: venv layout
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
+	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_hot
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
 	signoff sim signoff/integrator1.toml cs1_halves --corner tt
 
