@@ -12,11 +12,11 @@ xcs_b plate meter_cs_b cap_cmim w=22.3u l=22.3u
 vmeter_cs_b meter_cs_b 0 0
 xcu plate meter_cu cap_cmim w=5.72u l=5.72u
 vmeter_cu meter_cu 0 0
-xc1 plate meter_c1 cap_cmim w=11.44u l=11.44u
+xc1 plate meter_c1 cap_cmim w=11.28u l=11.71u
 vmeter_c1 meter_c1 0 0
-xc2 plate meter_c2 cap_cmim w=10.44u l=10.45u
+xc2 plate meter_c2 cap_cmim w=10.24u l=10.74u
 vmeter_c2 meter_c2 0 0
-xcth plate meter_cth cap_cmim w=5u l=3.27u
+xcth plate meter_cth cap_cmim w=3.95u l=4.11u
 vmeter_cth meter_cth 0 0
 
 .control

@@ -52,33 +52,34 @@ xx2_rp bot_x2_p reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps
 xx2_rn bot_x2_n reset_b vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xx2_rp
 
 * shared capacitors, top plate on the sum nodes
-* cap_cmim has no fringe term worth counting, so the weights follow the areas exactly (32.7, 130.9, 109.1 um2).
-xcu_ap sum_a_p bot_u_p cap_cmim w=5.72u l=5.72u $ Cu 49 fF
-xcu_an sum_a_n bot_u_n cap_cmim w=5.72u l=5.72u $ Cu 49 fF
-xcu_bp sum_b_p bot_u_p cap_cmim w=5.72u l=5.72u $ Cu 49 fF
-xcu_bn sum_b_n bot_u_n cap_cmim w=5.72u l=5.72u $ Cu 49 fF
-xc1_ap sum_a_p bot_x1_p cap_cmim w=11.44u l=11.44u $ C1 196 fF, weight 4
-xc1_an sum_a_n bot_x1_n cap_cmim w=11.44u l=11.44u $ C1 196 fF
-xc1_bp sum_b_p bot_x1_p cap_cmim w=11.44u l=11.44u $ C1 196 fF
-xc1_bn sum_b_n bot_x1_n cap_cmim w=11.44u l=11.44u $ C1 196 fF
-xc2_ap sum_a_p bot_x2_p cap_cmim w=10.44u l=10.45u $ C2 164 fF, weight 3.33
-xc2_an sum_a_n bot_x2_n cap_cmim w=10.44u l=10.45u $ C2 164 fF
-xc2_bp sum_b_p bot_x2_p cap_cmim w=10.44u l=10.45u $ C2 164 fF
-xc2_bn sum_b_n bot_x2_n cap_cmim w=10.44u l=10.45u $ C2 164 fF
+* cap_cmim adds 40 aF per um of perimeter to its 1.5 fF/um2, so the sizes below give 1 : 4 : 3.333 : 0.5 with
+* both terms counted (bench cap_ratio). Equal areas alone gave 3.963 and 3.307.
+xcu_ap sum_a_p bot_u_p cap_cmim w=5.72u l=5.72u $ Cu 50.0 fF
+xcu_an sum_a_n bot_u_n cap_cmim w=5.72u l=5.72u $ Cu 50.0 fF
+xcu_bp sum_b_p bot_u_p cap_cmim w=5.72u l=5.72u $ Cu 50.0 fF
+xcu_bn sum_b_n bot_u_n cap_cmim w=5.72u l=5.72u $ Cu 50.0 fF
+xc1_ap sum_a_p bot_x1_p cap_cmim w=11.28u l=11.71u $ C1 200.0 fF, weight 4
+xc1_an sum_a_n bot_x1_n cap_cmim w=11.28u l=11.71u $ C1 200.0 fF
+xc1_bp sum_b_p bot_x1_p cap_cmim w=11.28u l=11.71u $ C1 200.0 fF
+xc1_bn sum_b_n bot_x1_n cap_cmim w=11.28u l=11.71u $ C1 200.0 fF
+xc2_ap sum_a_p bot_x2_p cap_cmim w=10.24u l=10.74u $ C2 166.6 fF, weight 3.333
+xc2_an sum_a_n bot_x2_n cap_cmim w=10.24u l=10.74u $ C2 166.6 fF
+xc2_bp sum_b_p bot_x2_p cap_cmim w=10.24u l=10.74u $ C2 166.6 fF
+xc2_bn sum_b_n bot_x2_n cap_cmim w=10.24u l=10.74u $ C2 166.6 fF
 
 * threshold +0.5 for comparator A
 * One Cth plate of each pair stays on vrefn and the other steps from vrefn to vrefp, which gives the same
 * 0.5 V differential step as two opposite plates and needs no switch near vcm.
 xth_a_up th_a_n phi2 vrefp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ passes vrefp, worst 2.2 kohm on 25 fF
 xth_a_down th_a_n reset vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes vrefn, worst 3 kohm on 25 fF
-xcth_ap sum_a_p vrefn cap_cmim w=5u l=3.27u $ Cth 24.5 fF, half of Cu
-xcth_an sum_a_n th_a_n cap_cmim w=5u l=3.27u $ Cth 24.5 fF
+xcth_ap sum_a_p vrefn cap_cmim w=3.95u l=4.11u $ Cth 25.0 fF, half of Cu
+xcth_an sum_a_n th_a_n cap_cmim w=3.95u l=4.11u $ Cth 25.0 fF
 
 * threshold -0.5 for comparator B
 xth_b_up th_b_p phi2 vrefp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xth_a_up
 xth_b_down th_b_p reset vrefn vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xth_a_down
-xcth_bp sum_b_p th_b_p cap_cmim w=5u l=3.27u $ Cth 24.5 fF
-xcth_bn sum_b_n vrefn cap_cmim w=5u l=3.27u $ Cth 24.5 fF
+xcth_bp sum_b_p th_b_p cap_cmim w=3.95u l=4.11u $ Cth 25.0 fF
+xcth_bn sum_b_n vrefn cap_cmim w=3.95u l=4.11u $ Cth 25.0 fF
 
 * sum and offset-storage reset on phi2e
 xphi2eb_n phi2eb phi2e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv2 into eight pmos gates, about 25 fF, 70 ps (tables/delay tt)

@@ -143,9 +143,12 @@ Preamplifier switched off by a vrefn reset
    reset keeps it on in both phases.
 
 Feedforward weights off by 1 %
-   cap_cmim has almost no fringe term, so sizes chosen with one gave C1/Cu
-   = 4.035 and C2/Cu = 3.37, a threshold error of 0.03 at x2 = 0.81. The
-   areas now give 1 : 4 : 3.333 : 0.5 exactly.
+   Sizes chosen with a large fringe term gave C1/Cu = 4.035 and C2/Cu =
+   3.37, a threshold error of 0.03 at x2 = 0.81. Sizing by area alone then
+   overshot the other way, because the kit's cap_cmim adds 40 aF per um of
+   perimeter (its model's CJSW): the charge bench cap_ratio measured C1/Cu =
+   3.963, C2/Cu = 3.307 and Cth/Cu = 0.504 at tt. The sizes now count both
+   terms and give 4.000, 3.333 and 0.500 (bench cap_ratio, tt, 2026-12-20).
 
 Comparator delay bench voided by a failed measure
    At 0.1 mV the decision may go either way, and the measure on the line
