@@ -1,5 +1,4 @@
 inis-dual settling: first integrator, full-scale step at 32 MHz into its real load
-.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
 .param period=31.25n edge=100p
 .param reset_cycles=10
 .param release={reset_cycles * period}
@@ -8,25 +7,7 @@ inis-dual settling: first integrator, full-scale step at 32 MHz into its real lo
 .csparam period={period}
 .csparam reset_cycles={reset_cycles}
 
-* supply and references, decoupled as in dsm_core
-vsupply vdd 0 {vdd}
-vrefp_source vrefp_s 0 {vrefp}
-rrefp vrefp_s vrefp 50
-vrefn_source vrefn_s 0 {vrefn}
-rrefn vrefn_s vrefn 50
-vvcm_source vcm_s 0 {vcm}
-rvcm vcm_s vcm 50
-xdecap_p1 vrefp 0 cap_cmim w=58u l=58u
-xdecap_p2 vrefp 0 cap_cmim w=58u l=58u
-xdecap_n1 vrefn 0 cap_cmim w=58u l=58u
-xdecap_n2 vrefn 0 cap_cmim w=58u l=58u
-xdecap_c1 vcm 0 cap_cmim w=58u l=58u
-xdecap_c2 vcm 0 cap_cmim w=58u l=58u
-
-* reference current, 10 uA from a 1 Mohm, 1 pF source
-iiref 0 iref 10u
-riref iref 0 1meg
-ciref iref 0 1p
+.include $ROOT/benches/supplies.spice
 
 * The clock runs for the reset cycles and the two step cycles, then stays low, so the step's phi2 is held.
 * Its next rising edge would come 15.6 ns after the last falling one, later than the 0.4 Ts sample,

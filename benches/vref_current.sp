@@ -1,5 +1,4 @@
 inis-dual reference current at v = 0: mean VREFP current into integrator1 during phi2
-.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
 .param period=31.25n edge=100p
 .param reset_cycles=2 cycles=8
 .param release={reset_cycles * period}
@@ -7,26 +6,8 @@ inis-dual reference current at v = 0: mean VREFP current into integrator1 during
 .csparam period={period}
 .csparam cycles={cycles}
 
-* supply and references, decoupled as in dsm_core
-vsupply vdd 0 {vdd}
-vrefp_source vrefp_s 0 {vrefp}
-rrefp vrefp_s vrefp 50
-vrefn_source vrefn_s 0 {vrefn}
-rrefn vrefn_s vrefn 50
-vvcm_source vcm_s 0 {vcm}
-rvcm vcm_s vcm 50
-xdecap_p1 vrefp 0 cap_cmim w=58u l=58u
-xdecap_p2 vrefp 0 cap_cmim w=58u l=58u
-xdecap_n1 vrefn 0 cap_cmim w=58u l=58u
-xdecap_n2 vrefn 0 cap_cmim w=58u l=58u
-xdecap_c1 vcm 0 cap_cmim w=58u l=58u
-xdecap_c2 vcm 0 cap_cmim w=58u l=58u
+.include $ROOT/benches/supplies.spice
 vsense_refp vrefp vrefp_int1 0
-
-* reference current, 10 uA from a 1 Mohm, 1 pF source
-iiref 0 iref 10u
-riref iref 0 1meg
-ciref iref 0 1p
 
 * clock, wide mode, reset
 vclk clk_s 0 pulse(0 {dvdd} {period/2} {edge} {edge} {period/2 - edge} {period})
