@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget sim cost test pytest signoff review clean
+.PHONY: all venv tables budget sim cost test pytest signoff review ota-swing clean
 
 all: test
 
@@ -48,6 +48,18 @@ test: pytest signoff
 review: venv
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
+
+# OTA loop gains at mid swing and both ends, both modes, at the corners and at ff, 1.08 V, 125 C
+OTA_SWING := --at swing=-1,0,1 --at narrow=0,1 -j $(JOBS)
+JOBS ?= 3
+ota-swing: venv
+	@status=0; \
+	signoff sim signoff/inis_dual.toml ota1_loop ota2_loop $(OTA_SWING) \
+	  --corner tt,slow_hot,slow_cold,fast_cold --out build/ota_swing/corners || status=1; \
+	signoff sim signoff/inis_dual.toml ota1_loop ota2_loop $(OTA_SWING) \
+	  --corner fast_cold --at vdd=1.08 --at temp=125 --at dvdd=1.08 \
+	  --at vcm=0.54 --at vrefp=0.79 --at vrefn=0.29 --out build/ota_swing/fast_hot_low || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

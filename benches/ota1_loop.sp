@@ -1,25 +1,7 @@
 inis-dual ota1_loop: OTA1 differential and common-mode loop gains, integrator1 held in phi2
-.param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
 
-* supply and references, decoupled as in dsm_core
-vsupply vdd 0 {vdd}
-vrefp_source vrefp_s 0 {vrefp}
-rrefp vrefp_s vrefp 50
-vrefn_source vrefn_s 0 {vrefn}
-rrefn vrefn_s vrefn 50
-vvcm_source vcm_s 0 {vcm}
-rvcm vcm_s vcm 50
-xdecap_p1 vrefp 0 cap_cmim w=58u l=58u
-xdecap_p2 vrefp 0 cap_cmim w=58u l=58u
-xdecap_n1 vrefn 0 cap_cmim w=58u l=58u
-xdecap_n2 vrefn 0 cap_cmim w=58u l=58u
-xdecap_c1 vcm 0 cap_cmim w=58u l=58u
-xdecap_c2 vcm 0 cap_cmim w=58u l=58u
-
-* reference current, 10 uA from a 1 Mohm, 1 pF source
-iiref 0 iref 10u
-riref iref 0 1meg
-ciref iref 0 1p
+.param narrow=0 swing=0
+.include $ROOT/benches/supplies.spice
 
 * clocks held in the integration phase
 vphi1 phi1_s 0 0
@@ -35,7 +17,7 @@ rphi2b phi2b_s phi2b 50
 vphi2e phi2e_s 0 {dvdd}
 rphi2e phi2e_s phi2e 50
 
-* decision v = 0 (half A straight, half B crossed), wide mode, reset released
+* decision v = 0 (half A straight, half B crossed), reset released
 vda_p da_p_s 0 {dvdd}
 rda_p da_p_s da_p 1k
 vda_n da_n_s 0 0
@@ -44,7 +26,7 @@ vdb_p db_p_s 0 0
 rdb_p db_p_s db_p 1k
 vdb_n db_n_s 0 {dvdd}
 rdb_n db_n_s db_n 1k
-vnarrow narrow_s 0 0
+vnarrow narrow_s 0 {narrow * dvdd}
 rnarrow narrow_s narrow 1k
 vrst rst_s 0 0
 rrst rst_s rst 1k
@@ -71,8 +53,14 @@ cwire_x2n x2n 0 15f
 * Operating point of the held phase
 * Nodes that only capacitors reach in phi2 get 1 Gohm to their phi1 level. The CMFB nodes get the
 * settled switched-capacitor relation through 1 MH, which is open from well below the loop bandwidths.
-rhold_sum1p xint1.sum_p vrefn 1g
-rhold_sum1n xint1.sum_n vrefn 1g
+* The summing nodes of the OTA under test sit at vrefn, as in the running modulator, through a DC
+* servo and 1 MH that also sets the outputs to swing = -1, 0 or 1 (x1' at -0.5, 0 and +0.5, 0.125 V a side).
+* A 1 Gohm hold let gate leakage lift them by about 80 mV at tt.
+vtarget target 0 {0.25 * swing}
+ehold1p hold1p 0 vol='v(vrefn) + (v(x1p) - v(x1n) - v(target)) / 2'
+lhold1p hold1p xint1.sum_p 1meg
+ehold1n hold1n 0 vol='v(vrefn) - (v(x1p) - v(x1n) - v(target)) / 2'
+lhold1n hold1n xint1.sum_n 1meg
 rhold_cg1p xint1.x2_side_p vcm 1g
 rhold_cg1n xint1.x2_side_n vcm 1g
 rhold_sum2p xint2.sum_p vrefn 1g
@@ -102,6 +90,13 @@ set num_threads=1
 * Loop gain without a series source in the cell: two shunt current injections, one at the loop
 * output and one at the loop input node, give Bode's return ratio of the OTA exactly. The post
 * script combines the four ratios of each loop (inis_dual/loop_gain.py).
+
+* output level of the held phase
+op
+let output_diff = v(x1p) - v(x1n)
+let output_cm = (v(x1p) + v(x1n)) / 2
+echo "output_diff_v = $&output_diff"
+echo "output_cm_v = $&output_cm"
 
 * differential loop, injection at the outputs then at the summing nodes
 alter itest_outp acmag=1
