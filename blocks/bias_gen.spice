@@ -13,11 +13,13 @@ xref iref iref vss vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=2.04p ps=14.04u 
 xlegfix vbp iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u              $ 2 xref fingers
 xlegsw vbp iref legsw vss sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u             $ 3 xref fingers, off in narrow mode
 xlegon legsw narrowb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u         $ drops 1 mV at 7 uA (tt), negligible next to the leg
-xlegpc vbpc iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u              $ 2 xref fingers, 4 to 5 uA for vbpc in both modes
+xlegpcfix vbpc iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u           $ 2 xref fingers, as xlegfix
+xlegpcsw vbpc iref legpcsw vss sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u        $ 3 xref fingers, off in narrow mode like xlegsw
+xlegpcon legpcsw narrowb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ as xlegon
 
 * PMOS cascode gate
-xpctop pctop vbpc vdd vdd sg13_lv_pmos w=1u l=1.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u             $ weak top device, leaves 0.2 to 0.25 V across the OTA sources
-xpcdio vbpc vbpc pctop vdd sg13_lv_pmos w=3.5u l=0.5u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u        $ 1.4 uA/um like the OTA cascodes, gm/ID 15 at L=0.5u (tables/gmid tt)
+xpctop pctop vbpc vdd vdd sg13_lv_pmos w=2.5u l=1.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u         $ weak top device, sets the drop across the OTA sources
+xpcdio vbpc vbpc pctop vdd sg13_lv_pmos w=8.75u l=0.5u ng=1 as=2.98p ad=2.98p ps=18.18u pd=18.18u      $ 1.4 uA/um like the OTA cascodes in both modes, gm/ID 15 at L=0.5u (tables/gmid tt)
 
 * PMOS source gate
 xpsrc pmid vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u              $ PMOS bias unit, 1.2 uA/um, gm/ID 16 at L=0.5u (tables/gmid tt)
