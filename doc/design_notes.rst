@@ -45,6 +45,40 @@ OTA2 phase margin of 47 degrees at slow_cold
    cascodes were shortened and its input gm cut to about 0.6 mS, which gives
    91.7 degrees.
 
+OTA loop benches flattered by leakage
+   The held-phase benches tied the summing nodes to vrefn through 1 Gohm.
+   Gate leakage lifted them to 0.43 V at tt (vrefn is 0.35 V), which raised
+   the tail and fold nodes and read OTA1 0.9 dB high at tt and 1.3 dB high
+   at slow_hot. In the running modulator every Cs1 dump pulls the summing
+   common mode back to vrefn. The benches now hold the summing nodes of the
+   OTA under test with a DC servo through 1 MH, which also sets the output
+   to mid swing or to either end (parameter swing).
+
+OTA1 gain of 55.4 dB at slow_hot
+   With the summing nodes at vrefn the fold node sat at 0.17 V at slow_hot,
+   below the 0.20 V that the sinks need, so the fold node resistance was
+   low and mid-swing gain fell to 55.4 dB. Rebiasing vbpc alone could not
+   lift it past 55.4 dB. The booster width went from 10 to 20 um, which
+   lowers its Vsg and gives 58.1 dB. The same change in OTA2 left its loop
+   with 16 degrees of phase margin at slow_cold (a resonance near 600 MHz),
+   so OTA2 keeps its 10 um boosters.
+
+vbpc ignored the mode pin
+   The vbpc leg ran at the wide-mode current in both modes. In the narrow
+   mode the cascode diode then sat at 2.5 times the OTA cascode density and
+   vbpc was too low, so the PMOS cascodes left saturation first and OTA1
+   gave 55.2 dB at the ends of its swing at slow_hot. The leg now has a
+   fixed and a switched part like the vbp legs, with the diode and the top
+   device scaled to the wide-mode current. The narrow ends give 61.9 dB.
+
+Wide-mode gain at the ends of the swing at slow_hot
+   At 1.08 V and 125 C an output at vcm + 0.125 V leaves 0.40 V for the
+   PMOS source and cascode, whose saturation voltages add to 0.39 V at the
+   wide-mode current. One of the two is always at the edge of saturation,
+   and OTA1 gives 51.7 dB at the ends against 58.1 dB at mid swing. A
+   smaller drop across the sources raises the ends (53.4 dB) but lowers the
+   mid-swing figure below 58 dB, so the mid-swing figure was kept.
+
 CMFB switches too slow
    1/2 um gate pairs measured about 160 kohm at 0.54 V at slow_cold. They are
    now 4/8 um pairs (18 kohm) with 2 um NMOS on the bias side (7 kohm at
@@ -141,28 +175,39 @@ Comparator delay bench voided by a failed measure
    that stays low failed. The delay is now taken on the sum of the two
    return-to-zero lines, which are both low until the latch resolves.
 
-Modulator runs stopped with "timestep too small" (still open)
-   With Gear integration, runs of the whole modulator stopped with
-   "Timestep too small, trouble with node vrefp" in 10 of 24 DC runs over
-   the four corners. Every one of those stops fell on the rising edge of
-   phi1 (1.2 ns after the clock edge at fast_cold, 1.7 ns at tt, 2.4 to
-   2.6 ns at the slow corners), and a given case stopped at the same instant
-   each time it was run. In the saved waveforms of the tt case, phi1 was
-   halfway up and the bootstrapped switches were starting to turn on; vrefp
-   itself moved by less than 1 mV. The cause inside ngspice was not found.
-   The tt case also completed with reltol = 1e-4, with gmin = 1e-10, with
-   looser abstol and vntol, or with trapezoidal integration, while itl4 =
-   100 and maxord = 2 did not help.
-   The runs now use trapezoidal integration with abstol = 1e-10, vntol =
-   1e-5 and rshunt = 1e12 (100 pA, 10 uV and 1 Tohm, far below anything the
-   benches measure). All four Gear stops of the last comparison completed
-   that way, but two other DC runs still stop: slow_hot dc_input = 0.25 in
-   the wide mode at 142 ns (rising edge of phi2) and slow_cold dc_input =
-   0.25 in the narrow mode at 1.64 us (rising edge of phi1). Those two stay
-   on the pending list. Rerunning a stopped transient inside the deck does
-   not help, because the first attempt's error voids the run. The 2 ohm of
-   estimated routing in front of each decoupling array was added while this
-   was being chased and stays.
+Modulator runs stopped with "timestep too small"
+   With trapezoidal integration at reltol = 1e-3 two DC runs stopped at a
+   phase edge with "Timestep too small, trouble with node vrefp" (slow_hot
+   dc_input = 0.25 in the wide mode at 142 ns, slow_cold dc_input = 0.25
+   in the narrow mode at 1.64 us), and Gear integration had stopped in 10
+   of 24. Once a run failed, Newton failed at every step size down to
+   6e-22 s, and a given netlist always stopped at the same instant.
+   The named node means little. ngspice names the first node that fails
+   its convergence test, and vrefp is the first node not fixed by a
+   source. A 1e15 ohm resistor placed ahead of the supply, which changes
+   nothing but the node numbering, moved the slow_cold stop to 1.96 us and
+   renamed it vcm. KLU in place of Sparse 1.3 also only moved the stops
+   (the tt sine run then stopped at 12.1 us), and so did switching off the
+   induced gate noise node of the PSP model in a copy of the model cards.
+   We found two things. First, the reference lines rang. Each line has
+   2 ohm of estimated routing into its 10 pF decoupling, and the line node
+   itself carries only a few hundred fF, so its time constant is far below
+   the 0.5 ns maximum step. Trapezoidal integration does not damp such a
+   mode, and in the slow_hot run the current through the 2 ohm alternated
+   in sign from step to step and grew from 1.9 to 2.4 uA over the 10 ns
+   before the stop. The runs now use xmu = 0.4, which mixes a little
+   backward Euler into the trapezoidal rule, and the ringing dies within a
+   few steps. The 2 ohm stays, since it is the estimated routing.
+   Second, xmu alone was not enough. With the rebiased OTAs two other DC
+   runs stopped at the rising edge of phi1 (slow_hot dc_input = 0.25 wide
+   at 128 ns, slow_cold dc_input = -0.25 narrow at 2.50 us), where the four
+   bootstrapped switches turn on together. Those two completed with
+   reltol = 1e-4 under trapezoidal integration (with or without xmu) and
+   under Gear, but not under Gear at reltol = 1e-3, which stopped the
+   second one at 393 ns. The agreement bench now runs at reltol = 1e-4
+   with xmu = 0.4. Over the start of those two runs this took 2.1 and 1.6
+   times the CPU time per simulated microsecond of reltol = 1e-3, and Gear
+   at reltol = 1e-4 took 2.6 and 2.0 times.
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same
