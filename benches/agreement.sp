@@ -4,8 +4,7 @@ inis-dual agreement: 128 decisions from reset at a DC input, transistor-level co
 .param tstop={release + 129.5 * period}
 
 .csparam tstop={tstop}
-* reltol 1e-4 here: at 1e-3 Newton failed at phi1 edges in some runs (see the design notes)
-.option method=trap reltol=1e-4
+.option method=trap reltol=1e-3
 .save v(qa) v(qb) v(vdd) v(par_period) v(par_first) v(par_dc)
 .tran 20p {tstop} 0 0.5n
 

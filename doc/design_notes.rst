@@ -201,13 +201,16 @@ Modulator runs stopped with "timestep too small"
    Second, xmu alone was not enough. With the rebiased OTAs two other DC
    runs stopped at the rising edge of phi1 (slow_hot dc_input = 0.25 wide
    at 128 ns, slow_cold dc_input = -0.25 narrow at 2.50 us), where the four
-   bootstrapped switches turn on together. Those two completed with
-   reltol = 1e-4 under trapezoidal integration (with or without xmu) and
-   under Gear, but not under Gear at reltol = 1e-3, which stopped the
-   second one at 393 ns. The agreement bench now runs at reltol = 1e-4
-   with xmu = 0.4. Over the start of those two runs this took 2.1 and 1.6
-   times the CPU time per simulated microsecond of reltol = 1e-3, and Gear
-   at reltol = 1e-4 took 2.6 and 2.0 times.
+   bootstrapped switches lift their gates above the supply. Over their
+   first microseconds both completed with reltol = 1e-4 (trapezoidal, with
+   or without xmu, and Gear), but Gear at reltol = 1e-3 stopped the second
+   one at 393 ns. Whole agreement runs at reltol = 1e-4 with xmu = 0.4
+   took about twice the CPU time of reltol = 1e-3 and still stopped 2 of
+   14 runs at the rising edge of phi1 (tt dc_input = 0.25 narrow at
+   3.91 us, and the same slow_cold case at 4.69 us), so reltol stays at
+   1e-3 and only xmu = 0.4 was kept.
+   This is not closed. Every stop since xmu went in falls on the rising
+   edge of phi1, so the bootstrap loop is the next place to look.
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same
