@@ -59,7 +59,9 @@ OTA1 gain of 55.4 dB at slow_hot
    below the 0.20 V that the sinks need, so the fold node resistance was
    low and mid-swing gain fell to 55.4 dB. Rebiasing vbpc alone could not
    lift it past 55.4 dB. The booster width went from 10 to 20 um, which
-   lowers its Vsg and gives 58.1 dB. The same change in OTA2 left its loop
+   lowers its Vsg and gives 58.1 dB. The wider booster settles more
+   slowly, and int1_settling at slow_hot went from 0.006 to 0.12 %, still
+   far inside 0.5 %. The same change in OTA2 left its loop
    with 16 degrees of phase margin at slow_cold (a resonance near 600 MHz),
    so OTA2 keeps its 10 um boosters.
 
