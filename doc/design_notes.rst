@@ -177,7 +177,7 @@ Comparator delay bench voided by a failed measure
    that stays low failed. The delay is now taken on the sum of the two
    return-to-zero lines, which are both low until the latch resolves.
 
-Modulator runs stopped with "timestep too small"
+Modulator runs stopped with "timestep too small" (still open)
    With trapezoidal integration at reltol = 1e-3 two DC runs stopped at a
    phase edge with "Timestep too small, trouble with node vrefp" (slow_hot
    dc_input = 0.25 in the wide mode at 142 ns, slow_cold dc_input = 0.25
@@ -185,34 +185,30 @@ Modulator runs stopped with "timestep too small"
    of 24. Once a run failed, Newton failed at every step size down to
    6e-22 s, and a given netlist always stopped at the same instant.
    The named node means little. ngspice names the first node that fails
-   its convergence test, and vrefp is the first node not fixed by a
-   source. A 1e15 ohm resistor placed ahead of the supply, which changes
-   nothing but the node numbering, moved the slow_cold stop to 1.96 us and
+   its convergence test, and vrefp is the first node in the numbering that
+   no source fixes. A 1e15 ohm resistor placed ahead of the supply, which
+   changes only the numbering, moved the slow_cold stop to 1.96 us and
    renamed it vcm. KLU in place of Sparse 1.3 also only moved the stops
    (the tt sine run then stopped at 12.1 us), and so did switching off the
    induced gate noise node of the PSP model in a copy of the model cards.
-   We found two things. First, the reference lines rang. Each line has
+   The reference lines ring under trapezoidal integration. Each line has
    2 ohm of estimated routing into its 10 pF decoupling, and the line node
    itself carries only a few hundred fF, so its time constant is far below
-   the 0.5 ns maximum step. Trapezoidal integration does not damp such a
-   mode, and in the slow_hot run the current through the 2 ohm alternated
-   in sign from step to step and grew from 1.9 to 2.4 uA over the 10 ns
-   before the stop. The runs now use xmu = 0.4, which mixes a little
-   backward Euler into the trapezoidal rule, and the ringing dies within a
-   few steps. The 2 ohm stays, since it is the estimated routing.
-   Second, xmu alone was not enough. With the rebiased OTAs two other DC
-   runs stopped at the rising edge of phi1 (slow_hot dc_input = 0.25 wide
-   at 128 ns, slow_cold dc_input = -0.25 narrow at 2.50 us), where the four
-   bootstrapped switches lift their gates above the supply. Over their
-   first microseconds both completed with reltol = 1e-4 (trapezoidal, with
-   or without xmu, and Gear), but Gear at reltol = 1e-3 stopped the second
-   one at 393 ns. Whole agreement runs at reltol = 1e-4 with xmu = 0.4
-   took about twice the CPU time of reltol = 1e-3 and still stopped 2 of
-   14 runs at the rising edge of phi1 (tt dc_input = 0.25 narrow at
-   3.91 us, and the same slow_cold case at 4.69 us), so reltol stays at
-   1e-3 and only xmu = 0.4 was kept.
-   This is not closed. Every stop since xmu went in falls on the rising
-   edge of phi1, so the bootstrap loop is the next place to look.
+   the 0.5 ns maximum step. In the slow_hot run the current through the
+   2 ohm alternated in sign from step to step and grew from 1.9 to 2.4 uA
+   over the 10 ns before the stop. xmu = 0.4 damps this within a few steps
+   and both original stops completed, but with the rebiased OTAs it
+   stopped two other DC runs (slow_hot dc_input = 0.25 wide at 128 ns,
+   slow_cold dc_input = -0.25 narrow at 2.50 us) and the startup run at
+   fast_cold (1.84 us), which passes without it (33.3 mV). reltol = 1e-4
+   on top of xmu doubled the CPU time of a DC run and still stopped 2 of
+   14 (tt dc_input = 0.25 narrow at 3.91 us, slow_cold dc_input = -0.25
+   narrow at 4.69 us). Gear at reltol = 1e-3 stopped the slow_cold case
+   at 393 ns. None of these was kept, and the options are the ones above.
+   Every stop seen with xmu falls on the rising edge of phi1, where the
+   four bootstrapped switches lift their gates above the supply, so the
+   bootstrap loop is the next place to look. The 2 ohm stays, since it is
+   the estimated routing.
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same
