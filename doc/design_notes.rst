@@ -204,7 +204,9 @@ Modulator runs stopped with "timestep too small" (still open)
    on top of xmu doubled the CPU time of a DC run and still stopped 2 of
    14 (tt dc_input = 0.25 narrow at 3.91 us, slow_cold dc_input = -0.25
    narrow at 4.69 us). Gear at reltol = 1e-3 stopped the slow_cold case
-   at 393 ns. None of these was kept, and the options are the ones above.
+   at 393 ns. None of these was kept. The runs stay at trapezoidal
+   integration, reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and
+   rshunt = 1e12.
    Every stop seen with xmu falls on the rising edge of phi1, where the
    four bootstrapped switches lift their gates above the supply, so the
    bootstrap loop is the next place to look. The 2 ohm stays, since it is
