@@ -206,7 +206,10 @@ Modulator runs stopped with "timestep too small" (still open)
    narrow at 4.69 us). Gear at reltol = 1e-3 stopped the slow_cold case
    at 393 ns. None of these was kept. The runs stay at trapezoidal
    integration, reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and
-   rshunt = 1e12.
+   rshunt = 1e12. With the rebiased OTAs and these options the two
+   original stops and the slow_cold dc_input = -0.25 narrow case all
+   completed (0.00 % each), which says more about the chaos than about
+   a cure.
    Every stop seen with xmu falls on the rising edge of phi1, where the
    four bootstrapped switches lift their gates above the supply, so the
    bootstrap loop is the next place to look. The 2 ohm stays, since it is
