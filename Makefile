@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch clean
+.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch ota-swing clean
 
 all: test
 
@@ -73,6 +73,18 @@ crossings: venv layout
 mismatch: venv layout
 	signoff sim signoff/inis_dual.toml cap_ratio --corner tt --samples 30 --out build/mismatch/cap_ratio
 	signoff sim signoff/inis_dual.toml sine --corner tt --samples 3 --out build/mismatch/sine
+
+# OTA loop gains at mid swing and both ends, both modes, at the corners and at ff, 1.08 V, 125 C
+OTA_SWING := --at swing=-1,0,1 --at narrow=0,1 -j $(JOBS)
+JOBS ?= 3
+ota-swing: venv layout
+	@status=0; \
+	signoff sim signoff/inis_dual.toml ota1_loop ota2_loop $(OTA_SWING) \
+	  --corner tt,slow_hot,slow_cold,fast_cold --out build/ota_swing/corners || status=1; \
+	signoff sim signoff/inis_dual.toml ota1_loop ota2_loop $(OTA_SWING) \
+	  --corner fast_cold --at vdd=1.08 --at temp=125 --at dvdd=1.08 \
+	  --at vcm=0.54 --at vrefp=0.79 --at vrefn=0.29 --out build/ota_swing/fast_hot_low || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build spec

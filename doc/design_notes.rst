@@ -45,6 +45,42 @@ OTA2 phase margin of 47 degrees at slow_cold
    cascodes were shortened and its input gm cut to about 0.6 mS, which gives
    91.7 degrees.
 
+OTA loop benches flattered by leakage
+   The held-phase benches tied the summing nodes to vrefn through 1 Gohm.
+   Gate leakage lifted them to 0.43 V at tt (vrefn is 0.35 V), which raised
+   the tail and fold nodes and read OTA1 0.9 dB high at tt and 1.3 dB high
+   at slow_hot. In the running modulator every Cs1 dump pulls the summing
+   common mode back to vrefn. The benches now hold the summing nodes of the
+   OTA under test with a DC servo through 1 MH, which also sets the output
+   to mid swing or to either end (parameter swing).
+
+OTA1 gain of 55.4 dB at slow_hot
+   With the summing nodes at vrefn the fold node sat at 0.17 V at slow_hot,
+   below the 0.20 V that the sinks need, so the fold node resistance was
+   low and mid-swing gain fell to 55.4 dB. Rebiasing vbpc alone could not
+   lift it past 55.4 dB. The booster width went from 10 to 20 um, which
+   lowers its Vsg and gives 58.1 dB. The wider booster settles more
+   slowly, and int1_settling at slow_hot went from 0.006 to 0.12 %, still
+   far inside 0.5 %. The same change in OTA2 left its loop
+   with 16 degrees of phase margin at slow_cold (a resonance near 600 MHz),
+   so OTA2 keeps its 10 um boosters.
+
+vbpc ignored the mode pin
+   The vbpc leg ran at the wide-mode current in both modes. In the narrow
+   mode the cascode diode then sat at 2.5 times the OTA cascode density and
+   vbpc was too low, so the PMOS cascodes left saturation first and OTA1
+   gave 55.2 dB at the ends of its swing at slow_hot. The leg now has a
+   fixed and a switched part like the vbp legs, with the diode and the top
+   device scaled to the wide-mode current. The narrow ends give 61.9 dB.
+
+Wide-mode gain at the ends of the swing at slow_hot
+   At 1.08 V and 125 C an output at vcm + 0.125 V leaves 0.40 V for the
+   PMOS source and cascode, whose saturation voltages add to 0.39 V at the
+   wide-mode current. One of the two is always at the edge of saturation,
+   and OTA1 gives 51.7 dB at the ends against 58.1 dB at mid swing. A
+   smaller drop across the sources raises the ends (53.4 dB) but lowers the
+   mid-swing figure below 58 dB, so the mid-swing figure was kept.
+
 CMFB switches too slow
    1/2 um gate pairs measured about 160 kohm at 0.54 V at slow_cold. They are
    now 4/8 um pairs (18 kohm) with 2 um NMOS on the bias side (7 kohm at
@@ -248,27 +284,42 @@ Offset bench scatter with the time step
    mismatch.
 
 Modulator runs stopped with "timestep too small" (still open)
-   With Gear integration, runs of the whole modulator stopped with
-   "Timestep too small, trouble with node vrefp" in 10 of 24 DC runs over
-   the four corners. Every one of those stops fell on the rising edge of
-   phi1 (1.2 ns after the clock edge at fast_cold, 1.7 ns at tt, 2.4 to
-   2.6 ns at the slow corners), and a given case stopped at the same instant
-   each time it was run. In the saved waveforms of the tt case, phi1 was
-   halfway up and the bootstrapped switches were starting to turn on; vrefp
-   itself moved by less than 1 mV. The cause inside ngspice was not found.
-   The tt case also completed with reltol = 1e-4, with gmin = 1e-10, with
-   looser abstol and vntol, or with trapezoidal integration, while itl4 =
-   100 and maxord = 2 did not help.
-   The runs now use trapezoidal integration with abstol = 1e-10, vntol =
-   1e-5 and rshunt = 1e12 (100 pA, 10 uV and 1 Tohm, far below anything the
-   benches measure). All four Gear stops of the last comparison completed
-   that way, but two other DC runs still stop: slow_hot dc_input = 0.25 in
-   the wide mode at 142 ns (rising edge of phi2) and slow_cold dc_input =
-   0.25 in the narrow mode at 1.64 us (rising edge of phi1). Those two stay
-   on the pending list. Rerunning a stopped transient inside the deck does
-   not help, because the first attempt's error voids the run. The 2 ohm of
-   estimated routing in front of each decoupling array was added while this
-   was being chased and stays.
+   With trapezoidal integration at reltol = 1e-3 two DC runs stopped at a
+   phase edge with "Timestep too small, trouble with node vrefp" (slow_hot
+   dc_input = 0.25 in the wide mode at 142 ns, slow_cold dc_input = 0.25
+   in the narrow mode at 1.64 us), and Gear integration had stopped in 10
+   of 24. Once a run failed, Newton failed at every step size down to
+   6e-22 s, and a given netlist always stopped at the same instant.
+   The named node means little. ngspice names the first node that fails
+   its convergence test, and vrefp is the first node in the numbering that
+   no source fixes. A 1e15 ohm resistor placed ahead of the supply, which
+   changes only the numbering, moved the slow_cold stop to 1.96 us and
+   renamed it vcm. KLU in place of Sparse 1.3 also only moved the stops
+   (the tt sine run then stopped at 12.1 us), and so did switching off the
+   induced gate noise node of the PSP model in a copy of the model cards.
+   The reference lines ring under trapezoidal integration. Each line has
+   2 ohm of estimated routing into its 10 pF decoupling, and the line node
+   itself carries only a few hundred fF, so its time constant is far below
+   the 0.5 ns maximum step. In the slow_hot run the current through the
+   2 ohm alternated in sign from step to step and grew from 1.9 to 2.4 uA
+   over the 10 ns before the stop. xmu = 0.4 damps this within a few steps
+   and both original stops completed, but with the rebiased OTAs it
+   stopped two other DC runs (slow_hot dc_input = 0.25 wide at 128 ns,
+   slow_cold dc_input = -0.25 narrow at 2.50 us) and the startup run at
+   fast_cold (1.84 us), which passes without it (33.3 mV). reltol = 1e-4
+   on top of xmu doubled the CPU time of a DC run and still stopped 2 of
+   14 (tt dc_input = 0.25 narrow at 3.91 us, slow_cold dc_input = -0.25
+   narrow at 4.69 us). Gear at reltol = 1e-3 stopped the slow_cold case
+   at 393 ns. None of these was kept. The runs stay at trapezoidal
+   integration, reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and
+   rshunt = 1e12. With the rebiased OTAs and these options the two
+   original stops and the slow_cold dc_input = -0.25 narrow case all
+   completed (0.00 % each), which says more about the chaos than about
+   a cure.
+   Every stop seen with xmu falls on the rising edge of phi1, where the
+   four bootstrapped switches lift their gates above the supply, so the
+   bootstrap loop is the next place to look. The 2 ohm stays, since it is
+   the estimated routing.
    The first netlist of the reworked quantizer stopped the same way at tt
    in the sine run (4.56 us) and in the agreement run at dc_input = 0.25
    (0.94 us), both on the phi1 edge. Halving the width of the reset-window
