@@ -25,8 +25,8 @@ xsrcn srcn vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258
 
 * NMOS cascode boosters
 * The booster sources sit on the tail node, so the fold node follows the input common mode.
-xboostp boostp foldp tail vdd sg13_lv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ 0.5 uA/um at L=1u, bulk at vdd lifts Vsg, width lowers it to raise the fold node at slow_hot
-xboostn boostn foldn tail vdd sg13_lv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u          $ matched to xboostp
+xboostp boostp foldp tail vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u          $ 0.5 uA/um at L=1u, bulk at vdd lifts Vsg, width lowers it to raise the fold node at slow_hot
+xboostn boostn foldn tail vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u          $ matched to xboostp
 xloadp boostp vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                $ 8 uA, booster gain 10 to 12
 xloadn boostn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                $ matched to xloadp
 
