@@ -38,6 +38,9 @@ vinn_source vinn_s 0 {vcm}
 rinn vinn_s vinn 50
 
 * the integrators as in dsm_core
+* Where these blocks are cells of the configuration, signoff drops these copies and supplies its own.
+.include $ROOT/blocks/bias_gen.spice
+.include $ROOT/blocks/integrator2.spice
 xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1

@@ -56,10 +56,11 @@ run that covers it now. A run named "pending" is on the list that CI prints
        u(n) - v(n-1) into the sum.
      - blocks
      - Each half has its own bottom-plate node and its own bootstrapped
-       switch (four in all). Cu has its own plain switch. Like every
-       feedforward plate it is reset to VREFP in the reset window of phi2,
-       because an NMOS reset near VCM does not conduct at slow_cold (see
-       the design notes).
+       switch (four in all). Cu has its own plain switch, and its plates
+       are reset to VREFP in the reset window of phi2, because an NMOS
+       reset near VCM does not conduct at slow_cold. The x2 plates go to
+       VREFP and the x1 plates to VREFN in the same window (see the design
+       notes).
      - Benches ``sine`` and ``agreement``, and the review bench
        ``vref_current`` (v = 0, reference current during phi2).
    * - 5
@@ -136,3 +137,71 @@ STF = 1 with delaying integrators; the feedforward weights give 1 : 4 :
 recovers in about 4 cycles with clipped integrators; the references settle
 with a 0.55 ns time constant; a 0.5 % DAC half mismatch gives HD2 below
 -80 dB in the wide mode.
+
+The first transistor-level cut was reviewed the same way, as netlists and
+benches, with one rerun of its CI and 100 wide-mode cycles at tt. Its
+findings follow the numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Two DC-tracking runs stopped in ngspice with "timestep too small" at
+       a phase edge (slow_hot dc_input = 0.25 wide, slow_cold dc_input =
+       0.25 narrow), so transistor_dc_tracking had no value there.
+     - blocks a binding row
+     - Not fixed. Any change to the netlist or the options moves the
+       stops to other runs. Looser tolerances with rshunt, xmu = 0.4,
+       reltol = 1e-4 and Gear were tried and are recorded in the design
+       notes. Every run that completes is within 2 %.
+     - Row ``transistor_dc_tracking`` (pending, with the runs that stop).
+   * - 14
+     - The preamplifier tails took their gate from VCM, so their current
+       ran from 8 to 39 uA over the corners, ignored the mode pin, and left
+       about 3 % of the previous decision at the next strobe at slow_hot.
+     - costs margin
+     - Each tail is four vbn bias units: 42 to 59 uA in the wide mode and
+       20 to 28 uA in the narrow mode over the four corners.
+     - Bench ``comparator_delay`` (``make review``): 0.81 ns at 1 mV and
+       1.02 ns at 0.1 mV at slow_cold, and a memory case at slow_hot where
+       1 mV decides correctly after a cycle at u = -1 (0.18 mV left of the
+       large input).
+   * - 15
+     - Comparator offset sigma of 0.035 of Vref at y at tt, above the 0.028
+       of finding 1, with the preamplifier loading each sum.
+     - costs margin
+     - The preamplifier offset is stored on series capacitors while both
+       sums sit at vrefp, and the preamplifier shrank to 8/0.5 um, which
+       raised the sum gain from 33 to 49 mV per unit of y. Sigma is 0.025
+       to 0.027 at tt and slow_cold, but 0.049 to 0.053 at slow_hot and
+       0.033 to 0.035 at fast_cold after three recorded attempts.
+     - Bench ``comparator_offset`` (30 seeds a corner, ``make offset``),
+       the rows ``comparator_a_offset_sigma`` and
+       ``comparator_b_offset_sigma`` at tt, and the pending item for the
+       other corners.
+   * - 16
+     - OTA1 had 1.7 dB of gain margin at slow_hot, measured at mid swing
+       in the wide mode only, and vbpc ignored the mode pin.
+     - costs margin
+     - The loop benches hold the summing nodes at vrefn by a servo and take
+       the output swing and the mode as parameters. That showed 55.4 dB at
+       slow_hot, and wider OTA1 boosters give 58.1 dB. The vbpc leg now
+       follows the mode pin. At the swing ends OTA1 keeps about 51 dB at
+       slow_hot and at ff, 1.08 V, 125 C, where the PMOS source and cascode
+       need 0.39 V of the 0.40 V left.
+     - ``make ota-swing`` (table in ``doc/ota_gain.rst``) and the rows
+       ``ota1_dc_gain`` and ``ota1_phase_margin``. The behavioural model
+       will take its gains from these runs.
+   * - 17
+     - Two empty files at the root, four decks with copies of one front
+       end, and finding 4 written as a reset to VCM.
+     - minor
+     - Files removed, ``benches/supplies.spice`` shared by ota1_loop,
+       ota2_loop, settling and vref_current, finding 4 corrected.
+     - This table and the benches.

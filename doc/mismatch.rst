@@ -1,0 +1,41 @@
+Mismatch
+========
+
+The kit draws mismatch for every device we use. A run with samples loads
+the mismatch sections of the kit's model libraries (``mos_tt_mismatch``,
+``cap_typ_mismatch`` and so on) with a fixed seed a sample. For cap_cmim the
+draw is a multiplier on the area term, ``agauss(1, 0.01)`` scaled by
+1/sqrt(area in um2), so a single capacitor has a sigma of 1 % / sqrt(A).
+The comparator offsets come from the MOS draws and are in the README.
+
+Capacitor ratios
+----------------
+
+The charge bench ``cap_ratio`` steps one plate of each capacitor by 1 V and
+integrates the charge into the other, for both Cs1 halves (0.75 pF each)
+and for Cu, C1, C2 and Cth of the feedforward network. Each capacitor is a
+separate instance, so each takes its own draw. Figures below are from
+``make mismatch`` (30 samples at tt, schematic, 2026-12-21).
+
+========================= ============= ============ ==================
+Figure                    Ideal         Mean         Sigma
+========================= ============= ============ ==================
+Cs1 half ratio A/B - 1    0             -123 ppm     592 ppm
+C1/Cu                     4             3.9992       0.0078 (0.20 %)
+C2/Cu                     3.333         3.3333       0.0066 (0.20 %)
+Cth/Cu                    0.5           0.5000       0.0015 (0.29 %)
+========================= ============= ============ ==================
+
+The half-ratio sigma agrees with 1 % x sqrt(2 / 497) = 634 ppm for two
+22.3 um squares. It moves the zero level by half the ratio error, about
+3e-4 of Vref at one sigma. The drawn halves add a fixed part: the bench
+``cs1_halves`` on the extracted integrator1 measured a charge-gain ratio
+of 0.99981 (A/B) at tt, and the behavioural model will take that as the
+mean of its half mismatch with the random draw on top.
+
+The means of the feedforward weights are exact because the sizes count
+the kit's perimeter term (40 aF per um). With sizes chosen by area alone
+the same bench gave 3.963, 3.307 and 0.504.
+
+Modulator over three samples
+----------------------------
