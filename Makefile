@@ -72,7 +72,7 @@ crossings: venv layout
 # Capacitor ratios over 30 mismatch samples, then the sine bench over three
 mismatch: venv layout
 	signoff sim signoff/inis_dual.toml cap_ratio --corner tt --samples 30 -j $(JOBS) --out build/mismatch/cap_ratio
-	signoff sim signoff/inis_dual.toml sine --corner tt --samples 3 -j $(JOBS) --out build/mismatch/sine
+	signoff sim signoff/inis_dual.toml sine --corner tt --samples 3 -j 4 --out build/mismatch/sine
 
 # OTA loop gains at mid swing and both ends, both modes, at the corners and at ff, 1.08 V, 125 C
 OTA_SWING := --at swing=-1,0,1 --at narrow=0,1 -j $(JOBS)

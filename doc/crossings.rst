@@ -26,3 +26,63 @@ and one agreement run a mode at dc_input = 0.25.
 
 Results
 -------
+
+Figures below come from ``make crossings`` started at 00:38 on 2026-12-21
+with integrator1 extracted (its layout key was then in the crossings
+configuration), transistor level, from the run logs of
+``build/signoff/crossings``. That run was stopped at 01:48, before its
+verdict, to free the machine for CI. By then every bench had run at every
+corner except the agreement runs at fast_hot_low (started, not finished),
+slow_hot_small_caps and fast_cold_large_caps (not started) and the offset
+bench, which was run afterwards by ``signoff sim`` with the same corners
+(schematic, see the last table). No run stopped in ngspice.
+
+=================================== ========= ============ ============= ============== =========
+Figure                              slow_cold fast_hot_low slow_hot_     fast_cold_     Limit
+                                                           small_caps    large_caps
+=================================== ========= ============ ============= ============== =========
+OTA1 DC gain (dB)                   61.2      57.3         56.8          63.8           >= 55
+OTA1 phase margin (deg)             90.6      84.3         89.1          86.1           >= 60
+OTA1 CM phase margin (deg)          132.3     149.0        145.1         132.5          >= 45
+OTA1 CM loop gain at 10 kHz (dB)    9.3       4.6          6.1           10.5
+OTA2 DC gain (dB)                   52.5      51.6         50.9          56.4
+OTA2 phase margin (deg)             101.2     86.8         88.9          88.9           >= 60
+OTA2 CM phase margin (deg)          100.7     119.7        112.4         101.0          >= 45
+int1_settling (%)                   0.293     0.089        0.015         0.0004         <= 0.5
+startup CM error (mV)               20.4      6.7          14.5          17.1           <= 50
+clock gap, shortest (ns)            0.75      0.53         0.78          0.33           >= 0.3
+clock gap, longest (ns)             0.94      0.64         0.97          0.41           <= 1.0
+phi1e lead on phi1 (ns)             0.57      0.36         0.58          0.24
+decision at 1 mV (ns)               0.81      0.65         0.92          0.32           <= 1.0
+decision at 0.1 mV (ns)             1.01      0.80         1.10          0.39
+preamplifier tail (uA)              42.5      55.7         47.1          59.3
+1 mV after a cycle at u = -1        correct   correct      correct       correct
+DC tracking, dc_input 0.25 wide     0.78 %    not run      not run       not run        <= 2 %
+DC tracking, dc_input 0.25 narrow   0.00 %    not run      not run       not run        <= 2 %
+=================================== ========= ============ ============= ============== =========
+
+Every row that ran holds at every crossing. The thinnest margins are the
+longest clock gap with slow transistors and small capacitors (0.97 ns
+against 1.0 ns), the shortest gap at fast_cold_large_caps (0.33 ns against
+0.3 ns) and the OTA1 gain at slow_hot_small_caps (56.8 dB). The OTA1
+common-mode loop gain is low at fast_hot_low (4.6 dB at 10 kHz), which
+leaves the output common mode to the stiffness of the fold currents. No
+row covers that, and ``doc/ota_gain.rst`` has the figure over the swing.
+
+The thresholds without mismatch come from ``signoff sim
+crossings/crossings.toml comparator_offset`` at the same four corners
+(schematic, 2026-12-21, after the crossing run was stopped). The bench
+bisects each threshold to 0.001 of Vref.
+
+=================================== ========= ============ ============= ============== =========
+Figure                              slow_cold fast_hot_low slow_hot_     fast_cold_     Limit
+                                                           small_caps    large_caps
+=================================== ========= ============ ============= ============== =========
+Threshold A error (of Vref at y)    -0.0024   -0.0015      -0.0015       -0.0024        +/-0.03
+Threshold B error (of Vref at y)    0.0034    0.0015       0.0015        0.0015         +/-0.03
+Sum gain (mV per unit of y)         49.2      48.5         48.8          48.8
+=================================== ========= ============ ============= ============== =========
+
+Not run at the crossings: the four remaining agreement runs, and the
+comparator offset over mismatch samples (``make offset`` covers the four
+locked corners).

@@ -283,6 +283,21 @@ Offset bench scatter with the time step
    which adds about 6 % to a sigma of 0.028 if it is independent of the
    mismatch.
 
+Extracted integrator1 too slow for the modulator runs
+   With integrator1's capacitance-only extraction (1,104 capacitors) in
+   the modulator configuration, a 128-cycle agreement run took about
+   1,650 s of CPU against 300 to 490 s before, and the 533-cycle sine run
+   at tt did not finish within its 30-minute limit in a fresh-clone CI
+   rehearsal on 2026-12-21 (the machine was shared with the crossing and
+   mismatch runs, so part of the slowdown is contention). The modulator
+   configuration now simulates integrator1 as its schematic, and dsm_core
+   carries the extracted wiring of integrator1 on its ports as grounded
+   capacitors (150 fF on phi1, 246 fF on each output, for example). The
+   extracted netlist is judged in signoff/integrator1.toml, where settling
+   and the OTA1 loop rows run at every corner. The two agreement runs of
+   that rehearsal that stopped in ngspice (tt dc_input = -0.25 wide,
+   fast_cold dc_input = 0 narrow) used the extracted netlist.
+
 Modulator runs stopped with "timestep too small" (still open)
    With trapezoidal integration at reltol = 1e-3 two DC runs stopped at a
    phase edge with "Timestep too small, trouble with node vrefp" (slow_hot
@@ -326,6 +341,12 @@ Modulator runs stopped with "timestep too small" (still open)
    inverter in the quantizer, a change with no effect on the function,
    moved both runs past their stops (both whole runs completed), so the
    stop depends on small numerical changes and is not fixed by this.
+   In the fresh-clone CI run of 2026-12-21 with the final netlists
+   (integrator1 as schematic, trapezoidal integration at reltol = 1e-3),
+   one of the 24 DC runs stopped: fast_cold dc_input = 0.25 in the wide
+   mode at 1.42 us, again "trouble with node vrefp". The row stays on the
+   pending list after three recorded attempts (looser tolerances with
+   rshunt, xmu = 0.4, reltol = 1e-4 with and without Gear).
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same

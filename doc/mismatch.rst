@@ -39,3 +39,25 @@ the same bench gave 3.963, 3.307 and 0.504.
 
 Modulator over three samples
 ----------------------------
+
+``make mismatch`` also runs the sine bench (512 cycles at -6 dBFS, wide
+mode) at tt over three mismatch samples, with the modulator configuration
+as CI runs it (integrator1 as its schematic with its extracted port
+wiring). signoff runs the nominal case as well. Schematic, 2026-12-21,
+started 01:50.
+
+============== ========== ==============
+Run            SNDR       CPU time
+============== ========== ==============
+nominal        49.7 dB    2214 s
+sample 1       52.9 dB    2374 s
+sample 2       50.2 dB    2281 s
+sample 3       48.9 dB    2234 s
+============== ========== ==============
+
+The 512-cycle figure scatters by about 3 dB with the record, so these
+figures say that no sample breaks the loop, not how mismatch moves the
+SNDR. The SNDR rows over mismatch come from the behavioural model. The CPU
+times are high because twelve simulations shared the eight cores. An
+earlier attempt with the extracted integrator1 in the modulator
+configuration timed out in all four runs.

@@ -40,58 +40,58 @@ applies the previous level.
 
 ## Results
 
-Every figure below comes from the transistor-level schematic, with estimated
-wire loads and before integrator1 was drawn, from runs of `signoff/inis_dual.toml` on 2026-12-20. The
-SNDR rows of the specification come from the behavioural model, which is
-not built yet, so they have no figure.
+The modulator rows come from `signoff run signoff/inis_dual.toml` in a
+fresh-clone CI run of 2026-12-21 (started 01:49), at transistor level, with
+integrator1 as its schematic and the wiring of its extracted layout on its
+ports. The drawn integrator1 is judged on its extracted netlist by
+`signoff run signoff/integrator1.toml` in the same CI run. The SNDR rows of
+the specification come from the behavioural model, which is not built yet,
+so they have no figure.
 
-| Row | Limit | Worst figure (corner) | Every corner | Source |
-|---|---|---|---|---|
-| transistor_sndr, wide mode, 512 cycles at -6 dBFS | >= 40 dB | 51.9 dB (tt) | tt only | schematic, bench sine |
-| transistor_dc_tracking, 128 decisions from reset | <= 2 % | 0.78 % (fast_cold, narrow, +/-0.25 FS) | 22 of 24 runs; 0.00 % in all six at tt; two runs stop in ngspice (pending) | schematic, bench agreement |
-| int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.091 % (slow_cold) | tt 0.0008, slow_hot 0.0007, fast_cold 0.0014 % | schematic, bench settling |
-| ota1_dc_gain | >= 55 dB | 56.7 dB (slow_hot) | tt 61.5, slow_cold 61.4, fast_cold 60.7 dB | schematic, bench ota1_loop |
-| ota1_phase_margin | >= 60 deg | 90.7 deg (fast_cold) | 92.0 to 94.4 deg elsewhere | schematic, bench ota1_loop |
-| ota1_cm_phase_margin | >= 45 deg | 134.8 deg (slow_cold) | 140.5 to 153.1 deg elsewhere | schematic, bench ota1_loop |
-| ota2_phase_margin | >= 60 deg | 87.5 deg (fast_cold) | 90.3 to 92.0 deg elsewhere | schematic, bench ota2_loop |
-| ota2_cm_phase_margin | >= 45 deg | 101.2 deg (slow_cold) | 102.6 to 109.0 deg elsewhere | schematic, bench ota2_loop |
-| wide_power | <= 2.5 mW | 1.91 mW (tt) | tt only | schematic, bench power |
-| narrow_power | <= 1.2 mW | 0.82 mW (tt) | tt only | schematic, bench power |
-| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 33.1 mV (fast_cold, OTA2) | tt 16.9, slow_hot 10.3, slow_cold 1.7 mV | schematic, bench startup |
-| wide_peak_sndr, narrow_sndr and their mismatch and stretch rows | >= 48 / 72 dB | no figure | the model is not built | model |
-| model_agreement | <= 2 % | no figure | the model is not built | model |
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Source |
+|---|---|---|---|---|---|---|
+| transistor_sndr, wide, 512 cycles at -6 dBFS | >= 40 dB | 49.7 dB | | | | schematic, bench sine |
+| transistor_dc_tracking, 128 decisions, six points a corner | <= 2 % | @DC_TT@ | @DC_SH@ | @DC_SC@ | @DC_FC@ | schematic, bench agreement |
+| int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.0047 % | 0.118 % | 0.087 % | 0.0008 % | schematic, bench settling |
+| int1_settling | <= 0.5 % | @X_SET_TT@ | @X_SET_SH@ | @X_SET_SC@ | @X_SET_FC@ | extracted, signoff/integrator1.toml |
+| ota1_dc_gain, mid swing | >= 55 dB | 62.1 dB | 56.8 dB | 61.2 dB | 63.8 dB | schematic, bench ota1_loop |
+| ota1_dc_gain, mid swing | >= 55 dB | @X_GAIN_TT@ | @X_GAIN_SH@ | @X_GAIN_SC@ | @X_GAIN_FC@ | extracted, signoff/integrator1.toml |
+| ota1_phase_margin | >= 60 deg | 83.1 | 88.6 | 84.9 | 76.9 | schematic |
+| ota1_phase_margin | >= 60 deg | @X_PM_TT@ | @X_PM_SH@ | @X_PM_SC@ | @X_PM_FC@ | extracted |
+| ota1_cm_phase_margin | >= 45 deg | 139.0 | 144.6 | 133.9 | 140.0 | schematic |
+| ota1_cm_phase_margin | >= 45 deg | @X_CM_TT@ | @X_CM_SH@ | @X_CM_SC@ | @X_CM_FC@ | extracted |
+| ota2_phase_margin | >= 60 deg | 90.1 | 90.4 | 92.1 | 87.2 | schematic, bench ota2_loop |
+| ota2_cm_phase_margin | >= 45 deg | 103.6 | 109.4 | 101.1 | 102.5 | schematic |
+| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | @START@ | schematic, bench startup |
+| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | @GAP@ | schematic, bench clock_gap |
+| comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | @OFF@ | | | | schematic, bench comparator_offset |
+| wide_power | <= 2.5 mW | 2.04 mW | | | | schematic, bench power |
+| narrow_power | <= 1.2 mW | 0.86 mW | | | | schematic, bench power |
+| integrator1_area (reported) | | 187,950 um2 (404 x 465 um) | | | | extracted layout |
+| wide_peak_sndr, narrow_sndr, their mismatch and stretch rows, model_agreement | | no figure | | | | model, not built |
 
-These figures come from `make test` on a fresh clone, run at 19:53 and
-again at 20:23 on 2026-12-20 (`signoff run signoff/inis_dual.toml`), which
-gave the same figures. The first run's one failure outside the pending list
-was the DC tracking row, which is now listed, and the second ended SIGNOFF
-OPEN. OTA1's loop crosses over at 166 MHz at slow_hot
-and 252 to 343 MHz elsewhere, which at a feedback factor of 0.6 puts its
-GBW at 275 MHz or more.
+Supply power is taken from VDD alone. The 50 ohm reference sources deliver
+a further 10.5 uW (wide) and 4.2 uW (narrow), which the power bench prints
+as reference_uw. Rows still open are listed in `signoff/pending`, which CI
+prints, and `make test` leaves every row at every corner in
+`build/signoff/*/report.json`.
 
-Supply power is taken from VDD alone. The 50 ohm reference sources deliver a
-further 6 uW (wide) and 2.4 uW (narrow), which the power bench prints as
-reference_uw.
+Other records, each with the runs that made it:
+- `doc/ota_gain.rst`: OTA1 and OTA2 gain at mid swing and at both ends of
+  the swing, in both modes, at the four corners and at ff, 1.08 V, 125 C
+  (`make ota-swing`, schematic). OTA1 keeps about 51 dB at the swing ends
+  at slow_hot and at that crossing.
+- `doc/crossings.rst`: every block bench at the crossings of the supply,
+  temperature and passive ranges (`make crossings`).
+- `doc/mismatch.rst`: capacitor ratios over 30 samples and the sine bench
+  over three mismatch samples (`make mismatch`).
 
-Rows still open are listed in `signoff/pending`, which CI prints, and
-`make test` leaves every row at every corner in
-`build/signoff/inis_dual/report.json`.
-
-The quantizer was reworked after the runs above (preamplifier biased from
-vbn, offset storage, held decision lines). With it, on 2026-12-20 and from
-the schematic: settling at tt gives 0.0013 %, and agreement at tt with
-dc_input = 0.25 in the wide mode gives a DC tracking error of 0 %, startup
-at fast_cold gives 32.1 mV, and sine at tt gives 51.1 dB in 1195 s of CPU
-(2.2 s a cycle, 347 MOS). The other rows and corners have not been rerun with this
-quantizer. The first netlist of this quantizer, with the reset-window
-inverter at twice its present width, stopped with "timestep too small" at
-the phi1 edge in both the sine run (4.56 us) and the agreement run
-(0.94 us), the open problem of the design notes.
-
-Comparator offset, referred to y in units of Vref (bench comparator_offset,
-30 fixed seeds, `make offset`, schematic, 2026-12-20). The project rows
-comparator_a_offset_sigma and comparator_b_offset_sigma hold sigma to
-0.028, the budget of the design review.
+Comparator offset, referred to y in units of Vref (bench
+comparator_offset, 30 fixed seeds a corner, `make offset`, schematic,
+2026-12-20, before the clock drivers and feedforward capacitors were
+resized). CI holds tt to 0.028. slow_hot and fast_cold miss that budget
+after three recorded attempts (design notes), and they are listed in
+`signoff/pending`.
 
 | Corner | A sigma | A mean | B sigma | B mean | Sum gain (mV per unit of y) |
 |---|---|---|---|---|---|
@@ -100,12 +100,12 @@ comparator_a_offset_sigma and comparator_b_offset_sigma hold sigma to
 | slow_cold | 0.027 | -0.002 | 0.026 | -0.004 | 49.4 |
 | fast_cold | 0.035 | -0.000 | 0.033 | -0.010 | 47.7 |
 
-slow_hot and fast_cold miss the 0.028 budget, and the design notes record
-the three attempts. The fast_cold figures are over 26 samples, because 4
-runs stopped with "timestep too small" at the comparator reset. Outside the rows, bench comparator_delay (run by `signoff sim` as
-`make review` does, schematic, 2026-12-20) gives these decision times from
-the strobe on the feedforward sum, and a 1 mV input decides correctly
-right after a cycle at u = -1 (y 1.5 below the threshold) at every corner.
+Bench comparator_delay (`make review`, schematic, 2026-12-20) gives these
+decision times from the strobe on the feedforward sum, and a 1 mV input
+decides correctly right after a cycle at u = -1 (y 1.5 below the
+threshold) at every corner. The shift is what is left of the large input
+at the sum. The narrow-mode currents come from the same bench with
+narrow = 1.
 
 | Corner | 1 mV | 0.1 mV | Decision window | Shift after u = -1 | Preamplifier tail, wide | Preamplifier tail, narrow |
 |---|---|---|---|---|---|---|
@@ -114,24 +114,13 @@ right after a cycle at u = -1 (y 1.5 below the threshold) at every corner.
 | slow_cold | 0.82 ns | 1.02 ns | 4.1 ns | 0.20 mV | 42.5 uA | 20.3 uA |
 | fast_cold | 0.33 ns | 0.40 ns | 2.2 ns | 0.01 mV | 59.4 uA | 27.5 uA |
 
-The decision window runs from the strobe to the comparator reset, and the
-shift is what is left of the large input at the sum, in the same units as
-the 1 mV input. The narrow-mode currents come from the same bench with
-narrow = 1 (still at 32 MHz).
-
-VREFP supplies 39.8 uA on average during phi2 at v = 0 and tt (bench
-vref_current, first-cut quantizer), which is the charge of the two half
-DACs alone.
-
-Simulation cost: the first-cut modulator (302 MOS) takes 2.4 s of CPU a clock
-cycle at tt over 16 wide-mode cycles from power-up (bench cost, 2026-12-20,
-idle machine), and 1.8 to 2.3 s a cycle over the 533 cycles of the sine
-bench (985 s and 1235 s of CPU in the two runs above, the longest run of
-CI). A whole `signoff run` takes 21 to 26 minutes on 8 cores.
-The runs use trapezoidal integration with abstol = 1e-10, vntol = 1e-5 and
-rshunt = 1e12, set in `signoff/inis_dual.toml`; Gear integration stopped
-with "timestep too small" at the phi1 edge in 10 of 24 DC runs (see the
-design notes).
+Simulation cost: the longest run of CI is the sine bench at tt, 2423 s
+of CPU for 533 cycles of 347 MOS. The 24 agreement runs took up to about 900 s
+each. The whole CI run took @CITIME@ on 8 cores. The runs use trapezoidal
+integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt =
+1e12, set in `signoff/inis_dual.toml`. ngspice can stop a run with
+"timestep too small" at a phase edge, and which run it stops moves with any
+change to the netlist or the options (design notes).
 
 ## integrator1 layout
 
@@ -149,38 +138,17 @@ Cg pair, CMFB) form a row of their own.
 
 Every terminal rises on metal 2 into the channel above its row, where each
 net has one metal 3 track, and nets that reach more than one channel run on
-metal 4 columns at the right edge. The settling row is signed off on the
-extracted netlist in `signoff/integrator1.toml`, and `signoff/inis_dual.toml`
-simulates the same extraction wherever integrator1 appears.
+metal 4 columns at the right edge. `signoff/integrator1.toml` checks DRC
+and LVS and runs the settling and OTA1 loop rows on the extracted netlist
+at every corner (table above). The modulator configuration simulates the
+schematic, because with the extraction there the sine run did not finish
+within its time limit (design notes), and `signoff/pending` lists that.
 
-| Figure | Extracted layout | Schematic | Run |
-|---|---|---|---|
-| DRC, LVS | 0 errors, match | | `signoff run signoff/integrator1.toml` |
-| Area | 187,951 um2 (404 x 465 um) | | same run |
-| Wiring capacitance | 3.45 pF in all | estimated loads | same run |
-| int1_settling, tt | 0.052 % | 0.0008 % | same run |
-| int1_settling, slow_hot | 0.061 % | 0.0007 % | same run |
-| int1_settling, slow_cold | 0.275 % | 0.091 % | same run |
-| int1_settling, fast_cold | 0.012 % | 0.0014 % | same run |
-| OTA1 DC gain, tt | 61.7 dB | 61.5 dB | `signoff sim signoff/inis_dual.toml ota1_loop --corner tt` |
-| OTA1 phase margin, tt | 92.3 deg | 92.0 deg | same run |
-| OTA1 CM phase margin, tt | 138.9 deg | 140.5 deg | same run |
-| OTA1 loop crossover, tt | 191 MHz | 252 MHz | same run |
-| int1_settling in the modulator configuration, tt | 0.052 % | 0.0008 % | `signoff sim signoff/inis_dual.toml settling --corner tt` |
-| Cs1 charge gain, half A / half B, tt | 0.24971 / 0.24975, ratio 0.99981 | | `signoff sim signoff/integrator1.toml cs1_halves --corner tt` |
-
-At the other corners the extracted OTA1 loop gives 56.2 dB, 94.5 deg and
-153.2 deg at slow_hot, 61.4 dB, 94.8 deg and 133.1 deg at slow_cold, and
-61.6 dB, 90.3 deg and 139.8 deg at fast_cold (gain, phase margin, CM phase
-margin, same bench). All runs are from 2026-12-20. The schematic column is the README's earlier
-figure with estimated wire loads. The longest simulation of the integrator1
-run is settling at slow_hot, 190 s of CPU, and the whole run takes 7 minutes
-on two cores. The extracted outputs carry about 220 fF of wiring and the
-summing nodes about 125 fF, and the slow_cold error is three times the
-schematic one (see the design notes). The Cs1 ratio becomes the mean half
-mismatch of the behavioural model once that exists. The same cs1_halves deck
-run outside signoff with reltol = 1e-4 instead of 1e-5 gave a ratio of
-0.9998063 against 0.9998059, so the figure is resolved far below 0.01 %.
+The charge gain of each Cs1 half on the extracted netlist (bench
+cs1_halves, `make review`, tt, 2026-12-20, before the OTA1 boosters were
+widened) is 0.24971 for half A and 0.24975 for half B, a ratio of 0.99981.
+The behavioural model will take that ratio as the mean of its half
+mismatch.
 
 ## Tools
 
@@ -195,7 +163,6 @@ failure is on the pending list.
 
 ```
 make sim      # transistor-level modulator at tt: 512-cycle sine, then the DC tracking runs
-make offset   # comparator offsets, 30 mismatch samples at each corner
 make test     # pytest, then signoff run on every configuration in signoff/
 ```
 
@@ -203,8 +170,10 @@ make test     # pytest, then signoff run on every configuration in signoff/
 klayout module). Both create the Python environment in `.venv` (pinned numpy, scipy,
 matplotlib and pytest) on first use. Other targets: `make tables` rebuilds
 the gm/ID and gate-delay tables, `make budget` prints the noise and OTA
-budget with the ideal-loop figures, `make cost` runs the cost bench and
-`make review` runs the design-review benches outside the rows.
+budget with the ideal-loop figures, `make cost` runs the cost bench,
+`make review` runs the design-review benches outside the rows, and
+`make offset`, `make ota-swing`, `make crossings` and `make mismatch` run
+the longer sweeps that CI leaves out.
 
 ## Contents
 
@@ -214,7 +183,8 @@ budget with the ideal-loop figures, `make cost` runs the cost bench and
 | `benches/` | ngspice decks, one a bench, and the shared front end of the dsm_core decks |
 | `inis_dual/` | budget, ideal loop and the measurements that the benches' post scripts run |
 | `tables/` | gm/ID and gate-delay tables with the decks and scripts that generate them |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing runs, outside CI |
 | `layout/` | the integrator1 layout script |
 | `tests/` | pytest cases, and the planted faults under `tests/faults/` |
 | `doc/` | design review table, design notes and the generated layout picture |
