@@ -343,8 +343,9 @@ Modulator runs stopped with "timestep too small" (still open)
    stop depends on small numerical changes and is not fixed by this.
    In the fresh-clone CI run of 2026-12-21 with the final netlists
    (integrator1 as schematic, trapezoidal integration at reltol = 1e-3),
-   one of the 24 DC runs stopped: fast_cold dc_input = 0.25 in the wide
-   mode at 1.42 us, again "trouble with node vrefp". The row stays on the
+   two of the 24 DC runs stopped: fast_cold dc_input = 0.25 in the wide
+   mode at 1.42 us and in the narrow mode at 6.84 us, again "trouble with node
+   vrefp". The row stays on the
    pending list after three recorded attempts (looser tolerances with
    rshunt, xmu = 0.4, reltol = 1e-4 with and without Gear).
 

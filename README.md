@@ -43,26 +43,29 @@ applies the previous level.
 The modulator rows come from `signoff run signoff/inis_dual.toml` in a
 fresh-clone CI run of 2026-12-21 (started 01:49), at transistor level, with
 integrator1 as its schematic and the wiring of its extracted layout on its
-ports. The drawn integrator1 is judged on its extracted netlist by
-`signoff run signoff/integrator1.toml` in the same CI run. The SNDR rows of
+ports. The extracted rows of integrator1 come from `signoff sim
+signoff/integrator1.toml settling ota1_loop` at the four corners on the
+same netlists (02:38 on 2026-12-21). CI runs the same rows in `signoff run
+signoff/integrator1.toml`, whose verdict was not in when these figures
+were written. The SNDR rows of
 the specification come from the behavioural model, which is not built yet,
 so they have no figure.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
 | transistor_sndr, wide, 512 cycles at -6 dBFS | >= 40 dB | 49.7 dB | | | | schematic, bench sine |
-| transistor_dc_tracking, 128 decisions, six points a corner | <= 2 % | @DC_TT@ | @DC_SH@ | @DC_SC@ | @DC_FC@ | schematic, bench agreement |
+| transistor_dc_tracking, 128 decisions, six points a corner | <= 2 % | 0.00 % (six) | 0.00 % (six) | 0.00 % (six) | 0 to 0.78 % (four), both dc 0.25 runs stop in ngspice (pending) | schematic, bench agreement |
 | int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.0047 % | 0.118 % | 0.087 % | 0.0008 % | schematic, bench settling |
-| int1_settling | <= 0.5 % | @X_SET_TT@ | @X_SET_SH@ | @X_SET_SC@ | @X_SET_FC@ | extracted, signoff/integrator1.toml |
+| int1_settling | <= 0.5 % | 0.0031 % | 0.268 % | 0.293 % | 0.0016 % | extracted, signoff/integrator1.toml |
 | ota1_dc_gain, mid swing | >= 55 dB | 62.1 dB | 56.8 dB | 61.2 dB | 63.8 dB | schematic, bench ota1_loop |
-| ota1_dc_gain, mid swing | >= 55 dB | @X_GAIN_TT@ | @X_GAIN_SH@ | @X_GAIN_SC@ | @X_GAIN_FC@ | extracted, signoff/integrator1.toml |
+| ota1_dc_gain, mid swing | >= 55 dB | 62.1 dB | 56.8 dB | 61.2 dB | 63.8 dB | extracted, signoff/integrator1.toml |
 | ota1_phase_margin | >= 60 deg | 83.1 | 88.6 | 84.9 | 76.9 | schematic |
-| ota1_phase_margin | >= 60 deg | @X_PM_TT@ | @X_PM_SH@ | @X_PM_SC@ | @X_PM_FC@ | extracted |
+| ota1_phase_margin | >= 60 deg | 87.6 | 92.1 | 90.6 | 83.1 | extracted |
 | ota1_cm_phase_margin | >= 45 deg | 139.0 | 144.6 | 133.9 | 140.0 | schematic |
-| ota1_cm_phase_margin | >= 45 deg | @X_CM_TT@ | @X_CM_SH@ | @X_CM_SC@ | @X_CM_FC@ | extracted |
+| ota1_cm_phase_margin | >= 45 deg | 137.6 | 142.7 | 132.3 | 138.0 | extracted |
 | ota2_phase_margin | >= 60 deg | 90.1 | 90.4 | 92.1 | 87.2 | schematic, bench ota2_loop |
 | ota2_cm_phase_margin | >= 45 deg | 103.6 | 109.4 | 101.1 | 102.5 | schematic |
-| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | @START@ | schematic, bench startup |
+| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 6.6 mV | 20.4 mV | 10.7 mV | 11.8 mV | schematic, bench startup |
 | clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | @GAP@ | schematic, bench clock_gap |
 | comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | @OFF@ | | | | schematic, bench comparator_offset |
 | wide_power | <= 2.5 mW | 2.04 mW | | | | schematic, bench power |
