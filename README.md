@@ -66,8 +66,8 @@ so they have no figure.
 | ota2_phase_margin | >= 60 deg | 90.1 | 90.4 | 92.1 | 87.2 | schematic, bench ota2_loop |
 | ota2_cm_phase_margin | >= 45 deg | 103.6 | 109.4 | 101.1 | 102.5 | schematic |
 | startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 6.6 mV | 20.4 mV | 10.7 mV | 11.8 mV | schematic, bench startup |
-| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | @GAP@ | schematic, bench clock_gap |
-| comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | @OFF@ | | | | schematic, bench comparator_offset |
+| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | 0.50 to 0.60 | 0.79 to 0.96 | 0.75 to 0.92 | 0.33 to 0.40 | schematic, bench clock_gap |
+| comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | 0.021 / 0.027 | see below | | | schematic, bench comparator_offset |
 | wide_power | <= 2.5 mW | 2.04 mW | | | | schematic, bench power |
 | narrow_power | <= 1.2 mW | 0.86 mW | | | | schematic, bench power |
 | integrator1_area (reported) | | 187,950 um2 (404 x 465 um) | | | | extracted layout |
@@ -89,10 +89,10 @@ Other records, each with the runs that made it:
 - `doc/mismatch.rst`: capacitor ratios over 30 samples and the sine bench
   over three mismatch samples (`make mismatch`).
 
-Comparator offset, referred to y in units of Vref (bench
+Comparator offset over the corners, referred to y in units of Vref (bench
 comparator_offset, 30 fixed seeds a corner, `make offset`, schematic,
 2026-12-20, before the clock drivers and feedforward capacitors were
-resized). CI holds tt to 0.028. slow_hot and fast_cold miss that budget
+resized). CI holds tt to 0.028, where the run above gave 0.021 (A) and 0.027 (B) with the final circuit. slow_hot and fast_cold miss that budget
 after three recorded attempts (design notes), and they are listed in
 `signoff/pending`.
 
@@ -119,7 +119,7 @@ narrow = 1.
 
 Simulation cost: the longest run of CI is the sine bench at tt, 2423 s
 of CPU for 533 cycles of 347 MOS. The 24 agreement runs took up to about 900 s
-each. The whole CI run took @CITIME@ on 8 cores. The runs use trapezoidal
+each. That CI run had taken 59 minutes when these figures were written, on 8 cores shared with the crossing and mismatch runs, and its integrator1 configuration was still to come. The runs use trapezoidal
 integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt =
 1e12, set in `signoff/inis_dual.toml`. ngspice can stop a run with
 "timestep too small" at a phase edge, and which run it stops moves with any
