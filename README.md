@@ -119,7 +119,7 @@ narrow = 1.
 
 Simulation cost: the longest run of CI is the sine bench at tt, 2423 s
 of CPU for 533 cycles of 347 MOS. The 24 agreement runs took up to about 900 s
-each. That CI run had taken 59 minutes when these figures were written, on 8 cores shared with the crossing and mismatch runs, and its integrator1 configuration was still to come. The runs use trapezoidal
+each. In that CI run `signoff run signoff/inis_dual.toml` ended SIGNOFF OPEN after 3325 s of spec checks, on 8 cores shared with the crossing and mismatch runs, and its faults check caught the planted OTA1 fault. The integrator1 configuration was still running when these figures were written. The runs use trapezoidal
 integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt =
 1e12, set in `signoff/inis_dual.toml`. ngspice can stop a run with
 "timestep too small" at a phase edge, and which run it stops moves with any
