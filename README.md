@@ -45,9 +45,8 @@ fresh-clone CI run of 2026-12-21 (started 01:49), at transistor level, with
 integrator1 as its schematic and the wiring of its extracted layout on its
 ports. The extracted rows of integrator1 come from `signoff sim
 signoff/integrator1.toml settling ota1_loop` at the four corners on the
-same netlists (02:38 on 2026-12-21). CI runs the same rows in `signoff run
-signoff/integrator1.toml`, whose verdict was not in when these figures
-were written. The SNDR rows of
+same netlists (02:38 on 2026-12-21). The CI run judged the same rows in
+`signoff run signoff/integrator1.toml` and passed them. The SNDR rows of
 the specification come from the behavioural model, which is not built yet,
 so they have no figure.
 
@@ -119,7 +118,7 @@ narrow = 1.
 
 Simulation cost: the longest run of CI is the sine bench at tt, 2423 s
 of CPU for 533 cycles of 347 MOS. The 24 agreement runs took up to about 900 s
-each. In that CI run `signoff run signoff/inis_dual.toml` ended SIGNOFF OPEN after 3325 s of spec checks, on 8 cores shared with the crossing and mismatch runs, and its faults check caught the planted OTA1 fault. The integrator1 configuration was still running when these figures were written. The runs use trapezoidal
+each. In that CI run `signoff run signoff/inis_dual.toml` ended SIGNOFF OPEN after 3325 s of spec checks, on 8 cores shared with the crossing and mismatch runs, and its faults check caught the planted OTA1 fault. `signoff run signoff/integrator1.toml` then ended SIGNOFF PASS (DRC, LVS, its five rows on the extracted netlist, and the planted layout fault caught), and `.ci/run` exited 0. The runs use trapezoidal
 integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt =
 1e12, set in `signoff/inis_dual.toml`. ngspice can stop a run with
 "timestep too small" at a phase edge, and which run it stops moves with any
