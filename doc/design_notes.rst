@@ -283,6 +283,13 @@ Offset bench scatter with the time step
    which adds about 6 % to a sigma of 0.028 if it is independent of the
    mismatch.
 
+OTA1 boosters broke the latch-up rule
+   The boosters widened to one 20 um finger put P+ diffusion more than
+   20 um from an NWell tie (LU.a in the kit's DRC). They are now two 10 um
+   fingers in the schematic and the layout. That costs gain at slow_hot:
+   ota1_loop gives 56.8 dB at mid swing in the wide mode (fresh-clone CI
+   run, 2026-12-21) against 58.1 dB with one finger.
+
 Extracted integrator1 too slow for the modulator runs
    With integrator1's capacitance-only extraction (1,104 capacitors) in
    the modulator configuration, a 128-cycle agreement run took about

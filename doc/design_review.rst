@@ -191,7 +191,7 @@ findings follow the numbering above.
      - costs margin
      - The loop benches hold the summing nodes at vrefn by a servo and take
        the output swing and the mode as parameters. That showed 55.4 dB at
-       slow_hot, and wider OTA1 boosters give 58.1 dB. The vbpc leg now
+       slow_hot, and wider OTA1 boosters give 58.1 dB as one finger and 56.8 dB as the two fingers that the layout needs. The vbpc leg now
        follows the mode pin. At the swing ends OTA1 keeps about 51 dB at
        slow_hot and at ff, 1.08 V, 125 C, where the PMOS source and cascode
        need 0.39 V of the 0.40 V left.

@@ -55,6 +55,13 @@ fast_cold           56.4     53.9     60.4       58.9
 ff, 1.08 V, 125 C   51.6     39.0     57.7       51.7
 =================== ======== ======== ========== ==========
 
+The table was made with each booster as one 20 um finger. The layout
+needs two 10 um fingers (a single finger broke the kit's latch-up tie
+distance), and with them ota1_loop gives 56.8 dB at slow_hot and 62.1,
+61.2 and 63.8 dB at tt, slow_cold and fast_cold at mid swing in the wide
+mode (fresh-clone CI run, signoff/inis_dual.toml, 2026-12-21). The swing
+sweep was not rerun with two fingers.
+
 Gain before the rebias
 ----------------------
 
