@@ -1,0 +1,92 @@
+// Logic back end of inis-dual: samples the two quantizer latches into a signed
+// three-level code, holds the integrators in reset while the mode settles, and
+// flags codes that cannot come from the quantizer. The hold starts when rst_n
+// falls and whenever the synchronised mode pin differs from the registered
+// narrow, and ends 16 cycles after the later of reset release and the last
+// change of narrow. valid follows two cycles after the hold ends.
+//
+// qa and qb are sampled on the rising edge of clk. The comparators decide at
+// the fall of phi1e (just after clk falls) and the SR latches hold the result
+// until the next decision, so the rising edge sits half a period from either
+// change. rst_n is asserted asynchronously and released through two flops.
+// narrow_pin passes through two flops before the control sees it.
+
+`timescale 1ns / 1ps
+
+module dsm_digital (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              narrow_pin,
+  input  logic              qa,
+  input  logic              qb,
+  output logic              rst,
+  output logic              narrow,
+  output logic signed [1:0] code,
+  output logic              valid,
+  output logic              error
+);
+
+  localparam int unsigned HOLD_CYCLES = 16;
+
+  logic [1:0] reset_sync;
+  logic       local_rst_n;
+  logic [1:0] pin_sync;
+  logic       pin;
+  logic [3:0] hold_count;
+  logic [1:0] settle;
+  logic       hold_next;
+  logic       mode_differs;
+
+  // reset synchroniser
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign local_rst_n = reset_sync[1];
+
+  // mode pin synchroniser
+  always_ff @(posedge clk or negedge local_rst_n)
+    if (!local_rst_n) pin_sync <= 2'b00;
+    else              pin_sync <= {pin_sync[0], narrow_pin};
+
+  assign pin = pin_sync[1];
+  assign mode_differs = pin != narrow;
+
+  // We take the new mode one cycle after rst rises, so the bias never
+  // switches on the same edge as the integrator reset.
+  assign hold_next = mode_differs || (rst && hold_count != 4'(HOLD_CYCLES - 1));
+
+  always_ff @(posedge clk or negedge local_rst_n)
+    if (!local_rst_n) begin
+      rst        <= 1'b1;
+      narrow     <= 1'b0;
+      hold_count <= '0;
+    end else begin
+      rst <= hold_next;
+      if (mode_differs) begin
+        hold_count <= '0;
+        if (rst) narrow <= pin;
+      end else if (rst) begin
+        hold_count <= hold_count + 4'd1;
+      end
+    end
+
+  // valid, two cycles after the hold
+  always_ff @(posedge clk or negedge local_rst_n)
+    if (!local_rst_n)   settle <= 2'b00;
+    else if (hold_next) settle <= 2'b00;
+    else                settle <= {settle[0], !rst};
+
+  assign valid = settle[1];
+
+  // code and error flag
+  always_ff @(posedge clk or negedge local_rst_n)
+    if (!local_rst_n) begin
+      code  <= 2'sd0;
+      error <= 1'b0;
+    end else begin
+      code <= $signed({1'b0, qa}) + $signed({1'b0, qb}) - 2'sd1;
+      if (qa && !qb) error <= 1'b1;
+    end
+
+endmodule
