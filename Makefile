@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch ota-swing clean
+.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-stream clean
 
 all: test
 
@@ -47,6 +47,17 @@ offset: venv layout
 	  signoff sim signoff/inis_dual.toml comparator_offset --samples 30 --corner $$corner \
 	    --out build/offset/$$corner || status=1; \
 	done; exit $$status
+
+# Logic back end: Icarus stream bench and reset test, then the stock OpenROAD flow into build/flow
+logic:
+	python3 -m inis_dual.logic_bench
+
+flow:
+	bash flow/run.sh
+
+# Stream of the logic bench, regenerated from the ideal loop
+logic-stream: venv
+	$(PYTHON) tests/cases/logic_stream.py
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

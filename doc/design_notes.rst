@@ -402,3 +402,13 @@ Cs1 halves 0.23 % apart
    tt, enough to cost the narrow mode about 2 dB. The Cs1 row is now
    flipped (top plates down, bottom plates up), so its bottom-plate tracks
    share a channel only with the Ci1 output tabs, and the ratio is 0.99981.
+
+Logic back end
+--------------
+
+Timing script stopped by OpenROAD
+   The first version of the flow's timing script counted endpoints with
+   ``sta::endpoint_violation_count`` after loading ``6_final.odb``, and
+   OpenROAD stopped with signal 11 inside that call, so the bench gave no
+   figure. The script now asks only ``worst_slack`` for each corner and
+   prints the worst paths with ``report_checks``.

@@ -1,15 +1,8 @@
-// Logic back end of inis-dual: samples the two quantizer latches into a signed
-// three-level code, holds the integrators in reset while the mode settles, and
-// flags codes that cannot come from the quantizer. The hold starts when rst_n
-// falls and whenever the synchronised mode pin differs from the registered
-// narrow, and ends 16 cycles after the later of reset release and the last
-// change of narrow. valid follows two cycles after the hold ends.
-//
-// qa and qb are sampled on the rising edge of clk. The comparators decide at
-// the fall of phi1e (just after clk falls) and the SR latches hold the result
-// until the next decision, so the rising edge sits half a period from either
-// change. rst_n is asserted asynchronously and released through two flops.
-// narrow_pin passes through two flops before the control sees it.
+// Logic back end of inis-dual. It samples the two quantizer latches into a
+// signed three-level code, holds the integrators in reset while a new mode
+// settles, and flags codes that the quantizer cannot produce. The hold lasts
+// until 16 cycles after the later of reset release and the last change of
+// the registered narrow, and valid follows two cycles after it ends.
 
 `timescale 1ns / 1ps
 
@@ -38,13 +31,15 @@ module dsm_digital (
   logic       mode_differs;
 
   // reset synchroniser
+  // rst_n clears everything at once and is released through two flops. Every
+  // other register is cleared by the released copy.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
   assign local_rst_n = reset_sync[1];
 
-  // mode pin synchroniser
+  // mode pin synchroniser, two flops
   always_ff @(posedge clk or negedge local_rst_n)
     if (!local_rst_n) pin_sync <= 2'b00;
     else              pin_sync <= {pin_sync[0], narrow_pin};
@@ -80,6 +75,9 @@ module dsm_digital (
   assign valid = settle[1];
 
   // code and error flag
+  // The comparators decide just after the falling clock edge and their SR
+  // latches hold qa and qb until the next decision, so we sample on the
+  // rising edge, half a period from either change.
   always_ff @(posedge clk or negedge local_rst_n)
     if (!local_rst_n) begin
       code  <= 2'sd0;

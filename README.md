@@ -71,6 +71,16 @@ so they have no figure.
 | narrow_power | <= 1.2 mW | 0.86 mW | | | | schematic, bench power |
 | integrator1_area (reported) | | 187,950 um2 (404 x 465 um) | | | | extracted layout |
 | wide_peak_sndr, narrow_sndr, their mismatch and stretch rows, model_agreement | | no figure | | | | model, not built |
+| logic_bench, 2132-cycle stream | 0 failures | 0 | | | | RTL in Icarus, bench logic |
+| logic_reset | 0 unknown outputs | 0 | | | | RTL in Icarus, bench logic |
+| flow_violations | 0 | 0 | | | | routed logic, bench flow |
+| flow_setup_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 12.313 ns | | | | routed logic with its OpenRCX extraction, bench flow |
+| flow_hold_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.118 ns | | | | routed logic with its OpenRCX extraction, bench flow |
+
+The logic and flow rows have no analog corner and stand in the tt column.
+They come from `signoff sim signoff/inis_dual.toml logic` and `... flow`
+(2026-12-21), and the flow times its own slow and fast Liberty corners
+(`doc/dsm_digital.rst`).
 
 Supply power is taken from VDD alone. The 50 ohm reference sources deliver
 a further 10.5 uW (wide) and 4.2 uW (narrow), which the power bench prints
@@ -152,11 +162,23 @@ widened) is 0.24971 for half A and 0.24975 for half B, a ratio of 0.99981.
 The behavioural model will take that ratio as the mean of its half
 mismatch.
 
+## Logic back end
+
+`rtl/dsm_digital.sv` samples the quantizer latches on the rising edge of
+CLK into a signed code, holds the integrators in reset for 16 cycles after
+reset release and after every mode change, registers the mode inside that
+hold, and flags the impossible code (qa, qb) = (1, 0). CLK may change
+frequency only while `rst_n` is low or `rst` is asserted. `doc/dsm_digital.rst`
+describes the ports, the sequences, the Icarus testbenches and the OpenROAD
+flow with its constraints.
+
 ## Tools
 
 The project needs ngspice 45 with the OSDI PSP models of the IHP SG13G2 kit
 (in `$PDK_ROOT/ihp-sg13g2`), Python 3.11, GNU make and `signoff`, the
-project's sign-off command. `signoff` runs every bench at the corners of
+project's sign-off command. The logic needs Icarus Verilog (`iverilog -g2012`),
+Yosys with its built-in slang front end, OpenROAD and KLayout, and the
+OpenROAD flow scripts in `$FLOW_HOME` with the platform ihp-sg13g2. `signoff` runs every bench at the corners of
 `signoff/inis_dual.limits.toml` and judges each row. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure is on the pending list.
@@ -166,6 +188,8 @@ failure is on the pending list.
 ```
 make sim      # transistor-level modulator at tt: 512-cycle sine, then the DC tracking runs
 make test     # pytest, then signoff run on every configuration in signoff/
+make logic    # Icarus stream bench and reset test of dsm_digital
+make flow     # dsm_digital through the stock OpenROAD flow, slack and violations
 ```
 
 `make layout` runs the layout script with `$PYTHON_EXE` (a Python with the
@@ -173,7 +197,8 @@ klayout module). Both create the Python environment in `.venv` (pinned numpy, sc
 matplotlib and pytest) on first use. Other targets: `make tables` rebuilds
 the gm/ID and gate-delay tables, `make budget` prints the noise and OTA
 budget with the ideal-loop figures, `make cost` runs the cost bench,
-`make review` runs the design-review benches outside the rows, and
+`make review` runs the design-review benches outside the rows,
+`make logic-stream` regenerates the logic bench stream, and
 `make offset`, `make ota-swing`, `make crossings` and `make mismatch` run
 the longer sweeps that CI leaves out.
 
@@ -182,11 +207,13 @@ the longer sweeps that CI leaves out.
 | Path | What it holds |
 |---|---|
 | `blocks/` | one subcircuit a file: ota1, ota2, boot_switch, integrator1, integrator2, comparator, quantizer, bias_gen, clock_gen, dsm_core |
-| `benches/` | ngspice decks, one a bench, and the shared front end of the dsm_core decks |
+| `rtl/` | the logic back end, dsm_digital |
+| `flow/` | the flow script, its configuration and constraints, and the timing script |
+| `benches/` | ngspice decks, one a bench, the shared front end of the dsm_core decks, and the two Icarus testbenches of dsm_digital |
 | `inis_dual/` | budget, ideal loop and the measurements that the benches' post scripts run |
 | `tables/` | gm/ID and gate-delay tables with the decks and scripts that generate them |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `layout/` | the integrator1 layout script |
-| `tests/` | pytest cases, and the planted faults under `tests/faults/` |
+| `tests/` | pytest cases, the planted faults under `tests/faults/`, and the logic bench stream with its generator under `tests/cases/` |
 | `doc/` | design review table, design notes and the generated layout picture |
