@@ -93,10 +93,11 @@ run that covers it now. A run named "pending" is on the list that CI prints
      - costs margin
      - The logic registers narrow and changes it only inside its 16-cycle
        reset hold. The clock may change only while reset is held.
-     - Row ``logic_bench``. Its stream changes the clock four cycles
-       after a pin change, five cycles after a reset release with the pin
-       following, and while ``rst_n`` is low, and the testbench counts a
-       failure if the clock changes outside the hold.
+     - Row ``logic_bench``. Its stream changes the clock four cycles into
+       the hold that a pin change starts, inside the hold after a reset
+       release with the pin changing four cycles later, and while
+       ``rst_n`` is low. The testbench counts a failure if the clock
+       changes outside the hold.
    * - 9
      - A Blackman-Harris lobe covered 9 of the 16 in-band bins of a
        512-cycle record, and the figure moved from 39 to 63 dB with the tone
