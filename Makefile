@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-stream clean
+.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -54,6 +54,17 @@ logic:
 
 flow:
 	bash flow/run.sh
+
+# Both logic testbenches on the routed netlist of make flow, with the kit's cell models at zero delay.
+# Icarus cannot read the ifnone lines of their specify blocks, so a copy without them is used.
+ROUTED := build/flow/orfs/results/ihp-sg13g2/dsm_digital/base/6_final.v
+logic-gates:
+	mkdir -p build/logic
+	grep -v ifnone $(FLOW_HOME)/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v > build/logic/sg13g2_cells.v
+	iverilog -g2012 -o build/logic/gates_stream.vvp build/logic/sg13g2_cells.v $(ROUTED) benches/dsm_digital_tb.sv
+	iverilog -g2012 -o build/logic/gates_reset.vvp build/logic/sg13g2_cells.v $(ROUTED) benches/dsm_digital_reset_tb.sv
+	vvp -n build/logic/gates_stream.vvp +stream=tests/cases/logic_stream.txt | grep -E "^(cycles|failures) = "
+	vvp -n build/logic/gates_reset.vvp | grep -E "^(checks|unknown_outputs) = "
 
 # Stream of the logic bench, regenerated from the ideal loop
 logic-stream: venv

@@ -159,9 +159,10 @@ hold one cycle early.
      - ``signoff run --only faults``, stopped in its clean pass (see below)
 
 Both testbenches also passed on the routed netlist of the flow below
-(``6_final.v`` with the kit's cell models, which Icarus reads once the
-``ifnone`` lines of their specify blocks are removed, so with zero delay).
-That run was made by hand on 2026-12-21 and is not part of CI.
+(``make logic-gates`` after ``make flow``, 2026-12-21, failures = 0 and
+unknown_outputs = 0). It uses ``6_final.v`` with the kit's cell models at
+zero delay, which Icarus reads once the ``ifnone`` lines of their specify
+blocks are removed. CI does not run it.
 
 The faults check reruns the clean design's rows before it judges a fault.
 In the run of 2026-12-21 that clean pass started with the transistor benches
@@ -224,5 +225,5 @@ with the number of violations listed in ``5_route_drc.rpt``.
 
 These come from ``signoff sim signoff/inis_dual.toml flow`` and from
 ``make flow`` (2026-12-21, the same figures). The routed block has 58
-cells, 15 of them flops, and the whole flow took about 2 minutes of wall
-time on 2 cores (128 s user and 24 s system CPU).
+cells, 15 of them flops. Over three runs the whole flow took 92 to 124 s of
+wall time on 2 cores, with 98 to 128 s of user and about 20 s of system CPU.
