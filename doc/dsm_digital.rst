@@ -165,10 +165,11 @@ zero delay, which Icarus reads once the ``ifnone`` lines of their specify
 blocks are removed. CI does not run it.
 
 The faults check reruns the clean design's rows before it judges a fault.
-In the run of 2026-12-21 that clean pass started with the transistor benches
-(settling at tt and slow_hot) and was stopped, so the check itself has no
-verdict yet. The fault copy of the logic bench had finished with 12
-failures.
+In two runs of ``signoff run signoff/inis_dual.toml --only faults -j 2``
+on 2026-12-21 that clean pass went through the transistor benches (settling
+at the four corners, ota1_loop and power, then the sine run) and was stopped
+after 11 minutes, so the check itself has no verdict yet. The fault copy of
+the logic bench had finished with 12 failures in both runs.
 
 OpenROAD flow
 -------------
