@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget layout sim cost offset test pytest signoff review crossings mismatch ota-swing clean
+.PHONY: all venv tables budget model layout sim cost offset test pytest signoff review crossings mismatch ota-swing clean
 
 all: test
 
@@ -26,6 +26,11 @@ tables: venv
 
 budget: venv
 	$(PYTHON) -m inis_dual.budget
+
+# Behavioural model on the hand-set parameter files of the tests
+model: venv
+	$(PYTHON) -m inis_dual.model tests/cases/model_params_wide.json
+	$(PYTHON) -m inis_dual.model tests/cases/model_params_narrow.json
 
 # integrator1 layout: build/gds/integrator1.gds, and doc/integrator1_layout.png, which is generated
 layout:

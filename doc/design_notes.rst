@@ -402,3 +402,23 @@ Cs1 halves 0.23 % apart
    tt, enough to cost the narrow mode about 2 dB. The Cs1 row is now
    flipped (top plates down, bottom plates up), so its bottom-plate tracks
    share a channel only with the Ci1 output tabs, and the ratio is 0.99981.
+
+Behavioural model
+-----------------
+
+Model decisions parted from the ideal loop
+   The first model held the circuit states x1' and x2', and with every
+   error term off its decisions left those of loop.run after about 4,600
+   cycles of the wide mode at -2.5 dBFS. The resonator puts the poles of
+   the loop filter at 1 +/- j sqrt(g), a magnitude of 1.0064, so a rounding
+   difference of 1e-16 grows by about e^29 in that time and flips a
+   decision. The model now keeps the loop's own x1 and x2 and forms its
+   sums in the order that loop.run uses, so the two agree bit for bit.
+
+Seed scatter did not fall with the record
+   With every term on, the narrow figure spread over 0.67 dB between eight
+   seeds at 65,536 cycles and still 0.66 dB at 131,072, because part of
+   the scatter is the loop's own quantization pattern, which also moves the
+   ideal figure by up to 1 dB with the record length. The narrow figure
+   now uses 262,144 cycles and the wide peak 131,072, which keeps both
+   spreads under 0.5 dB (Behavioural model, Record length and seeds).

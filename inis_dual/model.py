@@ -5,7 +5,8 @@ as the charge balance of its summing node and each comparator as the charge
 sum of its own feedforward capacitors. Every error term can be switched off
 by name, and with all of them off the decisions equal those of loop.run bit
 for bit, which is why the states are kept as the loop's own x1 and x2 rather
-than the circuit's x1' and x2'. The equations are in doc/model.rst.
+than the circuit's x1' and x2'. The equations are written out in the
+document Behavioural model.
 
 Run as `python3 -m inis_dual.model PARAMS.json [--seeds N]`.
 """
@@ -44,12 +45,10 @@ MODES = {
 }
 WIDE_LEVELS_DBFS = MODES["wide"]["levels_dbfs"]
 
-# Scatter between noise seeds. The quantization pattern of this loop changes with the record, so
-# part of the seed-to-seed scatter does not fall as 1/sqrt(cycles). With every term on (parameter
-# files in tests/cases), seeds 1 to 8 spread as follows (highest less lowest):
-#   wide peak:  SPREAD_WIDE
-#   narrow:     SPREAD_NARROW
-# The records above are the shortest that keep both spreads under 0.5 dB.
+# Scatter between noise seeds. Part of it is the loop's own quantization pattern, which does not
+# fall as 1/sqrt(cycles). With every term on (parameter files in tests/cases), seeds 1 to 8 spread
+# by 0.35 dB for the wide peak at 131,072 cycles and 0.42 dB for the narrow figure at 262,144,
+# against 0.56 and 0.67 dB at 65,536 (highest less lowest, 2026-12-21).
 DEFAULT_SEEDS = (1, 2, 3, 4)
 
 # Noise is drawn in blocks of this many cycles, so a seed gives the same record on every machine
@@ -248,17 +247,17 @@ def coefficients(params):
 
 def _leaky(state, charge, leak):
     """Charge balance of each summing node with the gain at the present swing."""
-    inverse_mid, inverse_step, parasitic, loaded = leak
+    inverse_mid, inverse_step, parasitic, loaded, ones = leak
     inverse_gain = inverse_mid + inverse_step * (state * state)
-    return ((1.0 + inverse_gain * parasitic) * state + charge) / (1.0 + inverse_gain * loaded)
+    return (state + inverse_gain * parasitic * state + charge) / (ones + inverse_gain * loaded)
 
 
 def _settle(state, target, charge, settle):
     """Kick the wrong way, slew down to slew * tau from the target, then settle linearly."""
-    window, slew_tau, kick, slew_window, inverse_slew_tau = settle
+    window, slew_tau, kick, slew_window, inverse_slew_tau, zeros = settle
     distance = target - state + kick * charge
     travel = np.abs(distance)
-    slewing = np.maximum(travel - slew_tau, 0.0) * inverse_slew_tau
+    slewing = np.maximum(travel - slew_tau, zeros) * inverse_slew_tau
     left = np.where(slewing >= window, travel - slew_window,
                     np.minimum(travel, slew_tau) * np.exp(slewing - window))
     return target - np.copysign(left, distance)
@@ -301,10 +300,10 @@ def _run(params, u, seeds):
     leak = settle = None
     if c.leak1 is not None:
         mid, end, parasitic, loaded, swing = (pair(first, second) for first, second in zip(c.leak1, c.leak2))
-        leak = (mid, (end - mid) * swing * swing, 1.0 + parasitic, 1.0 + loaded)
+        leak = (mid, (end - mid) * swing * swing, 1.0 + parasitic, 1.0 + loaded, np.ones((2, rows)))
     if c.settle1 is not None:
         window, slew_tau, kick = (pair(first, second) for first, second in zip(c.settle1, c.settle2))
-        settle = (window, slew_tau, kick, slew_tau * window, 1.0 / slew_tau)
+        settle = (window, slew_tau, kick, slew_tau * window, 1.0 / slew_tau, np.zeros((2, rows)))
     exact = leak is None and settle is None
 
     decisions = np.empty((cycles, 2, rows), dtype=bool)

@@ -132,7 +132,7 @@ def test_half_ratio_mean_acts_like_drawn_halves():
 
 def test_leak_known_answer():
     # 1/A = 0.01, Cp = 0, (Cp + Cs)/Ci = 0.5: from 0 with a unit charge, x = 1 / (1 + 0.015)
-    leak = (0.01, 0.0, 1.0, 1.5)
+    leak = (0.01, 0.0, 1.0, 1.5, 1.0)
     assert model._leaky(np.array([0.0]), np.array([1.0]), leak)[0] == pytest.approx(1 / 1.015, rel=1e-12)
     assert model._leaky(np.array([1.0]), np.array([0.0]), leak)[0] == pytest.approx(1.01 / 1.015, rel=1e-12)
 
@@ -159,17 +159,17 @@ def test_ota1_gain_leak_is_caught():
 def test_settling_known_answers():
     # window 4.6 tau leaves 1 %; slewing at 0.1 per tau for 5 tau covers 0.5 of 1
     linear = (np.array([math.log(100.0)]), np.array([10.0]), np.array([0.0]), np.array([10.0 * math.log(100.0)]),
-              np.array([0.1]))
+              np.array([0.1]), np.zeros(1))
     assert model._settle(np.array([0.0]), np.array([1.0]), np.array([1.0]), linear)[0] == pytest.approx(0.99)
     assert model._settle(np.array([0.0]), np.array([-1.0]), np.array([-1.0]), linear)[0] == pytest.approx(-0.99)
-    slewing = (np.array([5.0]), np.array([0.1]), np.array([0.0]), np.array([0.5]), np.array([10.0]))
+    slewing = (np.array([5.0]), np.array([0.1]), np.array([0.0]), np.array([0.5]), np.array([10.0]), np.zeros(1))
     assert model._settle(np.array([0.0]), np.array([1.0]), np.array([1.0]), slewing)[0] == pytest.approx(0.5)
 
 
 def test_kick_adds_to_travel():
     # a kick of half the charge starts the output 0.5 the wrong way, so 1.5 is left to settle
     kicked = (np.array([math.log(100.0)]), np.array([10.0]), np.array([0.5]), np.array([10.0 * math.log(100.0)]),
-              np.array([0.1]))
+              np.array([0.1]), np.zeros(1))
     assert model._settle(np.array([0.0]), np.array([1.0]), np.array([1.0]), kicked)[0] == pytest.approx(0.985)
 
 

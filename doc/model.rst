@@ -1,0 +1,199 @@
+Behavioural model
+=================
+
+``inis_dual/model.py`` runs the CIFF loop of the architecture cycle by
+cycle, with the circuit's error terms written into the loop equations. It
+reads one parameter file per mode (``params.json``, SI units) from the
+block runs, and gives the two figures that the SNDR rows judge: the wide
+peak SNDR and the narrow SNDR at -3 dBFS, each the worst over its noise
+seeds.
+
+::
+
+    python3 -m inis_dual.model PARAMS.json [--seeds N] [--per-seed] [--ideal] [--only TERM]
+
+It prints ``wide_peak_sndr_db`` or ``narrow_sndr_db`` (by the file's
+mode), the level of that figure, the worst seed, the record length, every
+parameter it used, which terms were on and its own CPU time. The OTA noise
+values are estimates from ``.noise``, and the output says so.
+
+Loop equations
+--------------
+
+We keep the loop's own states x1 = x1'/a1 and x2 = x2'/(a1 b2) in units of
+Vref (a1 = 0.5, b2 = 0.6), and convert every voltage to units of Vref once,
+when the coefficients are formed. With every term off the coefficients are
+exactly those of the ideal loop in ``inis_dual/loop.py``, and the
+decisions agree with ``loop.run`` bit for bit.
+
+Quantizer, for each comparator k (A or B) on its own feedforward sum:
+
+::
+
+    y_k = u + (C1_k a1 / Cu_k) x1 + (C2_k a1 b2 / Cu_k) x2 + n_k
+    QA  = [y_A > Cth_A / Cu_A + offset_a]
+    QB  = [y_B > -Cth_B / Cu_B + offset_b]
+    v   = QA + QB - 1,    d_k = 2 Q_k - 1
+
+The preamplifier load csum_k scales the whole sum and so moves no decision.
+It enters through the noise of the sum below.
+
+First integrator. Each Cs1 half takes the input in phi1 and its own DAC
+level d_k (+/-1 Vref) in phi2, and Cg dumps -x2' in the wide mode only:
+
+::
+
+    q1 = h_A (u - d_A) + h_B (u - d_B) - r x2 + n_1
+    h_k = Cs_k / (a1 Ci1),    r = Cg b2 / Ci1 (wide) or 0 (narrow)
+    Cs_A = cs1_a sqrt(rho),   Cs_B = cs1_b / sqrt(rho),   rho = cs1_half_ratio_mean
+
+The drawn halves cs1_a and cs1_b carry the random part of the mismatch,
+and rho carries the systematic ratio measured on the extracted layout.
+
+Finite gain. Charge balance of the summing node, with the summing node at
+-x/A at the end of both phases, gives
+
+::
+
+    x1_end = ((1 + m (1 + Cp1/Ci1)) x1 + q1) / (1 + m (1 + (Cp1 + Cs1 + Cg)/Ci1))
+    m      = 1/A_mid + (1/A_end - 1/A_mid) (x1' / 0.5)^2
+
+so the gain follows 1/A quadratically from ota1_gain at mid swing to
+ota1_gain_swing_end at x1' = +/-0.5, and keeps falling beyond it. The gain is
+taken at the state at the start of the phase. The second integrator is the
+same with q2 = (Cs2 / (b2 Ci2)) x1 + n_2, Cp2, and its swing end at
+x2' = +/-0.81.
+
+Settling. The charge first lands on the summing node, where Ci sees the
+OTA output load CL in series, so the output steps the wrong way by k q
+before the OTA responds:
+
+::
+
+    k = Ci / (Cs + Cp + Cg + Ci CL / (Ci + CL)) * Ci / (Ci + CL)
+    D = x_end - x + k q,   E = |D|,   S = slew tau,   tau = 1 / (2 pi f_unity)
+    t_slew = max(E - S, 0) / slew
+    left   = E - slew T                          if t_slew >= T
+           = min(E, S) exp(-(T - t_slew) / tau)  otherwise
+    x(n+1) = x_end - sign(D) left,   T = 0.5 / f_clock - dead_time
+
+The OTA slews while the slope needed exceeds its slew rate, then settles
+linearly. With the case parameters at full scale (u = +1, v = -1) the
+summing node kicks 0.38 V a side, the output steps 0.34 V the wrong way and
+travels 0.59 V a side, against the 0.34 V kick and 0.55 V travel of the
+design review's third finding. Whatever is left at the end of phi2 stays
+on the output; the model takes no credit for recovery in phi1.
+
+Noise. Every noise source is referred to where it enters the loop and
+drawn from ``numpy.random.default_rng(seed)``:
+
+::
+
+    var(n_1) = 4kT (Cs_A + Cs_B + Cg) / (a1 Ci1 Vref)^2 + ((Cs_A + Cs_B) / (a1 Ci1))^2 ota1_noise_v2 / Vref^2
+    var(n_2) = 4kT Cs2 / (a1 b2 Ci2 Vref)^2 + (Cs2 / (b2 Ci2))^2 ota2_noise_v2 / Vref^2
+    var(n_k) = 4kT (Cu_k + C1_k + C2_k + Cth_k + csum_k) / (Cu_k Vref)^2
+
+The factor 4kT counts both phases and both sides of each sampling
+capacitor. On the feedforward sums the two samples are the reset of the
+sum on phi2e and the plate switches at the strobe.
+
+Error terms
+-----------
+
+Each term can be switched off by name (``Params.without``, ``Params.only``,
+or ``--only`` and ``--ideal`` on the command line).
+
+=============== ==============================================================
+Term            Off means
+=============== ==============================================================
+leak            infinite OTA gain
+settling        both integrators reach x_end in every phase
+ktc             no sampled kT/C noise
+ota_noise       no OTA noise
+offset          both comparator offsets zero
+half_mismatch   both Cs1 halves at their mean, rho = 1
+ratios          every capacitor ratio at its plan value (a1, b2, g, 4, 3.33, 0.5)
+=============== ==============================================================
+
+Assumptions
+-----------
+
+- The OTA output loads in phi2 are not in the parameter file. The model
+  takes 0.35 pF a side for OTA1 and 0.15 pF for OTA2 (CMFB capacitors,
+  cascode drains and wire, estimated from the OTA netlists), because the
+  feedforward plates and Cs2 are off the outputs in phi2.
+- Both integrators get the same window. The charge of the second
+  integrator arrives when phi2 rises, so its real window is longer by the
+  decision delay.
+- offset_a and offset_b are added to the thresholds set by the capacitors.
+  The comparator offset bench measures the threshold against the plan
+  ratio, so a block run that takes both the offset and Cth/Cu from one
+  mismatch sample counts the Cth error twice.
+
+Record length and seeds
+-----------------------
+
+The wide figure uses 131,072 cycles and the narrow figure 262,144, four
+seeds (1 to 4) by default. The quantization pattern of this loop changes
+with the record, so the seed-to-seed scatter does not fall as fast as
+1/sqrt(cycles), and the ideal figure itself moves with the record length:
+
+================= ========== ========== ========== ==========
+Ideal loop        32,768     65,536     131,072    262,144
+================= ========== ========== ========== ==========
+Wide peak         53.56 dB   53.01 dB   53.12 dB   53.01 dB
+Narrow, -3 dBFS   77.94 dB   78.92 dB   78.14 dB   79.16 dB
+================= ========== ========== ========== ==========
+
+The architecture quotes 78.9 dB for the ideal narrow figure at 32,768
+cycles. The ideal loop gives that figure at 65,536 cycles and 77.94 dB at
+32,768, so the pytest cases hold the model to the ideal loop's own figures
+(77.9, 53.6 and 49.5 dB without the resonator, at 32,768 cycles).
+
+With every term on, seeds 1 to 8 give these spreads (highest less lowest):
+
+=============== ========== ================== ==========
+Figure          Cycles     Lowest to highest  Spread
+=============== ========== ================== ==========
+Wide peak       65,536     53.57 to 54.13 dB  0.56 dB
+Wide peak       131,072    53.51 to 53.86 dB  0.35 dB
+Narrow          65,536     76.30 to 76.97 dB  0.67 dB
+Narrow          131,072    76.34 to 76.99 dB  0.66 dB
+Narrow          262,144    76.26 to 76.68 dB  0.42 dB
+=============== ========== ================== ==========
+
+The chosen records are the shortest of these that keep the spread under
+0.5 dB. A full wide sweep (23 levels, four seeds, 92 rows in one state
+array) took 10.8 s of CPU and the narrow figure 12.8 s, 23.6 s together on
+one core of a shared machine. Runs with fewer terms on are quicker.
+
+
+Figures
+-------
+
+Model figures on the hand-set parameter files ``tests/cases/model_params_wide.json``
+and ``model_params_narrow.json`` (architecture plan values, not block
+runs), each term switched on alone, then all together. Each figure is the
+worst of seeds 1 to 4, at 131,072 cycles (wide) and 262,144 cycles
+(narrow), from ``python3 -m inis_dual.model FILE --ideal``, ``--only TERM``
+or no option, run on 2026-12-21.
+
+=============== ========================== ================
+Terms on        Wide peak (level)          Narrow, -3 dBFS
+=============== ========================== ================
+none (ideal)    53.12 dB (-3.5 dBFS)       79.16 dB
+leak            53.29 dB (-2.0 dBFS)       79.16 dB
+settling        53.05 dB (-2.5 dBFS)       79.01 dB
+ktc             52.95 dB (-3.0 dBFS)       77.62 dB
+ota_noise       52.78 dB (-3.0 dBFS)       78.00 dB
+offset          53.35 dB (-3.5 dBFS)       79.30 dB
+half_mismatch   53.08 dB (-3.5 dBFS)       78.20 dB
+ratios          53.11 dB (-2.5 dBFS)       79.16 dB
+all             53.54 dB (-2.5 dBFS)       76.42 dB
+=============== ========================== ================
+
+In the narrow mode the noise terms and the 1 sigma half mismatch cost
+about 2.7 dB together, close to the 77 dB that the budget predicts. In
+the wide mode every term is smaller than the loop's own pattern, and the
+figure with every term on lies above the ideal one, because the noise
+breaks up the idle pattern of the ideal loop at these levels.

@@ -47,8 +47,9 @@ ports. The extracted rows of integrator1 come from `signoff sim
 signoff/integrator1.toml settling ota1_loop` at the four corners on the
 same netlists (02:38 on 2026-12-21). The CI run judged the same rows in
 `signoff run signoff/integrator1.toml` and passed them. The SNDR rows of
-the specification come from the behavioural model, which is not built yet,
-so they have no figure.
+the specification come from the behavioural model (`doc/model.rst`). The
+model is built, but the model bench that feeds it from block runs at each
+corner is not, so those rows have no figure yet.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
@@ -70,7 +71,7 @@ so they have no figure.
 | wide_power | <= 2.5 mW | 2.04 mW | | | | schematic, bench power |
 | narrow_power | <= 1.2 mW | 0.86 mW | | | | schematic, bench power |
 | integrator1_area (reported) | | 187,950 um2 (404 x 465 um) | | | | extracted layout |
-| wide_peak_sndr, narrow_sndr, their mismatch and stretch rows, model_agreement | | no figure | | | | model, not built |
+| wide_peak_sndr, narrow_sndr, their mismatch and stretch rows, model_agreement | | no figure | | | | model built, its block-parameter bench not |
 
 Supply power is taken from VDD alone. The 50 ohm reference sources deliver
 a further 10.5 uW (wide) and 4.2 uW (narrow), which the power bench prints
@@ -87,6 +88,8 @@ Other records, each with the runs that made it:
   temperature and passive ranges (`make crossings`).
 - `doc/mismatch.rst`: capacitor ratios over 30 samples and the sine bench
   over three mismatch samples (`make mismatch`).
+- `doc/model.rst`: the behavioural model's equations, its error terms and
+  its figures on the hand-set parameter files in `tests/cases`.
 
 Comparator offset over the corners, referred to y in units of Vref (bench
 comparator_offset, 30 fixed seeds a corner, `make offset`, schematic,
@@ -183,10 +186,10 @@ the longer sweeps that CI leaves out.
 |---|---|
 | `blocks/` | one subcircuit a file: ota1, ota2, boot_switch, integrator1, integrator2, comparator, quantizer, bias_gen, clock_gen, dsm_core |
 | `benches/` | ngspice decks, one a bench, and the shared front end of the dsm_core decks |
-| `inis_dual/` | budget, ideal loop and the measurements that the benches' post scripts run |
+| `inis_dual/` | budget, ideal loop, behavioural model and the measurements that the benches' post scripts run |
 | `tables/` | gm/ID and gate-delay tables with the decks and scripts that generate them |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `layout/` | the integrator1 layout script |
-| `tests/` | pytest cases, and the planted faults under `tests/faults/` |
+| `tests/` | pytest cases, the model's hand-set parameter files under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `doc/` | design review table, design notes and the generated layout picture |
