@@ -43,7 +43,6 @@ MODES = {
     "narrow": {"clock_hz": 12.8e6, "band_hz": 100e3, "osr": 64, "g": loop.G_NARROW, "cycles": 262144,
                "levels_dbfs": (-3.0,)},
 }
-WIDE_LEVELS_DBFS = MODES["wide"]["levels_dbfs"]
 
 # Scatter between noise seeds. Part of it is the loop's own quantization pattern, which does not
 # fall as 1/sqrt(cycles). With every term on (parameter files in tests/cases), seeds 1 to 8 spread

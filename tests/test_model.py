@@ -166,6 +166,18 @@ def test_settling_known_answers():
     assert model._settle(np.array([0.0]), np.array([1.0]), np.array([1.0]), slewing)[0] == pytest.approx(0.5)
 
 
+def test_settling_coefficients():
+    # wide case: window 15.625 - 2 ns, tau 1/(2 pi 120 MHz); slew 300 V/us over Vref a1 = 0.25 V per unit of x1
+    window, slew_tau, kick = model.coefficients(model.load_params(case("wide")).only("settling")).settle1
+    tau = 1 / (2 * math.pi * 120e6)
+    assert window == pytest.approx(13.625e-9 / tau, rel=1e-9)
+    assert slew_tau == pytest.approx(3e8 / 0.25 * tau, rel=1e-9)
+    # Ci1 over Cs1 + Cp1 + Cg + Ci1 in series with the load, times Ci1 over Ci1 plus the load
+    load = model.OTA1_LOAD
+    node = 1.5e-12 + 0.1e-12 + 64e-15 + 3e-12 * load / (3e-12 + load)
+    assert kick == pytest.approx(3e-12 / node * 3e-12 / (3e-12 + load), rel=1e-9)
+
+
 def test_kick_adds_to_travel():
     # a kick of half the charge starts the output 0.5 the wrong way, so 1.5 is left to settle
     kicked = (np.array([math.log(100.0)]), np.array([10.0]), np.array([0.5]), np.array([10.0 * math.log(100.0)]),
