@@ -122,6 +122,15 @@ def test_half_b_halved():
     assert halved < 77.9 - 10.0
 
 
+def test_each_half_follows_its_own_comparator():
+    # u = 0 from reset: A decides 0 (half A at -1) and B decides 1 (half B at +1), so x1 takes
+    # (Cs_A - Cs_B) / (a1 Ci1) = 1/3 and the next y is 2/3, above comparator A's threshold
+    params = model.load_params(nominal("wide", cs1_a=1.0e-12, cs1_b=0.5e-12)).only("ratios", "half_mismatch")
+    assert list(model.simulate(params, [0.0, 0.0], seed=1)) == [0, 1]
+    swapped = model.load_params(nominal("wide", cs1_a=0.5e-12, cs1_b=1.0e-12)).only("ratios", "half_mismatch")
+    assert list(model.simulate(swapped, [0.0, 0.0], seed=1)) == [0, -1]
+
+
 def test_half_ratio_mean_acts_like_drawn_halves():
     drawn = model.load_params(nominal("narrow", cs1_a=0.7503e-12, cs1_b=0.7497e-12)).only("half_mismatch")
     mean = model.load_params(nominal("narrow", cs1_half_ratio_mean=0.7503 / 0.7497)).only("half_mismatch")
@@ -193,6 +202,9 @@ def test_ktc_sigma():
     # Cs1 1.5 pF against a1 Ci1 = 1.5 pF at Vref = 0.5 V, both phases and both sides
     assert c.noise[2] == pytest.approx(math.sqrt(4 * kt * 1.5e-12) / (1.5e-12 * 0.5), rel=1e-9)
     assert c.noise[3] == pytest.approx(math.sqrt(4 * kt * 0.3e-12) / (0.5 * 0.6 * 0.5e-12 * 0.5), rel=1e-9)
+    # feedforward sum of 50 + 200 + 166.7 + 25 + 320 fF, referred to y through Cu = 50 fF
+    total = (50 + 200 + 500 / 3 + 25 + 320) * 1e-15
+    assert c.noise[0] == pytest.approx(math.sqrt(4 * kt * total) / (50e-15 * 0.5), rel=1e-9)
 
 
 def test_ota_noise_known_answer():
