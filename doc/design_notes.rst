@@ -412,3 +412,23 @@ Timing script stopped by OpenROAD
    OpenROAD stopped with signal 11 inside that call, so the bench gave no
    figure. The script now asks only ``worst_slack`` for each corner and
    prints the worst paths with ``report_checks``.
+
+Behavioural model
+-----------------
+
+Model decisions parted from the ideal loop
+   The first model held the circuit states x1' and x2', and with every
+   error term off its decisions left those of loop.run after about 4,600
+   cycles of the wide mode at -2.5 dBFS. The resonator puts the poles of
+   the loop filter at 1 +/- j sqrt(g), a magnitude of 1.0064, so a rounding
+   difference of 1e-16 grows by about e^29 in that time and flips a
+   decision. The model now keeps the loop's own x1 and x2 and forms its
+   sums in the order that loop.run uses, so the two agree bit for bit.
+
+Seed scatter did not fall with the record
+   With every term on, the narrow figure spread over 0.67 dB between eight
+   seeds at 65,536 cycles and still 0.66 dB at 131,072, because part of
+   the scatter is the loop's own quantization pattern, which also moves the
+   ideal figure by up to 1 dB with the record length. The narrow figure
+   now uses 262,144 cycles and the wide peak 131,072, which keeps both
+   spreads under 0.5 dB (Behavioural model, Record length and seeds).
