@@ -31,11 +31,14 @@ Quantizer, for each comparator k (A or B) on its own feedforward sum:
 ::
 
     y_k = u + (C1_k a1 / Cu_k) x1 + (C2_k a1 b2 / Cu_k) x2 + n_k
-    QA  = [y_A > Cth_A / Cu_A + offset_a]
-    QB  = [y_B > -Cth_B / Cu_B + offset_b]
+    QA  = [y_A > 0.5 + offset_a]
+    QB  = [y_B > -0.5 + offset_b]
     v   = QA + QB - 1,    d_k = 2 Q_k - 1
 
-The preamplifier load csum_k scales the whole sum and so moves no decision.
+The comparator offset bench finds each threshold on the whole quantizer,
+so offset_a and offset_b already hold the error of Cth against Cu and the
+comparator's own offset. Cth enters only the noise of the sum. The
+preamplifier load csum_k scales the whole sum and so moves no decision.
 It enters through the noise of the sum below.
 
 First integrator. Each Cs1 half takes the input in phi1 and its own DAC
@@ -125,10 +128,6 @@ Assumptions
 - Both integrators get the same window. The charge of the second
   integrator arrives when phi2 rises, so its real window is longer by the
   decision delay.
-- offset_a and offset_b are added to the thresholds set by the capacitors.
-  The comparator offset bench measures the threshold against the plan
-  ratio, so a block run that takes both the offset and Cth/Cu from one
-  mismatch sample counts the Cth error twice.
 
 Record length and seeds
 -----------------------

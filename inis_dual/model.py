@@ -163,7 +163,7 @@ class Coefficients:
     b2: float               # Cs2 / (b2 Ci2), 1 when ideal
     weights_a: tuple        # C1 a1 / Cu and C2 a1 b2 / Cu of comparator A, 2 and 1 when ideal
     weights_b: tuple
-    threshold_a: float      # Cth / Cu + offset, in y
+    threshold_a: float      # 0.5 + offset, in y
     threshold_b: float
     leak1: tuple            # (1/A mid, 1/A end, Cp/Ci, (Cp + Cs + Cg)/Ci, a1 / x1' end), None when off
     leak2: tuple
@@ -193,7 +193,9 @@ def coefficients(params):
         b2_loop = p.cs2 / (b2 * p.ci2)
         weights_a = (p.c1_a * a1 / p.cu_a, p.c2_a * a1 * b2 / p.cu_a)
         weights_b = (p.c1_b * a1 / p.cu_b, p.c2_b * a1 * b2 / p.cu_b)
-        threshold_a, threshold_b = p.cth_a / p.cu_a, -p.cth_b / p.cu_b
+        # The offset bench measures each threshold on the whole quantizer, Cth against Cu
+        # included, so Cth sets no threshold here and enters only the noise of the sum.
+        threshold_a, threshold_b = 0.5, -0.5
     else:
         half_a = cs_a / (cs_a + cs_b)
         half_b = cs_b / (cs_a + cs_b)

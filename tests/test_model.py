@@ -93,11 +93,11 @@ def test_offset_b_sign(offset_b, first):
     assert model.simulate(params, [-0.55, 0.0], seed=1)[0] == first
 
 
-def test_threshold_capacitor_doubled():
-    # Cth of comparator A doubled puts its threshold at 1.0: u = 0.75 from reset gives 0, not 1
-    params = ratios_only("wide", cth_a=50e-15)
-    assert model.simulate(params, [0.75], seed=1)[0] == 0
-    assert model.simulate(ratios_only("wide"), [0.75], seed=1)[0] == 1
+def test_threshold_from_the_offset_alone():
+    # The offset bench sees a wrong Cth as offset_a; Cth itself moves no threshold
+    assert model.simulate(ratios_only("wide", cth_a=50e-15), [0.6], seed=1)[0] == 1
+    moved = model.load_params(nominal("wide", offset_a=0.2)).only("offset")
+    assert model.simulate(moved, [0.6], seed=1)[0] == 0
 
 
 @pytest.mark.parametrize("change, below", [({"c1_a": 400e-15, "c1_b": 400e-15}, 6.0), ({"cg": 128e-15}, 3.0)])
