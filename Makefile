@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget model layout sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
+.PHONY: all venv tables budget model datasheet layout sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -31,6 +31,12 @@ budget: venv
 model: venv
 	$(PYTHON) -m inis_dual.model tests/cases/model_params_wide.json
 	$(PYTHON) -m inis_dual.model tests/cases/model_params_narrow.json
+
+# Datasheet plots: the model bench and the sine bench at tt, then doc/*.png, which are generated
+datasheet: venv layout
+	signoff sim signoff/inis_dual.toml model --corner tt --out build/datasheet/model
+	signoff sim signoff/inis_dual.toml sine --corner tt --out build/datasheet/sine
+	$(PYTHON) -m inis_dual.datasheet build/datasheet/model/spec/model/tt build/datasheet/sine/spec/sine/tt doc
 
 # integrator1 layout: build/gds/integrator1.gds, and doc/integrator1_layout.png, which is generated
 layout:

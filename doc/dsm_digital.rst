@@ -113,8 +113,9 @@ compiles the RTL with ``iverilog -g2012`` into two testbenches.
 ``benches/dsm_digital_tb.sv`` reads ``tests/cases/logic_stream.txt``, one
 line a cycle with the clock period, ``rst_n``, the pin and both latch
 levels. The stream comes from ``tests/cases/logic_stream.py``, which takes
-its decisions from the ideal loop (``inis_dual.loop.run``) through one
-function that can be pointed at the behavioural model. It holds a DC input
+its decisions from the behavioural model (``inis_dual.model``) with the
+hand-set parameter files of ``tests/cases``, every error term on and seed
+1. It holds a DC input
 and a sine in each mode, the three mode changes below, a change taken back
 inside its own hold, and two impossible codes.
 
