@@ -2,31 +2,32 @@
 
 .subckt dsm_core vinp vinn vrefp vrefn vcm iref clk narrow rst qa qb vdd vss
 
-* reference decoupling, 10 pF on each line
-xdecap_p1 vrefp_decap vss cap_cmim w=58u l=58u    $ 5 pF, with its twin 10 pF, 50 ohm sources settle in 0.55 ns
-xdecap_p2 vrefp_decap vss cap_cmim w=58u l=58u    $ twin of xdecap_p1
-xdecap_n1 vrefn_decap vss cap_cmim w=58u l=58u    $ as xdecap_p1
-xdecap_n2 vrefn_decap vss cap_cmim w=58u l=58u    $ twin of xdecap_n1
-xdecap_c1 vcm_decap vss cap_cmim w=58u l=58u      $ as xdecap_p1
-xdecap_c2 vcm_decap vss cap_cmim w=58u l=58u      $ twin of xdecap_c1
+* reference decoupling, 10 pF on each line, placed beside the integrators
+xdecap_p1 vrefp_local vss cap_cmim w=58u l=58u    $ 5 pF, with its twin 10 pF, 50 ohm sources settle in 0.55 ns
+xdecap_p2 vrefp_local vss cap_cmim w=58u l=58u    $ twin of xdecap_p1
+xdecap_n1 vrefn_local vss cap_cmim w=58u l=58u    $ as xdecap_p1
+xdecap_n2 vrefn_local vss cap_cmim w=58u l=58u    $ twin of xdecap_n1
+xdecap_c1 vcm_local vss cap_cmim w=58u l=58u      $ as xdecap_p1
+xdecap_c2 vcm_local vss cap_cmim w=58u l=58u      $ twin of xdecap_c1
 
-* routing to the decoupling arrays, estimated
-rwire_vrefp vrefp vrefp_decap 2
-rwire_vrefn vrefn vrefn_decap 2
-rwire_vcm vcm vcm_decap 2
+* Routing from the pins to the decoupling, estimated. The DAC and plate charge is drawn from the
+* decoupling beside the blocks, so only the recharge current crosses these resistors.
+rwire_vrefp vrefp vrefp_local 2
+rwire_vrefn vrefn vrefn_local 2
+rwire_vcm vcm vcm_local 2
 
 * clock and bias
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd vss clock_gen
 xbias iref narrow vbp vbpc vbn vbnc vdd vss bias_gen
 
 * loop filter
-xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
+xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp_local vrefn_local vcm_local vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd vss integrator1
-xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc
+xint2 x1p x1n x2p x2n vrefn_local vcm_local vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e rst vdd vss integrator2
 
 * quantizer and decision lines
-xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm vbn phi1 phi1b phi1e phi2 phi2b phi2e
+xquant vinp vinn x1p x1n x2p x2n vrefp_local vrefn_local vcm_local vbn phi1 phi1b phi1e phi2 phi2b phi2e
 + da_p da_n db_p db_n qa qb vdd vss quantizer
 
 * wire between blocks, estimated for a 300 um core
@@ -62,9 +63,9 @@ cint1_x2p x2p vss 41f
 cint1_x2n x2n vss 36f
 cint1_vinp vinp vss 47f
 cint1_vinn vinn vss 44f
-cint1_vrefp vrefp vss 37f
-cint1_vrefn vrefn vss 85f
-cint1_vcm vcm vss 78f
+cint1_vrefp vrefp_local vss 37f
+cint1_vrefn vrefn_local vss 85f
+cint1_vcm vcm_local vss 78f
 cint1_da_p da_p vss 35f
 cint1_da_n da_n vss 34f
 cint1_db_p db_p vss 28f

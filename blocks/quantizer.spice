@@ -133,8 +133,13 @@ xlate_pre late_b phi1b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.
 xlate_sw late_b phi2e late_mid vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ discharge only while phi2e is high
 xlate_src late_mid vbn vss vss sg13_lv_nmos w=2.5u l=1u as=0.85p ad=0.85p ps=5.68u pd=5.68u $ a fraction of one vbn unit sets the delay
 xlate_cap late_b vss cap_cmim w=3u l=3u $ delay capacitor
-xlate_inv_n phi2e_late late_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inv1 into the nor
-xlate_inv_p phi2e_late late_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv1
+* Three inverters square the slow ramp on late_b before it reaches the nor, which loads it with 9 um of gate.
+xlate_inv_n late_c late_b vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inv1, small on the slow ramp to limit crowbar current
+xlate_inv_p late_c late_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv1
+xlate_buf1_n late_d late_c vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ inv1
+xlate_buf1_p late_d late_c vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ inv1
+xlate_buf2_n phi2e_late late_d vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ inv3 into the nor
+xlate_buf2_p phi2e_late late_d vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ inv3
 
 xclk_na sa_clk phi1e vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2 into two comparator clocks and wire, about 45 fF
 xclk_nb sa_clk phi2e_late vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ nor2
