@@ -402,3 +402,29 @@ Cs1 halves 0.23 % apart
    tt, enough to cost the narrow mode about 2 dB. The Cs1 row is now
    flipped (top plates down, bottom plates up), so its bottom-plate tracks
    share a channel only with the Ci1 output tabs, and the ratio is 0.99981.
+
+Block parameters
+----------------
+
+Held-phase transient stopped at its first step
+   The charge step for the slew rate, run on the held integrator of
+   ota1_loop.sp, stopped at 3 fs with "timestep too small" (trouble with
+   node xbias.pn1), with or without Gear. The 1 MH inductors that hold the
+   summing nodes and the CMFB nodes there were the cause. The params_ota
+   decks hold them through noiseless 1 nS conductances instead, which are
+   open for the 12 ns step and for the AC above 10 kHz, and which add no
+   current noise to .noise either.
+
+Output common mode 90 mV high with a conductance hold
+   With the CMFB node held through 1 nS, gate leakage set the OTA1 output
+   common mode to 0.694 V against 0.603 V in ota1_loop. The CMFB holds and
+   the summing-node servo now act with a common-mode gain of 1000. The deck
+   then gives 0.603 V, 62.09 dB and a 252 MHz crossover at tt, as ota1_loop
+   does.
+
+Slew rate read on the kick
+   The steepest slope after the charge step was 4.1e9 V/s. It was the
+   recovery from the wrong-way kick that the charge puts on the output
+   through Ci1, not slewing. The slope now counts only while the output is
+   10 to 90 % of the way from its level before the step to its final
+   level, which gives 2.8e8 V/s at tt (OTA1 was sized for 150 V/us a side).

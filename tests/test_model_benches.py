@@ -1,0 +1,113 @@
+import math
+
+import pytest
+
+from inis_dual import agreement_bench, block_params, model_bench
+
+
+def full_set(mode, offset=0.0):
+    params = {name: 1e-13 for name in block_params.KEYS}
+    params.update(mode=mode, offset_a=offset)
+    return params
+
+
+class StandIn:
+    """Takes the place of inis_dual.model: its figures follow offset_a, so a swap shows."""
+
+    def __init__(self, wide=(50.0, -2.0), narrow=(75.0, -3.0)):
+        self.wide = wide
+        self.narrow = narrow
+        self.seeds = []
+
+    def load_params(self, source):
+        if set(source) != set(block_params.KEYS):
+            raise ValueError("keys differ")
+        return dict(source)
+
+    def wide_peak_sndr_db(self, params, seeds):
+        self.seeds.append(seeds)
+        assert params["mode"] == "wide"
+        return self.wide[0] + params["offset_a"], self.wide[1]
+
+    def narrow_sndr_db(self, params, seeds):
+        assert params["mode"] == "narrow"
+        return self.narrow[0] + params["offset_a"], self.narrow[1]
+
+
+def test_model_figures_by_mode():
+    model = StandIn()
+    sets = {"wide": full_set("wide", 0.5), "narrow": full_set("narrow", -1.0)}
+    assert model_bench.model_figures(model, sets) == (50.5, -2.0, 74.0, -3.0)
+    assert model.seeds == [model_bench.SEEDS]
+
+
+def test_model_figures_not_finite_fails():
+    sets = {"wide": full_set("wide"), "narrow": full_set("narrow")}
+    with pytest.raises(ValueError):
+        model_bench.model_figures(StandIn(wide=(math.nan, -2.0)), sets)
+    with pytest.raises(ValueError):
+        model_bench.model_figures(StandIn(narrow=(75.0, None)), sets)
+
+
+def test_report_names_every_parameter_of_both_modes():
+    sets = {"wide": full_set("wide"), "narrow": full_set("narrow")}
+    lines = model_bench.report((50.0, -2.0, 75.0, -3.0), sets)
+    assert lines[0] == "wide_peak_sndr_db = 50.0000"
+    assert lines[2] == "narrow_sndr_db = 75.0000"
+    names = {line.split(" = ")[0] for line in lines if " = " in line}
+    for key in block_params.KEYS:
+        if key != "mode":
+            assert f"wide_{key}" in names and f"narrow_{key}" in names
+
+
+def test_model_error_known_answer_either_order():
+    assert agreement_bench.model_error_pct(0.25, 0.2421875) == pytest.approx(0.78125)
+    assert agreement_bench.model_error_pct(0.2421875, 0.25) == pytest.approx(0.78125)
+    assert agreement_bench.model_error_pct(-0.5, 0.5) == pytest.approx(100.0)
+    with pytest.raises(ValueError):
+        agreement_bench.model_error_pct(1.5, 0.25)
+    with pytest.raises(ValueError):
+        agreement_bench.model_error_pct(math.nan, 0.25)
+
+
+def test_operating_point():
+    assert agreement_bench.operating_point({"SIGNOFF_DC_INPUT": "0.25", "SIGNOFF_NARROW": "0.0"}) == (0.25, 0)
+    assert agreement_bench.operating_point({"SIGNOFF_DC_INPUT": "-0.25", "SIGNOFF_NARROW": "1"}) == (-0.25, 1)
+    for environ in ({"SIGNOFF_DC_INPUT": "0.25"},
+                    {"SIGNOFF_DC_INPUT": "0.25", "SIGNOFF_NARROW": "0.5"},
+                    {"SIGNOFF_DC_INPUT": "quarter", "SIGNOFF_NARROW": "0"},
+                    {"SIGNOFF_DC_INPUT": "1.5", "SIGNOFF_NARROW": "0"}):
+        with pytest.raises(block_params.SimulationError):
+            agreement_bench.operating_point(environ)
+
+
+@pytest.fixture
+def measured(monkeypatch, tmp_path):
+    setup = block_params.Setup(str(tmp_path), "header", "cells", 0.85, 0.35, 27.0)
+    monkeypatch.setattr(block_params.Setup, "from_environment", classmethod(lambda cls: setup))
+    monkeypatch.setattr(block_params, "measure", lambda setup, mode: full_set(mode))
+    return tmp_path
+
+
+def test_model_bench_fails_without_the_model(measured, monkeypatch, capsys):
+    monkeypatch.setitem(__import__("sys").modules, "inis_dual.model", None)
+    assert model_bench.main() == 1
+    assert "cannot be loaded" in capsys.readouterr().err
+    assert (measured / "params_wide.json").is_file() and (measured / "params_narrow.json").is_file()
+
+
+def test_model_bench_fails_when_a_simulation_fails(measured, monkeypatch):
+    def broken(setup, mode):
+        raise block_params.SimulationError("ngspice exited with 1")
+    monkeypatch.setattr(block_params, "measure", broken)
+    assert model_bench.main() == 1
+
+
+def test_model_bench_prints_the_model_figures(measured, monkeypatch, capsys):
+    import inis_dual
+    stand_in = StandIn()
+    monkeypatch.setitem(__import__("sys").modules, "inis_dual.model", stand_in)
+    monkeypatch.setattr(inis_dual, "model", stand_in, raising=False)
+    assert model_bench.main() == 0
+    out = capsys.readouterr().out
+    assert "wide_peak_sndr_db = 50.0000" in out and "narrow_sndr_db = 75.0000" in out
