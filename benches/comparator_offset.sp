@@ -18,6 +18,8 @@ comparator offsets of the quantizer, referred to y in units of Vref, by bisectio
 .param tstop={read_b + 0.2n}
 .param ua=0.5 ub=-0.5
 .param x1=0 x2=0
+.param halvings=9
+.csparam halvings={halvings}
 .csparam x1={x1}
 .csparam x2={x2}
 .csparam read_a={read_a}
@@ -86,7 +88,7 @@ cvbnc vbnc 0 20f
 set num_threads=1
 save da_p da_n db_p db_n strobe xquant.sum_a_p xquant.sum_a_n
 
-* bracket of +/-0.25 around each ideal threshold, 9 halvings to 1e-3
+* bracket of +/-0.25 around each ideal threshold, 9 halvings to 1e-3 unless a caller asks for fewer
 let ideal_a = 0.5 - 4 * x1 - 3.333 * x2
 let ideal_b = -0.5 - 4 * x1 - 3.333 * x2
 let edge = ideal_a - 0.25
@@ -100,7 +102,7 @@ set high_b = "$&edge"
 set ideal_a_value = "$&ideal_a"
 set ideal_b_value = "$&ideal_b"
 let step = 0
-while step < 9
+while step < halvings
   let mid_a = ($low_a + $high_a) / 2
   let mid_b = ($low_b + $high_b) / 2
   set mid_a_value = "$&mid_a"

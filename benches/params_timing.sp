@@ -2,7 +2,7 @@ inis-dual params_timing: DAC connection against the fall of phi2 in the running 
 * The integrators stay in reset, so y = u and every decision has the same margin. The
 * comparators, the decision lines and the DAC drivers run as in the modulator.
 .include $ROOT/benches/frontend.spice
-.param narrow=0 dc_input=0.25 cycles=3
+.param narrow=0 dc_input=0.25 cycles=2.5
 .param reset_cycles=1000
 .param tstop={clock_start + (cycles + 0.75) * period}
 
@@ -10,7 +10,7 @@ inis-dual params_timing: DAC connection against the fall of phi2 in the running 
 .option method=trap reltol=1e-3
 .save v(vdd) v(xcore.phi2) v(xcore.xint1.connect_a_straight) v(xcore.xint1.connect_a_crossed)
 + v(xcore.xint1.connect_b_straight) v(xcore.xint1.connect_b_crossed)
-.tran 20p {tstop} 0 0.1n
+.tran 20p {tstop} 0 0.5n
 
 .control
 set num_threads=1

@@ -41,9 +41,13 @@ CI2_NOMINAL = 0.5e-12
 # time constant is far below and the servo inductors are far above
 BETA_FREQUENCY = 1e6
 
+# Bisection steps of the comparator offset bench: 4e-3 of Vref, a seventh of the offset sigma,
+# for two thirds of the bench's own nine steps
+OFFSET_HALVINGS = 7
+
 # dc_input of the timing run; both comparators decide with a quarter of Vref to spare
 TIMING_DC_INPUT = 0.25
-TIMING_CYCLES = 3
+TIMING_CYCLES = 2.5
 
 NGSPICE_FAILURES = re.compile(r"^\s*(error|fatal)|timestep too small|simulation\(s\) aborted"
                               r"|no such vector|cannot open|could not find", re.IGNORECASE | re.MULTILINE)
@@ -463,7 +467,8 @@ def sum_load(gain, cu, c1, c2, cth):
 
 def measure_comparators(setup, mode, capacitors):
     deck = os.path.join(ROOT, "benches", "comparator_offset.sp")
-    _, text = run_bench(setup, mode, "comparator_offset", deck, {"narrow": MODES[mode]})
+    _, text = run_bench(setup, mode, "comparator_offset", deck,
+                        {"narrow": MODES[mode], "halvings": OFFSET_HALVINGS})
     offsets = read_figures(text, ("offset_a", "offset_b"))
     deck = os.path.join(ROOT, "benches", "params_sums.sp")
     _, text = run_bench(setup, mode, "sums", deck, {"narrow": MODES[mode]})
