@@ -64,11 +64,14 @@ def main():
         v = run_transistors(setup, dc_input, narrow)
         transistor_error = tracking_error_pct(v, dc_input)
         transistor_mean = float(np.mean(v[:CYCLES]))
-        # the transistor figures first, so a failure of the model still leaves them in the log
+        # the transistor figures and the parameters first, so a failure of the model leaves them in the log
         print(f"mean_code = {transistor_mean:.5f}")
         print(f"transistor_error_pct = {transistor_error:.4f}", flush=True)
         params = block_params.measure(setup, mode)
         block_params.write_params(params, os.path.join(setup.folder, f"params_{mode}.json"))
+        lines = block_params.format_params(params) + [f"note: {note}" for note in block_params.NOTES]
+        for line in lines + block_params.cpu_lines(setup.folder):
+            print(line, flush=True)
         from . import model
         model_mean = model.mean_code(model.load_params(params), dc_input, cycles=CYCLES, seed=MODEL_SEED)
         model_error = model_error_pct(float(model_mean), transistor_mean)
@@ -80,10 +83,6 @@ def main():
         return 1
     print(f"model_mean_code = {model_mean:.5f}")
     print(f"model_error_pct = {model_error:.4f}")
-    for line in block_params.format_params(params):
-        print(line)
-    for note in block_params.NOTES:
-        print(f"note: {note}")
     return 0
 
 

@@ -15,6 +15,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -189,15 +190,22 @@ def _spice_number(value):
     return repr(float(value))
 
 
+# CPU seconds of every ngspice run of this process, by folder
+CPU_SECONDS = {}
+
+
 def run_ngspice(deck_text, folder):
     """Run one deck in its own folder and return its log; any failure raises."""
     os.makedirs(folder, exist_ok=True)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     deck = os.path.join(folder, "run.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text)
     with open(os.path.join(folder, "run.log"), "w") as log:
         status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, check=False).returncode
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    CPU_SECONDS[folder] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
     with open(os.path.join(folder, "run.log")) as handle:
         text = handle.read()
     check_log(text, folder, status)
@@ -582,6 +590,11 @@ def write_params(params, path):
         handle.write("\n")
 
 
+def cpu_lines(base):
+    """One line a run, without an equals sign, so that no figure is made of it."""
+    return [f"cpu: {os.path.relpath(folder, base)} {seconds:.1f} s" for folder, seconds in CPU_SECONDS.items()]
+
+
 def format_params(params, prefix=""):
     return [f"{prefix}{name} = {params[name]:.6g}" for name in KEYS if name != "mode"]
 
@@ -601,6 +614,8 @@ def main(argv=None):
         print(line)
     for note in NOTES:
         print(f"note: {note}")
+    for line in cpu_lines(setup.folder):
+        print(line)
     return 0
 
 

@@ -25,16 +25,19 @@ def model_figures(model, sets, seeds=SEEDS):
     return tuple(float(value) for value in figures)
 
 
-def report(figures, sets):
-    wide_db, wide_level, narrow_db, narrow_level = figures
-    lines = [f"wide_peak_sndr_db = {wide_db:.4f}",
-             f"wide_peak_level_dbfs = {wide_level:.2f}",
-             f"narrow_sndr_db = {narrow_db:.4f}",
-             f"narrow_level_dbfs = {narrow_level:.2f}"]
+def parameter_lines(sets):
+    lines = []
     for mode in ("wide", "narrow"):
         lines += block_params.format_params(sets[mode], prefix=f"{mode}_")
-    lines += [f"note: {note}" for note in block_params.NOTES]
-    return lines
+    return lines + [f"note: {note}" for note in block_params.NOTES]
+
+
+def figure_lines(figures):
+    wide_db, wide_level, narrow_db, narrow_level = figures
+    return [f"wide_peak_sndr_db = {wide_db:.4f}",
+            f"wide_peak_level_dbfs = {wide_level:.2f}",
+            f"narrow_sndr_db = {narrow_db:.4f}",
+            f"narrow_level_dbfs = {narrow_level:.2f}"]
 
 
 def main():
@@ -44,6 +47,9 @@ def main():
         for mode in ("wide", "narrow"):
             sets[mode] = block_params.measure(setup, mode)
             block_params.write_params(sets[mode], os.path.join(setup.folder, f"params_{mode}.json"))
+        # the parameters first, so that a failure of the model still leaves them in the log
+        for line in parameter_lines(sets) + block_params.cpu_lines(setup.folder):
+            print(line, flush=True)
         from . import model
         figures = model_figures(model, sets)
     except ImportError as error:
@@ -52,7 +58,7 @@ def main():
     except (block_params.SimulationError, ValueError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
-    for line in report(figures, sets):
+    for line in figure_lines(figures):
         print(line)
     return 0
 

@@ -49,9 +49,9 @@ def test_model_figures_not_finite_fails():
         model_bench.model_figures(StandIn(narrow=(75.0, None)), sets)
 
 
-def test_report_names_every_parameter_of_both_modes():
+def test_printed_lines_name_every_parameter_of_both_modes():
     sets = {"wide": full_set("wide"), "narrow": full_set("narrow")}
-    lines = model_bench.report((50.0, -2.0, 75.0, -3.0), sets)
+    lines = model_bench.figure_lines((50.0, -2.0, 75.0, -3.0)) + model_bench.parameter_lines(sets)
     assert lines[0] == "wide_peak_sndr_db = 50.0000"
     assert lines[2] == "narrow_sndr_db = 75.0000"
     names = {line.split(" = ")[0] for line in lines if " = " in line}
@@ -111,3 +111,36 @@ def test_model_bench_prints_the_model_figures(measured, monkeypatch, capsys):
     assert model_bench.main() == 0
     out = capsys.readouterr().out
     assert "wide_peak_sndr_db = 50.0000" in out and "narrow_sndr_db = 75.0000" in out
+
+
+class MeanStandIn(StandIn):
+    def mean_code(self, params, dc_input, cycles=128, seed=1):
+        assert params["mode"] == "narrow" and cycles == 128
+        return dc_input - 0.0078125
+
+
+def test_agreement_bench_prints_both_errors(measured, monkeypatch, capsys):
+    import numpy as np
+    monkeypatch.setenv("SIGNOFF_DC_INPUT", "0.25")
+    monkeypatch.setenv("SIGNOFF_NARROW", "1")
+    monkeypatch.setattr(agreement_bench, "run_transistors", lambda setup, dc, narrow: np.array([0, 1, 0, 0] * 32))
+    monkeypatch.setitem(__import__("sys").modules, "inis_dual.model", MeanStandIn())
+    import inis_dual
+    monkeypatch.setattr(inis_dual, "model", __import__("sys").modules["inis_dual.model"], raising=False)
+    assert agreement_bench.main() == 0
+    out = capsys.readouterr().out
+    assert "transistor_error_pct = 0.0000" in out
+    assert "model_error_pct = 0.7812" in out
+    assert (measured / "params_narrow.json").is_file()
+
+
+def test_agreement_bench_fails_without_the_model(measured, monkeypatch, capsys):
+    import numpy as np
+    monkeypatch.setenv("SIGNOFF_DC_INPUT", "0.25")
+    monkeypatch.setenv("SIGNOFF_NARROW", "0")
+    monkeypatch.setattr(agreement_bench, "run_transistors", lambda setup, dc, narrow: np.array([0, 1, 0, 0] * 32))
+    monkeypatch.setitem(__import__("sys").modules, "inis_dual.model", None)
+    assert agreement_bench.main() == 1
+    captured = capsys.readouterr()
+    assert "transistor_error_pct = 0.0000" in captured.out
+    assert "cannot be loaded" in captured.err
