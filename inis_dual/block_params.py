@@ -34,12 +34,8 @@ CLOCK_HZ = {"wide": 32e6, "narrow": 12.8e6}
 # bench cs1_halves, tt, 2026-12-20). The model bench cannot run the extraction, so it takes this figure.
 CS1_HALF_RATIO_MEAN = 0.99981
 
-# Nominal integrating capacitors, F a side, that the step decks scale their charge by
-CI1_NOMINAL = 3e-12
-CI2_NOMINAL = 0.5e-12
-
-# Frequency at which the feedback factor is read off the loop data, where every switch
-# time constant is far below and the servo inductors are far above
+# Frequency at which the feedback factor is read off the loop data, far below every switch
+# pole and far above the corner of the 1 nS holds
 BETA_FREQUENCY = 1e6
 
 # Bisection steps of the comparator offset bench: 4e-3 of Vref, a seventh of the offset sigma,

@@ -155,10 +155,10 @@ timing run decides with 0.25 of Vref to spare, so its dead time leaves out
 a slow decision near a threshold.
 
 Figures at tt from `signoff sim signoff/inis_dual.toml model --corner tt`
-(schematic, 2026-12-21). The run took 179 s of CPU for both modes before
-the model itself, of which the two timing runs took 36 s and the two
-offset runs 8 s. The model was not in this tree, so the command stopped
-there with an error.
+(schematic, 2026-12-21). The simulations of both modes took 164 s of CPU
+(the command 179 s in all): 65 s for the two offset runs, 34 s for the two
+timing runs, 62 s for the four OTA decks and 3 s for the rest. The model
+was not in this tree yet, so the command stopped there with an error.
 
 | Parameter | Wide | Narrow |
 |---|---|---|
