@@ -312,3 +312,17 @@ def test_setup_from_environment(setup):
     broken = dict(environ, SIGNOFF_VREFP="high")
     with pytest.raises(bp.SimulationError):
         bp.Setup.from_environment(broken)
+
+
+def test_capacitor_charge_deck_in_ngspice(tmp_path):
+    # cap_cmim is 1.5 fF/um2 and 40 aF/um of perimeter at typ
+    import os
+    header = tmp_path / "header.spice"
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ\n")
+    setup = bp.Setup(str(tmp_path), str(header), str(tmp_path / "cells.spice"), 0.85, 0.35, 27.0)
+    sizes = {("integrator1", "xcsap"): (22.3e-6, 22.3e-6), ("quantizer", "xcu_ap"): (5.72e-6, 5.72e-6)}
+    deck = bp.capacitor_deck(sizes).replace("\n", "\n" + header.read_text(), 1)
+    text = bp.run_ngspice(deck, str(tmp_path / "run"))
+    values = bp.read_figures(text, ("cap_integrator1_xcsap", "cap_quantizer_xcu_ap"))
+    assert values["cap_integrator1_xcsap"] == pytest.approx(1.5e-3 * 22.3 ** 2 * 1e-12 + 40e-18 * 4 * 22.3, rel=2e-3)
+    assert values["cap_quantizer_xcu_ap"] == pytest.approx(1.5e-3 * 5.72 ** 2 * 1e-12 + 40e-18 * 4 * 5.72, rel=2e-3)
