@@ -89,6 +89,10 @@ istep_n xint1.sum_n 0 pulse(0 {3p * step_v / step_width} 1n 20p 20p {step_width 
 set num_threads=1
 
 * mid swing: loop gain, noise and slew
+* The noise is read on the sampling capacitor's top plates. When phi2 ends, the summing node keeps
+* exactly the charge that the top-plate side lost, so their voltage is the noise that the phase
+* leaves behind. inis_dual.block_params sums the spectra of the OTA's own devices and refers
+* them to the input, because the model counts the switches' kT/C itself.
 op
 let output_diff = v(x1p) - v(x1n)
 let output_cm = (v(x1p) + v(x1n)) / 2
@@ -115,12 +119,13 @@ alter itest_sumn acmag=0
 wrdata loop_mid.txt ac1.dm_z ac1.dm_b dm_m dm_y
 
 alter vinp_source acmag=1
-noise v(x1p, x1n) vinp_source dec 20 1k 10g
+noise v(xint1.top_p, xint1.top_n) vinp_source dec 20 1k 10g 1
 alter vinp_source acmag=0
 echo "noise_total_rms_v = $&onoise_total"
-* the spectrum is the plot before the integrated figure
+* every device's own spectrum, so that the OTA's share can be summed
 setplot previous
-wrdata noise.txt onoise_spectrum
+set filetype=binary
+write noise.raw
 
 tran 10p 12n 0 10p
 let slew_x1 = v(x1p) - v(x1n)

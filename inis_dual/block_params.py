@@ -78,7 +78,7 @@ KEYS = ("mode", "clock_hz", "temp_c", "vref_v", "dead_time_s",
 
 NOTES = (
     "ota1_noise_v2 and ota2_noise_v2 are estimates: .noise on the integrator held in phi2, 1 kHz to 10 GHz, "
-    "every device of the held phase counted (ngspice has no periodic noise analysis)",
+    "on the sampling capacitor's top plates, the OTA's own devices only (ngspice has no periodic noise analysis)",
     "csum_a and csum_b come from the attenuation of u onto each sum at 1 MHz, quantizer held in phi1 "
     "(AC on the operating point)",
     "dead_time_s is measured in the running modulator with its integrators in reset at dc_input 0.25, "
@@ -387,9 +387,63 @@ def integrate_noise(freq, density):
     return float(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(freq)))
 
 
-def read_noise(path):
-    data = read_table(path, 2, min_rows=10)
-    return integrate_noise(data[:, 0], data[:, 1])
+def read_raw(path):
+    """Names and real data (points x vectors) of one plot in an ngspice binary raw file."""
+    if not os.path.isfile(path):
+        raise RecordError(f"missing file {path}")
+    with open(path, "rb") as handle:
+        raw = handle.read()
+    marker = raw.find(b"Binary:\n")
+    if marker < 0:
+        raise RecordError(f"{path}: not a binary raw file")
+    header = raw[:marker].decode("ascii", errors="replace")
+    counts = {}
+    for key in ("No. Variables", "No. Points"):
+        match = re.search(rf"^{key}:\s*(\d+)\s*$", header, re.MULTILINE)
+        if not match:
+            raise RecordError(f"{path}: no '{key}' line")
+        counts[key] = int(match.group(1))
+    if not re.search(r"^Flags:\s*real\s*$", header, re.MULTILINE):
+        raise RecordError(f"{path}: the plot is not real")
+    listing = header.split("Variables:\n", 1)[-1].splitlines()
+    names = [line.split()[1] for line in listing if line.strip()]
+    count, points = counts["No. Variables"], counts["No. Points"]
+    if len(names) != count:
+        raise RecordError(f"{path}: {len(names)} names for {count} vectors")
+    body = raw[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise RecordError(f"{path}: {len(body)} bytes of data for {count} x {points} values")
+    data = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: a value is not finite")
+    return names, data
+
+
+def device_noise(names, data, within):
+    """Frequency and output noise density of the devices whose names contain the given path.
+
+    Each device has its total spectrum (onoise_DEVICE) and its parts (onoise_DEVICE_PART); the
+    totals are summed in power, so no part is counted twice.
+    """
+    if not names or names[0] != "frequency":
+        raise RecordError("the noise plot does not start with its frequency")
+    spectra = [name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"]
+    known = set(spectra)
+    totals = [name for name in spectra
+              if not any(name[:cut] in known for cut in range(len(name)) if name[cut] == "_")]
+    if "onoise_spectrum" in names:
+        every = np.sum(data[:, [names.index(name) for name in totals]] ** 2, axis=1)
+        if not np.allclose(every, data[:, names.index("onoise_spectrum")] ** 2, rtol=1e-3, atol=0.0):
+            raise RecordError("the device spectra do not add up to the output noise")
+    chosen = [names.index(name) for name in totals if within in name]
+    if not chosen:
+        raise RecordError(f"no device spectrum under {within}")
+    return data[:, 0], np.sqrt(np.sum(data[:, chosen] ** 2, axis=1))
+
+
+def read_noise(path, within):
+    names, data = read_raw(path)
+    return integrate_noise(*device_noise(names, data, within))
 
 
 def slew_rate(time, wave, start):
@@ -440,20 +494,20 @@ def measure_ota(setup, mode, number, capacitors):
     beta = feedback_factor(freq, mid[1])
     if number == 1:
         feedback = capacitors["ci1"]
-        others = capacitors["cs1_a"] + capacitors["cs1_b"] + (capacitors["cg"] if mode == "wide" else 0.0)
         sampling = capacitors["cs1_a"] + capacitors["cs1_b"]
+        top_plate = sampling + (capacitors["cg"] if mode == "wide" else 0.0)
     else:
         feedback = capacitors["ci2"]
-        others = capacitors["cs2"]
         sampling = capacitors["cs2"]
-    output_noise = read_noise(os.path.join(folder, "noise.txt"))
+        top_plate = sampling
+    ota_noise = read_noise(os.path.join(folder, "noise.raw"), f".xint{number}.xota.")
     return {
         f"ota{number}_gain": loop_gain.ota_gain(*mid),
         f"ota{number}_gain_swing_end": worst_gain(loop_gain.ota_gain(*low), loop_gain.ota_gain(*high)),
         f"ota{number}_unity_hz": unity,
         f"ota{number}_slew_v_per_s": read_slew(os.path.join(folder, "slew.txt"), 1e-9),
-        f"ota{number}_noise_v2": output_noise * (feedback / sampling) ** 2,
-        f"cp{number}": parasitic_from_beta(beta, feedback, others),
+        f"ota{number}_noise_v2": ota_noise * (top_plate / sampling) ** 2,
+        f"cp{number}": parasitic_from_beta(beta, feedback, top_plate),
     }
 
 

@@ -326,3 +326,66 @@ def test_capacitor_charge_deck_in_ngspice(tmp_path):
     values = bp.read_figures(text, ("cap_integrator1_xcsap", "cap_quantizer_xcu_ap"))
     assert values["cap_integrator1_xcsap"] == pytest.approx(1.5e-3 * 22.3 ** 2 * 1e-12 + 40e-18 * 4 * 22.3, rel=2e-3)
     assert values["cap_quantizer_xcu_ap"] == pytest.approx(1.5e-3 * 5.72 ** 2 * 1e-12 + 40e-18 * 4 * 5.72, rel=2e-3)
+
+
+# noise spectra of the devices
+
+def write_raw(path, names, data, points=None, flags="real"):
+    lines = ["Title: test", "Plotname: Noise Spectral Density Curves", f"Flags: {flags}",
+             f"No. Variables: {len(names)}", f"No. Points: {points or data.shape[0]}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + np.asarray(data, dtype="<f8").tobytes())
+
+
+NOISE_NAMES = ["frequency", "inoise_spectrum", "onoise_spectrum",
+               "onoise_n.xint1.xota.xinp.nsg13_lv_pmos", "onoise_n.xint1.xota.xinp.nsg13_lv_pmos_idid",
+               "onoise_n.xint1.xota.xinp.nsg13_lv_pmos_flicker", "onoise_n.xint1.xsump.nsg13_lv_nmos",
+               "onoise_r.xint1.xota.xcsensep.r1", "onoise_r.xint1.xota.xcsensep.r1_thermal"]
+
+
+def noise_data(ota=3e-9, switch=4e-9, resistor=0.0):
+    freq = np.linspace(1e3, 1e9, 11)
+    column = np.ones_like(freq)
+    total = np.sqrt(ota ** 2 + switch ** 2 + resistor ** 2)
+    parts = [freq, column, total * column, ota * column, 0.8 * ota * column, 0.6 * ota * column,
+             switch * column, resistor * column, resistor * column]
+    return np.column_stack(parts)
+
+
+def test_device_noise_sums_the_totals_of_the_chosen_devices(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_raw(path, NOISE_NAMES, noise_data())
+    names, data = bp.read_raw(str(path))
+    freq, density = bp.device_noise(names, data, ".xint1.xota.")
+    assert np.allclose(density, 3e-9)
+    assert bp.read_noise(str(path), ".xint1.xota.") == pytest.approx((3e-9) ** 2 * (1e9 - 1e3))
+    assert bp.read_noise(str(path), ".xint1.xsump.") == pytest.approx((4e-9) ** 2 * (1e9 - 1e3))
+    write_raw(path, NOISE_NAMES, noise_data(ota=6e-9))
+    assert bp.read_noise(str(path), ".xint1.xota.") == pytest.approx(4 * (3e-9) ** 2 * (1e9 - 1e3))
+
+
+def test_device_noise_that_does_not_add_up_fails(tmp_path):
+    data = noise_data()
+    data[:, 2] *= 2
+    with pytest.raises(RecordError):
+        bp.device_noise(NOISE_NAMES, data, ".xint1.xota.")
+    with pytest.raises(RecordError):
+        bp.device_noise(NOISE_NAMES, noise_data(), ".xint2.xota.")
+
+
+def test_read_raw_garbled_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    write_raw(path, NOISE_NAMES, noise_data()[:, :-1])
+    with pytest.raises(RecordError):
+        bp.read_raw(str(path))
+    write_raw(path, NOISE_NAMES, noise_data(), points=12)
+    with pytest.raises(RecordError):
+        bp.read_raw(str(path))
+    write_raw(path, NOISE_NAMES, noise_data(), flags="complex")
+    with pytest.raises(RecordError):
+        bp.read_raw(str(path))
+    path.write_text("Title: test\nValues:\n0 1\n")
+    with pytest.raises(RecordError):
+        bp.read_raw(str(path))
+    with pytest.raises(RecordError):
+        bp.read_raw(str(tmp_path / "missing.raw"))
