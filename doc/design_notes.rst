@@ -428,3 +428,14 @@ Slew rate read on the kick
    through Ci1, not slewing. The slope now counts only while the output is
    10 to 90 % of the way from its level before the step to its final
    level, which gives 2.8e8 V/s at tt (OTA1 was sized for 150 V/us a side).
+
+OTA noise read at the output
+   The first estimate integrated the differential output noise of the held
+   integrator and referred it to the input by (Ci1/Cs1)^2, which gave
+   2.3e-7 V^2 for OTA1 at tt in the wide mode. Only the charge that the
+   phase leaves on the summing node stays in the integrator, and that is
+   the charge that the top-plate side of Cs1 lost, so the output voltage
+   overstated it by about ten times. The noise is now read on the top
+   plates, and only the spectra of the OTA's own devices are summed,
+   because the model counts the kT/C of the switches itself. OTA1 then
+   gives 1.6e-8 V^2 at the same point.
