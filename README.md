@@ -140,7 +140,7 @@ under the run, and nothing is cached or shared between runs.
 | ota1_gain, ota2_gain, ota*_gain_swing_end, ota*_unity_hz | `benches/params_ota1.sp` and `params_ota2.sp`, each integrator held in phi2 as in ota1_loop and ota2_loop; the gain at mid swing and the lower of the two swing ends, the crossover of the return ratio |
 | cp1, cp2 | the feedback factor of the same loop data at 1 MHz, less Cs1 and Cg (wide mode only) or Cs2 |
 | ota1_slew_v_per_s, ota2_slew_v_per_s | a charge step on the summing nodes of the same deck (0.2 V a side at the output), the steepest differential rate from 10 to 90 % of the step |
-| ota1_noise_v2, ota2_noise_v2 | an estimate: .noise of the same deck from 1 kHz to 10 GHz, every device of the held phase, divided by (Cs/Ci)^2 |
+| ota1_noise_v2, ota2_noise_v2 | an estimate: .noise of the same deck from 1 kHz to 10 GHz on the top plates of the sampling capacitor, the spectra of the OTA's own devices only (the model counts the switches' kT/C), times ((Cs1 + Cg)/Cs1)^2 in the wide mode |
 | csum_a, csum_b | the attenuation of u onto each feedforward sum at 1 MHz, quantizer held in phi1 (`benches/params_sums.sp`) |
 | offset_a, offset_b | `benches/comparator_offset.sp` with 7 halvings (4e-3 of Vref) under the run's seed |
 | dead_time_s | `benches/params_timing.sp`, the running modulator with its integrators in reset at dc_input 0.25; half a period less the shortest time from the later DAC half's connection to the fall of phi2 |
@@ -155,10 +155,11 @@ timing run decides with 0.25 of Vref to spare, so its dead time leaves out
 a slow decision near a threshold.
 
 Figures at tt from `signoff sim signoff/inis_dual.toml model --corner tt`
-(schematic, 2026-12-21). The simulations of both modes took 164 s of CPU
-(the command 179 s in all): 65 s for the two offset runs, 34 s for the two
-timing runs, 62 s for the four OTA decks and 3 s for the rest. The model
-was not in this tree yet, so the command stopped there with an error.
+(schematic, 2026-12-21, 04:23). The simulations of both modes took 244 s
+of CPU on a machine with a load near 7: 89 s for the two offset runs, 50 s
+for the two timing runs, 100 s for the four OTA decks and 4 s for the
+rest. The model was not in this tree yet, so the command stopped there
+with an error.
 
 | Parameter | Wide | Narrow |
 |---|---|---|
@@ -173,7 +174,7 @@ was not in this tree yet, so the command stopped there with an error.
 | ota2_gain, ota2_gain_swing_end | 572 (55.2 dB), 327 (50.3 dB) | 922 (59.3 dB), 705 (57.0 dB) |
 | ota1_unity_hz, ota2_unity_hz | 252 MHz, 151 MHz | 139 MHz, 87.0 MHz |
 | ota1_slew_v_per_s, ota2_slew_v_per_s | 284 V/us, 313 V/us | 134 V/us, 120 V/us |
-| ota1_noise_v2, ota2_noise_v2 | 2.31e-7 V^2, 1.04e-6 V^2 | 2.14e-7 V^2, 8.79e-7 V^2 |
+| ota1_noise_v2, ota2_noise_v2 | 1.62e-8 V^2, 1.07e-7 V^2 | 1.51e-8 V^2, 9.40e-8 V^2 |
 | offset_a, offset_b | -0.0020, +0.0020 | -0.0020, +0.0020 |
 
 The agreement bench runs `benches/agreement.sp` on the same netlist and
