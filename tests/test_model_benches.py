@@ -90,7 +90,9 @@ def measured(monkeypatch, tmp_path):
 
 
 def test_model_bench_fails_without_the_model(measured, monkeypatch, capsys):
+    import inis_dual
     monkeypatch.setitem(__import__("sys").modules, "inis_dual.model", None)
+    monkeypatch.delattr(inis_dual, "model", raising=False)
     assert model_bench.main() == 1
     assert "cannot be loaded" in capsys.readouterr().err
     assert (measured / "params_wide.json").is_file() and (measured / "params_narrow.json").is_file()
@@ -139,7 +141,9 @@ def test_agreement_bench_fails_without_the_model(measured, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DC_INPUT", "0.25")
     monkeypatch.setenv("SIGNOFF_NARROW", "0")
     monkeypatch.setattr(agreement_bench, "run_transistors", lambda setup, dc, narrow: np.array([0, 1, 0, 0] * 32))
+    import inis_dual
     monkeypatch.setitem(__import__("sys").modules, "inis_dual.model", None)
+    monkeypatch.delattr(inis_dual, "model", raising=False)
     assert agreement_bench.main() == 1
     captured = capsys.readouterr()
     assert "transistor_error_pct = 0.0000" in captured.out
