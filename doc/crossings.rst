@@ -57,8 +57,8 @@ decision at 1 mV (ns)               0.81      0.65         0.92          0.32   
 decision at 0.1 mV (ns)             1.01      0.80         1.10          0.39
 preamplifier tail (uA)              42.5      55.7         47.1          59.3
 1 mV after a cycle at u = -1        correct   correct      correct       correct
-DC tracking, dc_input 0.25 wide     0.78 %    not run      not run       not run        <= 2 %
-DC tracking, dc_input 0.25 narrow   0.00 %    not run      not run       not run        <= 2 %
+DC tracking, dc_input 0.25 wide     0.78 %    0.00 %       0.00 %        stopped (a)    <= 2 %
+DC tracking, dc_input 0.25 narrow   0.00 %    0.00 %       0.00 %        0.78 %         <= 2 %
 =================================== ========= ============ ============= ============== =========
 
 Every row that ran holds at every crossing. The thinnest margins are the
@@ -83,6 +83,16 @@ Threshold B error (of Vref at y)    0.0034    0.0015       0.0015        0.0015 
 Sum gain (mV per unit of y)         49.2      48.5         48.8          48.8
 =================================== ========= ============ ============= ============== =========
 
-Not run at the crossings: the four remaining agreement runs, and the
-comparator offset over mismatch samples (``make offset`` covers the four
-locked corners).
+The agreement runs at fast_hot_low, slow_hot_small_caps and
+fast_cold_large_caps come from ``signoff sim crossings/crossings.toml
+agreement --at dc_input=0.25 --at narrow=0,1`` (schematic, started at
+03:41 on 2026-12-21), on the netlists of the crossing run above. (a) The
+wide run at fast_cold_large_caps stopped in ngspice at 1.77 us with
+"timestep too small", like the fast_cold stops in the design notes. With
+the reference decoupling beside the blocks, the squared late comparator
+phase and the 0.2 ns maximum step, both fast_cold_large_caps runs were
+repeated (same command, started at 04:33) and completed at 0.00 % each.
+
+Not run at the crossings: the comparator offset over mismatch samples
+(``make offset`` covers the four locked corners), and the other benches
+after the changes of that last paragraph.
