@@ -26,9 +26,9 @@ run that covers it now. A run named "pending" is on the list that CI prints
      - Offset sigma at most 1.5 mV at the comparator input, with the
        comparator input capacitance counted in the attenuation. Decision
        time and kickback rechecked at that size.
-     - Comparator offset run in the model's parameter runs and the rows
-       ``wide_peak_sndr_mismatch`` and ``narrow_sndr_mismatch`` (pending,
-       waits for the model).
+     - Comparator offset bench in the model's block runs, per mismatch
+       sample, and the rows ``wide_peak_sndr_mismatch`` and
+       ``narrow_sndr_mismatch`` (model, 10 samples).
    * - 2
      - With both NTF zeros at DC the ideal wide peak is 48.4 to 51.1 dB over
        in-band tones, which leaves 0.4 to 1.6 dB for all circuit errors.
@@ -38,7 +38,7 @@ run that covers it now. A run named "pending" is on the list that CI prints
        BW/5 and the spread over tones recorded.
      - ``tests/test_loop.py`` (ideal loop with and without the resonator at
        the named tones) and the rows ``wide_peak_sndr`` and
-       ``wide_peak_sndr_stretch`` (pending, model).
+       ``wide_peak_sndr_stretch`` (model).
    * - 3
      - The DAC step kicks the virtual ground, so OTA1 first moves the wrong
        way and travels further than the x1 step. Together with wcs
@@ -79,7 +79,10 @@ run that covers it now. A run named "pending" is on the list that CI prints
      - costs margin
      - Halves interleaved in common centroid, and the model draws their
        mismatch.
-     - Row ``narrow_sndr_mismatch`` (pending, model).
+     - Row ``narrow_sndr_mismatch`` (model, each sample's capacitors
+       drawn from the kit's statistics) and the planted fault
+       ``tests/faults/cs1_half_b_length.patch``, which the row
+       ``narrow_sndr`` catches.
    * - 7
      - A reset switch across Ci pulled each OTA input to VCM and starved the
        PMOS tail at slow_cold after release.
@@ -131,8 +134,9 @@ run that covers it now. A run named "pending" is on the list that CI prints
      - The charge gain of each half is measured on the extracted
        integrator1 to 0.01 %, and that ratio becomes the mean of the
        model's half mismatch, with the random draw added on top.
-     - Bench ``cs1_halves`` on the extracted integrator1 (``make review``);
-       its use in the model is pending until the model exists.
+     - Bench ``cs1_halves`` on the extracted integrator1 (``make review``).
+       The model bench takes its ratio, 0.99981, as the mean of the half
+       mismatch (``doc/model.rst``).
 
 Checked and found to hold: the loop equations give NTF = (1 - z^-1)^2 and
 STF = 1 with delaying integrators; the feedforward weights give 1 : 4 :
@@ -159,11 +163,13 @@ findings follow the numbering above.
        a phase edge (slow_hot dc_input = 0.25 wide, slow_cold dc_input =
        0.25 narrow), so transistor_dc_tracking had no value there.
      - blocks a binding row
-     - Not fixed. Any change to the netlist or the options moves the
-       stops to other runs. Looser tolerances with rshunt, xmu = 0.4,
-       reltol = 1e-4 and Gear were tried and are recorded in the design
-       notes. Every run that completes is within 2 %.
-     - Row ``transistor_dc_tracking`` (pending, with the runs that stop).
+     - Looser tolerances with rshunt, xmu = 0.4, reltol = 1e-4 and Gear
+       only moved the stops. The last steps before a stop showed
+       trapezoidal integration jumping across the quantizer's own late
+       comparator edge. The reference decoupling now sits beside the
+       blocks, two inverters square that edge, and the dsm_core decks run
+       with a 0.2 ns maximum step (design notes).
+     - Row ``transistor_dc_tracking`` at all 24 points.
    * - 14
      - The preamplifier tails took their gate from VCM, so their current
        ran from 8 to 39 uA over the corners, ignored the mode pin, and left
@@ -200,7 +206,8 @@ findings follow the numbering above.
        need 0.39 V of the 0.40 V left.
      - ``make ota-swing`` (table in ``doc/ota_gain.rst``) and the rows
        ``ota1_dc_gain`` and ``ota1_phase_margin``. The behavioural model
-       will take its gains from these runs.
+       takes the gain at mid swing and at the swing ends from its own
+       block runs at each corner.
    * - 17
      - Two empty files at the root, four decks with copies of one front
        end, and finding 4 written as a reset to VCM.

@@ -196,3 +196,109 @@ about 2.7 dB together, close to the 77 dB that the budget predicts. In
 the wide mode every term is smaller than the loop's own pattern, and the
 figure with every term on lies above the ideal one, because the noise
 breaks up the idle pattern of the ideal loop at these levels.
+
+
+Block parameters
+----------------
+
+
+The behavioural model takes its circuit figures from short simulations of
+the cells at the corner and mismatch sample of its own run
+(``inis_dual/block_params.py``). The bench model runs them for both modes,
+writes ``params_wide.json`` and ``params_narrow.json`` into its run folder and
+runs the model on them. The bench agreement runs them for the mode of its
+point, after its transistor-level run. Each simulation has its own folder
+under the run, and nothing is cached or shared between runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - How they are found
+   * - cs1_a, cs1_b, ci1, cg, cs2, ci2, cu_*, c1_*, c2_*, cth_*
+     - charge for a 1 V step on a copy of every cap_cmim of the cells, sized as in the netlist and under the run's header, so a mismatch sample carries the kit's draw; the mean of the p and n sides
+   * - ota1_gain, ota2_gain, ota*_gain_swing_end, ota*_unity_hz
+     - ``benches/params_ota1.sp`` and ``params_ota2.sp``, each integrator held in phi2 as in ota1_loop and ota2_loop; the gain at mid swing and the lower of the two swing ends, the crossover of the return ratio
+   * - cp1, cp2
+     - the feedback factor of the same loop data at 1 MHz, less Cs1 and Cg (wide mode only) or Cs2
+   * - ota1_slew_v_per_s, ota2_slew_v_per_s
+     - a charge step on the summing nodes of the same deck (0.2 V a side at the output), the steepest differential rate from 10 to 90 % of the step
+   * - ota1_noise_v2, ota2_noise_v2
+     - an estimate: .noise of the same deck from 1 kHz to 10 GHz on the top plates of the sampling capacitor, the spectra of the OTA's own devices only (the model counts the switches' kT/C), times ((Cs1 + Cg)/Cs1)^2 in the wide mode
+   * - csum_a, csum_b
+     - the attenuation of u onto each feedforward sum at 1 MHz, quantizer held in phi1 (``benches/params_sums.sp``)
+   * - offset_a, offset_b
+     - ``benches/comparator_offset.sp`` with 7 halvings (4e-3 of Vref) under the run's seed
+   * - dead_time_s
+     - ``benches/params_timing.sp``, the running modulator with its integrators in reset at dc_input 0.25; half a period less the shortest time from the later DAC half's connection to the fall of phi2
+   * - cs1_half_ratio_mean
+     - 0.99981, the extracted figure of bench cs1_halves in ``signoff/integrator1.toml``, written in the code
+
+
+The kit draws mismatch in the order of the instances of each deck, so the
+capacitors and comparators of a mismatch sample are draws of its seed and
+not the devices of a transistor-level deck with that seed. cp1 comes from
+the integrator1 schematic, and the extracted layout adds about 125 fF of
+wiring on each summing node (design notes, Wiring on the OTA1 nodes). The
+timing run decides with 0.25 of Vref to spare, so its dead time leaves out
+a slow decision near a threshold.
+
+Figures at tt from ``signoff sim signoff/inis_dual.toml model --corner
+tt`` (schematic, started 04:39 on 2026-12-21, on the netlist with the
+squared late comparator phase). The simulations of both modes took 235 s
+of CPU on a machine with a load near 8: 93 s for the two offset runs, 34 s
+for the two timing runs, 89 s for the four OTA decks and 19 s for the
+rest. The model then gave a wide peak of 52.96 dB at -2.0 dBFS and
+76.88 dB in the narrow mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Wide
+     - Narrow
+   * - dead_time_s
+     - 0.770 ns
+     - 0.756 ns
+   * - cs1_a, cs1_b
+     - 749.7 fF
+     - 749.7 fF
+   * - ci1, cg
+     - 2999 fF, 64.0 fF
+     - 2999 fF, 64.0 fF
+   * - cs2, ci2
+     - 300.1 fF, 500.5 fF
+     - 300.1 fF, 500.5 fF
+   * - cp1, cp2
+     - 328 fF, 47.8 fF
+     - 301 fF, 45.7 fF
+   * - cu, c1, c2, cth (A and B)
+     - 50.0, 200.0, 166.7, 25.0 fF
+     - same
+   * - csum_a, csum_b
+     - 70.3 fF
+     - 65.6 fF
+   * - ota1_gain, ota1_gain_swing_end
+     - 1272 (62.1 dB), 1088 (60.7 dB)
+     - 2012 (66.1 dB), 1890 (65.5 dB)
+   * - ota2_gain, ota2_gain_swing_end
+     - 572 (55.2 dB), 327 (50.3 dB)
+     - 922 (59.3 dB), 705 (57.0 dB)
+   * - ota1_unity_hz, ota2_unity_hz
+     - 252 MHz, 151 MHz
+     - 139 MHz, 87.0 MHz
+   * - ota1_slew_v_per_s, ota2_slew_v_per_s
+     - 284 V/us, 313 V/us
+     - 134 V/us, 120 V/us
+   * - ota1_noise_v2, ota2_noise_v2
+     - 1.62e-8 V^2, 1.07e-7 V^2
+     - 1.51e-8 V^2, 9.40e-8 V^2
+   * - offset_a, offset_b
+     - -0.0020, +0.0020
+     - -0.0020, +0.0020
+
+
+The agreement bench runs ``benches/agreement.sp`` on the same netlist and
+options as the former deck bench. At tt, dc_input = 0.25 and narrow = 0
+both gave the same 128 decisions and transistor_error_pct = 0 (the deck
+bench in 342 s and the command in 354 s of ngspice analysis, 2026-12-21).
