@@ -34,7 +34,7 @@ model: venv
 
 # Datasheet plots: the model bench and the sine bench at tt, then doc/*.png, which are generated
 datasheet: venv layout
-	signoff sim signoff/inis_dual.toml model --corner tt --out build/datasheet/model
+	signoff sim signoff/inis_dual.toml model --corner tt --samples 0 --out build/datasheet/model
 	signoff sim signoff/inis_dual.toml sine --corner tt --out build/datasheet/sine
 	$(PYTHON) -m inis_dual.datasheet build/datasheet/model/spec/model/tt build/datasheet/sine/spec/sine/tt doc
 
