@@ -214,15 +214,16 @@ Total          2.038        0.865
 ============== ============ ============
 
 The 50 ohm reference sources deliver about 10 uW more in the wide mode
-and 4 uW in the narrow mode (bench power, reference_uw). The logic back
+and 4 uW in the narrow mode (bench power, reference_uw, in the CI run of
+the Results section). The logic back
 end is not included.
 
 Area
 ----
 
 integrator1 is drawn (``layout/integrator1.py``) and takes 187,950 um2
-(404 x 465 um), extracted layout, DRC and LVS clean in
-``signoff/integrator1.toml``. The other blocks are not drawn, and the
+(404 x 465 um), DRC and LVS clean in ``signoff/integrator1.toml`` (the CI
+run of the Results section). The other blocks are not drawn, and the
 datasheet gives no area for them. The routed dsm_digital has 58 cells,
 15 of them flip-flops (``doc/dsm_digital.rst``).
 
@@ -242,5 +243,7 @@ Estimates and limits of the figures
   its ports. The extracted integrator1 itself is judged in
   ``signoff/integrator1.toml`` (settling and OTA1 loop at every corner).
 * The comparator offset sigma misses its 0.028 of Vref budget at
-  slow_hot and fast_cold (``signoff/pending``). The model rows over
+  slow_hot (0.034 and 0.044 over 30 samples, ``signoff/pending``), and 4
+  of the 60 offset runs at slow_cold and fast_cold stopped in ngspice
+  (README, comparator offset table). The model rows over
   mismatch samples take each sample's own offsets.

@@ -230,7 +230,7 @@ Offset stored at one common mode and used at another
    low source-gate voltage, which keeps the input pair saturated with its
    gates at vrefp (at least 0.18 V across it at every corner).
 
-Comparator offset above 0.028 of Vref at slow_hot and fast_cold (still open)
+Comparator offset above 0.028 of Vref at slow_hot (still open)
    The first cut had an offset sigma of 0.035 of Vref at y at tt, against
    0.028, and the preamplifier gate load brought the sum gain down to about
    33 mV per unit of y. The bench comparator_offset finds both thresholds
@@ -273,6 +273,19 @@ Comparator offset above 0.028 of Vref at slow_hot and fast_cold (still open)
    the StrongARM input. Without mismatch, the thresholds at tt lie within
    0.0064 of their ideal values for five mixes (x1 = +/-0.1, x2 = +/-0.12
    and zero).
+
+   The offsets were measured again on 2026-12-21 after the clock drivers
+   and feedforward capacitors were resized and two inverters were added to
+   the late comparator phase (``signoff sim signoff/inis_dual.toml
+   comparator_offset --samples 30``, the command of ``make offset``,
+   schematic). slow_hot gave 0.034 (-0.001) for A and 0.044 (-0.005) for
+   B over all 30 samples, still above the budget. slow_cold gave 0.021
+   (-0.001) and 0.027 (+0.005) over 27 samples and fast_cold 0.019 (-0.002)
+   and 0.023 (-0.003) over 29, within it. The other four runs (three at
+   slow_cold, one at fast_cold) stopped with "timestep too small". The
+   offset deck keeps its 0.5 ns maximum step, and the late-phase
+   repair of the modulator decks was not tried on it. The CI run of the
+   same day gave 0.022 (A) and 0.028 (B, 0.0278) at tt over 30 samples.
 
 Offset bench scatter with the time step
    For the circuit of attempt 1, the nominal threshold of one comparator
@@ -451,6 +464,14 @@ Seed scatter did not fall with the record
    ideal figure by up to 1 dB with the record length. The narrow figure
    now uses 262,144 cycles and the wide peak 131,072, which keeps both
    spreads under 0.5 dB (Behavioural model, Record length and seeds).
+
+Comparator thresholds counted twice
+   The first model set each threshold from Cth/Cu and then added the
+   measured offset. The comparator offset bench finds the threshold of the
+   whole quantizer, so its offset already holds the Cth/Cu error of the
+   sample, and the model counted that error twice. The thresholds are now
+   0.5 and -0.5 plus the measured offsets, and Cth enters only the noise of
+   the sum (pytest case test_threshold_from_the_offset_alone).
 
 Block parameters
 ----------------

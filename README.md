@@ -86,8 +86,9 @@ with their margins.
 | comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | 0.0222 / 0.0278 | | | | schematic, bench comparator_offset |
 | integrator1_area (reported) | | 187,950 um2 (404 x 465 um) | | | | extracted layout |
 
-Supply power is taken from VDD alone; the 50 ohm reference sources deliver
-a further 10.5 uW (wide) and 4.2 uW (narrow). Power by block is in the
+Supply power is taken from VDD alone; in the same run the 50 ohm reference
+sources delivered a further 10.5 uW (wide) and 4.2 uW (narrow), which the
+power bench prints as reference_uw. Power by block is in the
 datasheet. Rows still open are listed in `signoff/pending`, which CI
 prints, and `make test` leaves every row at every corner in
 `build/signoff/*/report.json`.
@@ -132,9 +133,9 @@ those that completed.
 | Corner | Run | Samples | A sigma | A mean | B sigma | B mean |
 |---|---|---|---|---|---|---|
 | tt | CI run above | 30 | 0.0222 | | 0.0278 | |
-| slow_hot | `make offset` netlist, 2026-12-21 04:20 | 30 | 0.034 | | 0.044 | |
-| slow_cold | `make offset` netlist, 2026-12-21 04:52 | 27 of 30 | 0.021 | -0.001 | 0.027 | +0.005 |
-| fast_cold | `make offset` netlist, 2026-12-21 04:52 | 29 of 30 | 0.019 | -0.002 | 0.023 | -0.003 |
+| slow_hot | `signoff sim ... comparator_offset --samples 30`, 2026-12-21 04:20 | 30 | 0.034 | -0.001 | 0.044 | -0.005 |
+| slow_cold | the same command, 2026-12-21 04:52 | 27 of 30 | 0.021 | -0.001 | 0.027 | +0.005 |
+| fast_cold | the same command, 2026-12-21 04:52 | 29 of 30 | 0.019 | -0.002 | 0.023 | -0.003 |
 
 Bench comparator_delay (`make review`, schematic, 2026-12-20, before two
 inverters were added to the late comparator phase) gives these decision
