@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget model datasheet layout sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
+.PHONY: all venv tables budget model datasheet layout extracted sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -33,7 +33,7 @@ model: venv
 	$(PYTHON) -m inis_dual.model tests/cases/model_params_narrow.json
 
 # Datasheet plots: the model bench and the sine bench at tt, then doc/*.png, which are generated
-datasheet: venv layout
+datasheet: venv extracted
 	signoff sim signoff/inis_dual.toml model --corner tt --samples 0 --out build/datasheet/model
 	signoff sim signoff/inis_dual.toml sine --corner tt --out build/datasheet/sine
 	$(PYTHON) -m inis_dual.datasheet build/datasheet/model/spec/model/tt build/datasheet/sine/spec/sine/tt doc
@@ -42,18 +42,24 @@ datasheet: venv layout
 layout:
 	$(KLAYOUT_PYTHON) layout/integrator1.py --png
 
+# integrator1 extracted: Magic's capacitance-only netlist from signoff, then its parallel fingers
+# as single devices with m (inis_dual.fingers), which signoff/inis_dual.toml simulates
+extracted: layout
+	signoff extract signoff/integrator1.toml integrator1
+	$(PYTHON_HOST) -m inis_dual.fingers blocks/integrator1.spice integrator1 build/extracted/integrator1.spice build/pex/integrator1.spice
+
 # Transistor-level modulator at tt: 512-cycle sine, then the DC runs
-sim: venv layout
+sim: venv extracted
 	signoff sim signoff/inis_dual.toml sine --corner tt
 	signoff sim signoff/inis_dual.toml agreement --corner tt
 
 # CPU seconds per clock cycle of dsm_core, 16 cycles at tt
-cost: venv layout
+cost: venv extracted
 	signoff sim signoff/inis_dual.toml cost --corner tt
 
 # Comparator offsets over 30 mismatch samples at each corner
 OFFSET_CORNERS := tt slow_hot slow_cold fast_cold
-offset: venv layout
+offset: venv extracted
 	@status=0; for corner in $(OFFSET_CORNERS); do \
 	  signoff sim signoff/inis_dual.toml comparator_offset --samples 30 --corner $$corner \
 	    --out build/offset/$$corner || status=1; \
@@ -84,7 +90,7 @@ logic-stream: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: venv layout
+signoff: venv extracted
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status
@@ -92,25 +98,25 @@ signoff: venv layout
 test: pytest signoff
 
 # Design-review runs outside the rows
-review: venv layout
+review: venv extracted
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
 	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_hot
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
 	signoff sim signoff/integrator1.toml cs1_halves --corner tt
 
 # Crossings of the supply, temperature and passive ranges, outside CI
-crossings: venv layout
+crossings: venv extracted
 	signoff run crossings/crossings.toml -j $(JOBS)
 
 # Capacitor ratios over 30 mismatch samples, then the sine bench over three
-mismatch: venv layout
+mismatch: venv extracted
 	signoff sim signoff/inis_dual.toml cap_ratio --corner tt --samples 30 -j $(JOBS) --out build/mismatch/cap_ratio
 	signoff sim signoff/inis_dual.toml sine --corner tt --samples 3 -j 4 --out build/mismatch/sine
 
 # OTA loop gains at mid swing and both ends, both modes, at the corners and at ff, 1.08 V, 125 C
 OTA_SWING := --at swing=-1,0,1 --at narrow=0,1 -j $(JOBS)
 JOBS ?= 3
-ota-swing: venv layout
+ota-swing: venv extracted
 	@status=0; \
 	signoff sim signoff/inis_dual.toml ota1_loop ota2_loop $(OTA_SWING) \
 	  --corner tt,slow_hot,slow_cold,fast_cold --out build/ota_swing/corners || status=1; \

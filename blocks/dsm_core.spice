@@ -51,27 +51,4 @@ cwire_vbpc vbpc vss 20f
 cwire_vbn vbn vss 20f
 cwire_vbnc vbnc vss 20f
 
-* wire inside integrator1 on its ports, from the capacitance-only extraction of its layout (coupling counted to vss)
-cint1_phi1 phi1 vss 150f
-cint1_phi1b phi1b vss 128f
-cint1_phi1e phi1e vss 28f
-cint1_phi2 phi2 vss 132f
-cint1_phi2b phi2b vss 65f
-cint1_x1p x1p vss 246f
-cint1_x1n x1n vss 240f
-cint1_x2p x2p vss 41f
-cint1_x2n x2n vss 36f
-cint1_vinp vinp vss 47f
-cint1_vinn vinn vss 44f
-cint1_vrefp vrefp_local vss 37f
-cint1_vrefn vrefn_local vss 85f
-cint1_vcm vcm_local vss 78f
-cint1_da_p da_p vss 35f
-cint1_da_n da_n vss 34f
-cint1_db_p db_p vss 28f
-cint1_db_n db_n vss 33f
-cint1_vbp vbp vss 184f
-cint1_vbpc vbpc vss 133f
-cint1_vbn vbn vss 126f
-
 .ends dsm_core

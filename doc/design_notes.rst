@@ -309,14 +309,39 @@ Extracted integrator1 too slow for the modulator runs
    1,650 s of CPU against 300 to 490 s before, and the 533-cycle sine run
    at tt did not finish within its 30-minute limit in a fresh-clone CI
    rehearsal on 2026-12-21 (the machine was shared with the crossing and
-   mismatch runs, so part of the slowdown is contention). The modulator
-   configuration now simulates integrator1 as its schematic, and dsm_core
-   carries the extracted wiring of integrator1 on its ports as grounded
-   capacitors (150 fF on phi1, 246 fF on each output, for example). The
-   extracted netlist is judged in signoff/integrator1.toml, where settling
-   and the OTA1 loop rows run at every corner. The two agreement runs of
-   that rehearsal that stopped in ngspice (tt dc_input = -0.25 wide,
-   fast_cold dc_input = 0 narrow) used the extracted netlist.
+   mismatch runs, so part of the slowdown is contention). For one CI run
+   the modulator configuration simulated integrator1 as its schematic,
+   with the extracted wiring on its ports as grounded capacitors in
+   dsm_core.
+
+   Cause: Magic reports every drawn finger as a transistor of its own, so
+   the extraction holds 412 transistors where the schematic has 117
+   distinct devices (OTA1's tail alone is 48). On the idle machine the cost bench (16 cycles at tt) gave 6.87 s of
+   CPU a cycle on Magic's netlist against 4.16 s on the schematic
+   (``signoff sim ... cost --corner tt`` on scratch configurations,
+   2026-12-21).
+
+   Fix: ``make extracted`` takes Magic's netlist from ``signoff extract``
+   and writes each group of parallel fingers (same model, gate, bulk,
+   length, width and drain and source nets) as one kit device with m
+   equal to the number of fingers, its junction areas and perimeters
+   summed on their nets (inis_dual/fingers.py); every capacitor is kept.
+   signoff/inis_dual.toml names that netlist as integrator1's
+   ``extracted``, so signoff matches it against the schematic, and every
+   modulator bench runs on it. The cost bench gives 3.84 s a cycle on it,
+   with the same 1,104 capacitors, so the finger count was the cost.
+   ota1_loop at tt on it and on Magic's netlist gave the same figures to
+   the printed digits (62.09 dB, 87.61 deg, 137.61 deg, 187.27 MHz).
+
+   Writing a group as one device with ng fingers, as the schematic does,
+   is not the same: the kit divides the outer fringe capacitance by ng
+   (cfrw = 2e-16 / ng in the lv NMOS parameters), so ten 10 um fingers of
+   the OTA1 cascode carried 36 fF more gate capacitance than one 100 um
+   device with ng = 10 (AC gate admittance at 1 MHz, plain ngspice), and
+   the OTA1 crossover came out 201.6 MHz against 187.3 MHz on Magic's
+   netlist. A pytest case holds this difference, so that the merge keeps m.
+   The schematics still use ng, so they carry less fringe capacitance than
+   the drawn fingers; the extracted runs are the ones signed.
 
 Modulator runs stopped with "timestep too small"
    With trapezoidal integration at reltol = 1e-3 two DC runs stopped at a

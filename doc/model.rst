@@ -232,14 +232,14 @@ under the run, and nothing is cached or shared between runs.
    * - dead_time_s
      - ``benches/params_timing.sp``, the running modulator with its integrators in reset at dc_input 0.25; half a period less the shortest time from the later DAC half's connection to the fall of phi2
    * - cs1_half_ratio_mean
-     - 0.99981, the extracted figure of bench cs1_halves in ``signoff/integrator1.toml``, written in the code
+     - 0.99995, the figure of bench cs1_halves on the extracted integrator1 (``signoff/integrator1.toml``, tt, 2026-12-21), written in the code; the charge deck measures each capacitor alone, so this is the part of the half mismatch that the wiring adds
 
 
 The kit draws mismatch in the order of the instances of each deck, so the
 capacitors and comparators of a mismatch sample are draws of its seed and
-not the devices of a transistor-level deck with that seed. cp1 comes from
-the integrator1 schematic, and the extracted layout adds about 125 fF of
-wiring on each summing node (design notes, Wiring on the OTA1 nodes). The
+not the devices of a transistor-level deck with that seed. The decks run
+on integrator1's extraction (its fingers merged, ``make extracted``), so
+cp1 and the OTA1 figures carry the drawn wiring. The
 timing run decides with 0.25 of Vref to spare, so its dead time leaves out
 a slow decision near a threshold.
 

@@ -21,7 +21,7 @@ import sys
 
 import numpy as np
 
-from . import loop_gain
+from . import fingers, loop_gain
 from .decisions import RecordError, read_table
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -31,8 +31,9 @@ MODES = {"wide": 0, "narrow": 1}
 CLOCK_HZ = {"wide": 32e6, "narrow": 12.8e6}
 
 # Charge-gain ratio of Cs1 half A to half B on the extracted integrator1 (signoff/integrator1.toml,
-# bench cs1_halves, tt, 2026-12-20). The model bench cannot run the extraction, so it takes this figure.
-CS1_HALF_RATIO_MEAN = 0.99981
+# bench cs1_halves, tt, 2026-12-21). The charge deck below measures each capacitor alone, so the part
+# of the half mismatch that the wiring adds comes from this figure, which is not rerun per corner or sample.
+CS1_HALF_RATIO_MEAN = 0.99995
 
 # Frequency at which the feedback factor is read off the loop data, far below every switch
 # pole and far above the corner of the 1 nS holds
@@ -83,7 +84,7 @@ NOTES = (
     "(AC on the operating point)",
     "dead_time_s is measured in the running modulator with its integrators in reset at dc_input 0.25, "
     "so each comparator decides with 0.25 of Vref to spare",
-    "cs1_half_ratio_mean is the extracted integrator1 figure of bench cs1_halves (tt, 2026-12-20), not a run here",
+    "cs1_half_ratio_mean is the extracted integrator1 figure of bench cs1_halves (tt, 2026-12-21), not a run here",
 )
 
 
@@ -152,12 +153,61 @@ def compose_deck(deck_text, setup, parameters):
     ends = [index for index, line in enumerate(body) if line.strip().lower() == ".end"]
     if not ends:
         raise SimulationError("the deck has no .end line")
+    with open(setup.netlist) as handle:
+        body = flatten_paths(body, handle.read())
     overrides = header_parameters(header_text)
     overrides += [f".param {name}={_spice_number(value)}" for name, value in parameters.items()]
     last = ends[-1]
     text = [lines[0], f".include {setup.header}", f".include {setup.netlist}"]
     text += body[:last] + overrides + body[last:]
     return "\n".join(text) + "\n"
+
+
+def subckt_instances(lines):
+    """Subcircuit name -> {instance: model}, and the instances outside every subcircuit."""
+    found, top, current = {}, {}, None
+    for line in fingers.logical_lines("\n".join(lines)):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1:
+            current = found.setdefault(words[1].lower(), {})
+        elif keyword == ".ends":
+            current = None
+        elif keyword[0] == "x":
+            model = [word for word in words[1:] if "=" not in word]
+            if model:
+                (top if current is None else current)[keyword] = model[-1].lower()
+    return found, top
+
+
+# A node or vector path of two or more levels below an instance: xint1.xota.cmfb
+NODE_PATH = re.compile(r"(?<![\w.@])(x\w*)((?:\.\w+){2,})", re.IGNORECASE)
+
+
+def flatten_paths(lines, netlist_text):
+    """Paths into a flat (extracted) cell of the netlist written as its nets are named.
+
+    An extracted cell holds no subcircuits, and its inner nets carry the path below the cell
+    with underscores: the schematic's xint1.xota.cmfb is xint1.xota_cmfb there. Paths into a
+    cell that is still a schematic are left as they are.
+    """
+    cells, _ = subckt_instances(netlist_text.splitlines())
+    flat = {name for name, inside in cells.items() if not any(model in cells for model in inside.values())}
+    known, top = subckt_instances(lines)
+    known.update(cells)
+
+    def rewrite(match):
+        segments = [match.group(1)] + match.group(2)[1:].split(".")
+        cell, depth = top.get(segments[0].lower()), 1
+        while cell is not None and cell not in flat and depth < len(segments) - 1:
+            cell, depth = known.get(cell, {}).get(segments[depth].lower()), depth + 1
+        if cell in flat and len(segments) - depth >= 2:
+            return ".".join(segments[:depth]) + "." + "_".join(segments[depth:])
+        return match.group(0)
+
+    return [line if line.lstrip().startswith("*") else NODE_PATH.sub(rewrite, line) for line in lines]
 
 
 def _inline(lines, cells, depth):
@@ -420,7 +470,7 @@ def read_raw(path):
 
 
 def device_noise(names, data, within):
-    """Frequency and output noise density of the devices whose names contain the given path.
+    """Frequency and output noise density of the devices whose names contain the given path, or one of them.
 
     Each device has its total spectrum (onoise_DEVICE) and its parts (onoise_DEVICE_PART); the
     totals are summed in power, so no part is counted twice.
@@ -435,9 +485,10 @@ def device_noise(names, data, within):
         every = np.sum(data[:, [names.index(name) for name in totals]] ** 2, axis=1)
         if not np.allclose(every, data[:, names.index("onoise_spectrum")] ** 2, rtol=1e-3, atol=0.0):
             raise RecordError("the device spectra do not add up to the output noise")
-    chosen = [names.index(name) for name in totals if within in name]
+    paths = (within,) if isinstance(within, str) else tuple(within)
+    chosen = [names.index(name) for name in totals if any(path in name for path in paths)]
     if not chosen:
-        raise RecordError(f"no device spectrum under {within}")
+        raise RecordError(f"no device spectrum under {' or '.join(paths)}")
     return data[:, 0], np.sqrt(np.sum(data[:, chosen] ** 2, axis=1))
 
 
@@ -500,7 +551,8 @@ def measure_ota(setup, mode, number, capacitors):
         feedback = capacitors["ci2"]
         sampling = capacitors["cs2"]
         top_plate = sampling
-    ota_noise = read_noise(os.path.join(folder, "noise.raw"), f".xint{number}.xota.")
+    # the OTA's devices in a schematic, or in an extraction, where inis_dual.fingers names them xota_m1 ...
+    ota_noise = read_noise(os.path.join(folder, "noise.raw"), (f".xint{number}.xota.", f".xint{number}.xota_"))
     return {
         f"ota{number}_gain": loop_gain.ota_gain(*mid),
         f"ota{number}_gain_swing_end": worst_gain(loop_gain.ota_gain(*low), loop_gain.ota_gain(*high)),

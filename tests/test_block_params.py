@@ -389,3 +389,52 @@ def test_read_raw_garbled_fails(tmp_path):
         bp.read_raw(str(path))
     with pytest.raises(RecordError):
         bp.read_raw(str(tmp_path / "missing.raw"))
+
+
+def test_device_noise_under_either_path_of_a_flat_cell():
+    names = ["frequency", "onoise_spectrum", "onoise_n.xint1.xota_m3.nsg13_lv_pmos",
+             "onoise_n.xint1.xm7.nsg13_lv_nmos", "onoise_n.xint2.xota.xinp.nsg13_lv_pmos"]
+    freq = np.linspace(1e3, 1e9, 11)
+    column = np.ones_like(freq)
+    data = np.column_stack([freq, np.sqrt(2 ** 2 + 3 ** 2 + 5 ** 2) * column, 2 * column, 3 * column, 5 * column])
+    _, density = bp.device_noise(names, data, (".xint1.xota.", ".xint1.xota_"))
+    assert np.allclose(density, 2.0)
+    _, density = bp.device_noise(names, data, (".xint2.xota.", ".xint2.xota_"))
+    assert np.allclose(density, 5.0)
+    with pytest.raises(RecordError, match="xint3"):
+        bp.device_noise(names, data, (".xint3.xota.", ".xint3.xota_"))
+
+
+# paths into an extracted cell
+
+FLAT_NETLIST = """* cells
+.subckt ota1 inp outp
+m1 outp inp 0 0 nch
+.ends ota1
+.subckt integrator2 a b
+xota a b ota1
+.ends integrator2
+.subckt integrator1 a b
+X0 xota_cmfb a b 0 sg13_lv_nmos w=1u l=1u
+.ends integrator1
+"""
+
+
+def test_flatten_paths_into_an_extracted_cell_only():
+    deck = ["xint1 a b", "+ integrator1", "xint2 c d integrator2",
+            "lcmfb1 n1 xint1.xota.cmfb 1meg", "lcmfb2 n2 xint2.xota.cmfb 1meg",
+            ".save v(xint1.xota.cmfb) v(xint1.sum_p) @n.xint1.xota.x.p[gm]",
+            "* xint1.xota.cmfb in a comment"]
+    lines = bp.flatten_paths(deck, FLAT_NETLIST)
+    assert lines[3] == "lcmfb1 n1 xint1.xota_cmfb 1meg"
+    assert lines[4] == "lcmfb2 n2 xint2.xota.cmfb 1meg"
+    assert lines[5] == ".save v(xint1.xota_cmfb) v(xint1.sum_p) @n.xint1.xota.x.p[gm]"
+    assert lines[6] == deck[6]
+
+
+def test_flatten_paths_through_a_block_of_the_deck():
+    deck = [".subckt core a b", "xi1 a b integrator1", "xi2 a b integrator2", ".ends core",
+            "xdsm a b core", "rprobe xdsm.xi1.xota.x.n 0 1g", "rkeep xdsm.xi2.xota.n 0 1g"]
+    lines = bp.flatten_paths(deck, FLAT_NETLIST)
+    assert lines[5] == "rprobe xdsm.xi1.xota_x_n 0 1g"
+    assert lines[6] == "rkeep xdsm.xi2.xota.n 0 1g"

@@ -16,3 +16,7 @@
 | offset_a, offset_b | the 0.028 of Vref budget at y, one sigma, of opposite sign |
 | dead_time_s | 1 ns gap plus 1 ns decision in the wide mode, 3 ns assumed in the narrow mode at 2/5 current |
 | temp_c, vref_v | 125 C, 0.5 V |
+
+# Extraction cases
+
+`fingers_magic.spice` is written in the form of Magic's extraction of a made-up cell `top`, and `fingers_schematic.spice` with `fingers_block.spice` is that cell's schematic. The pytest cases of `inis_dual.fingers` use them: fingers of one transistor in both orientations and with unequal end areas, fingers that differ in bulk, gate or width, a device on port nets only, and a MIM capacitor that takes its schematic name.
