@@ -107,37 +107,36 @@ Results
 -------
 
 Every figure below comes from one fresh-clone CI run (``.ci/run`` with an
-empty HOME, commit 21868be, started at 05:17 on 2026-12-21), in which
+empty HOME, commit 35b2ee1, started at 10:22 on 2026-12-21), in which
 ``signoff run`` ended SIGNOFF PASS for both configurations. The worst
 corner is given with its figure, and the margin is measured from the
 limit. Model figures come from the behavioural model with block parameters
-simulated at that corner or sample; schematic figures are transistor level
-with integrator1 as its schematic and its extracted port wiring; extracted
-figures are on the extracted integrator1 (``signoff/integrator1.toml``).
+simulated at that corner or sample; extracted figures are transistor level
+with integrator1's capacitance-only extraction (its fingers merged,
+``make extracted``), the other blocks as schematics and estimated wire
+loads between blocks; schematic figures have no drawn block in them.
 
 =============================== ============ ================ ============ ======================= ======================
 Row                             Limit        Worst figure     Margin       Corner                  Source
 =============================== ============ ================ ============ ======================= ======================
-wide_peak_sndr                  >= 48 dB     52.75 dB         4.75 dB      fast_cold (-3 dBFS)     model
-narrow_sndr (-3 dBFS)           >= 72 dB     76.59 dB         4.59 dB      slow_hot                model
-wide_peak_sndr_stretch          >= 51 dB     52.75 dB         1.75 dB      fast_cold               model, printed only
-narrow_sndr_stretch             >= 76 dB     76.59 dB         0.59 dB      slow_hot                model, printed only
-wide_peak_sndr_mismatch         >= 48 dB     52.10 dB         4.10 dB      tt, sample 3 of 10      model
-narrow_sndr_mismatch            >= 72 dB     74.25 dB         2.25 dB      tt, sample 8 of 10      model
-model_agreement                 <= 2 %       0.78 %           1.22 %       dc_input 0.25, wide     model and schematic
-transistor_dc_tracking          <= 2 %       0.00 %           2 %          all 24 points           schematic
-transistor_sndr (-6 dBFS)       >= 40 dB     54.26 dB         14.3 dB      tt                      schematic
+wide_peak_sndr                  >= 48 dB     52.78 dB         4.78 dB      tt                      model
+narrow_sndr (-3 dBFS)           >= 72 dB     76.86 dB         4.86 dB      slow_hot                model
+wide_peak_sndr_stretch          >= 51 dB     52.78 dB         1.78 dB      tt                      model, printed only
+narrow_sndr_stretch             >= 76 dB     76.86 dB         0.86 dB      slow_hot                model, printed only
+wide_peak_sndr_mismatch         >= 48 dB     52.14 dB         4.14 dB      tt, sample 3 of 10      model
+narrow_sndr_mismatch            >= 72 dB     74.87 dB         2.87 dB      tt, sample 8 of 10      model
+model_agreement                 <= 2 %       1.56 %           0.44 %       fast_cold, dc 0, wide   model and extracted
+transistor_dc_tracking          <= 2 %       1.56 %           0.44 %       fast_cold, dc 0, wide   extracted
+transistor_sndr (-6 dBFS)       >= 40 dB     52.61 dB         12.6 dB      tt                      extracted
 int1_settling                   <= 0.5 %     0.294 %          0.206 %      slow_cold               extracted
-int1_settling                   <= 0.5 %     0.119 %          0.381 %      slow_hot                schematic
-ota1_dc_gain                    >= 55 dB     56.82 dB         1.82 dB      slow_hot                extracted and schematic
+ota1_dc_gain                    >= 55 dB     56.82 dB         1.82 dB      slow_hot                extracted
 ota1_phase_margin               >= 60 deg    83.1 deg         23.1 deg     fast_cold               extracted
-ota1_phase_margin               >= 60 deg    76.9 deg         16.9 deg     fast_cold               schematic
 ota1_cm_phase_margin            >= 45 deg    132.3 deg        87.3 deg     slow_cold               extracted
-ota2_phase_margin               >= 60 deg    87.2 deg         27.2 deg     fast_cold               schematic
-ota2_cm_phase_margin            >= 45 deg    101.1 deg        56.1 deg     slow_cold               schematic
-startup                         <= 50 mV     20.4 mV          29.6 mV      slow_hot                schematic
-wide_power                      <= 2.5 mW    2.04 mW          0.46 mW      tt                      schematic
-narrow_power                    <= 1.2 mW    0.86 mW          0.34 mW      tt                      schematic
+ota2_phase_margin               >= 60 deg    87.6 deg         27.6 deg     fast_cold               extracted
+ota2_cm_phase_margin            >= 45 deg    100.7 deg        55.7 deg     slow_cold               extracted
+startup                         <= 50 mV     20.4 mV          29.6 mV      slow_cold               extracted
+wide_power                      <= 2.5 mW    2.05 mW          0.45 mW      tt                      extracted
+narrow_power                    <= 1.2 mW    0.87 mW          0.33 mW      tt                      extracted
 logic_bench                     0            0                            RTL                     Icarus
 logic_reset                     0            0                            RTL                     Icarus
 flow_violations                 0            0                            routed                  OpenROAD flow
@@ -147,27 +146,32 @@ integrator1_area                reported     187,950 um2                   drawn
 =============================== ============ ================ ============ ======================= ======================
 
 Project rows of the same run: the non-overlap gap of phi1 and phi2 lies
-between 0.33 ns (fast_cold) and 0.96 ns (slow_hot) against 0.3 to 1.0 ns,
+between 0.33 ns (fast_cold) and 0.97 ns (slow_hot) against 0.3 to 1.0 ns,
 and the comparator offset sigma at tt over 30 samples is 0.0222 (A) and
-0.0278 (B) of Vref at y against 0.028. The README gives every row at every
-corner. The three planted faults of that run were caught: the OTA1 cascode
-bias (ota1_dc_gain 51.9 dB), Cs1 half B entered 2 um short (narrow_sndr
-40.4 dB) and the reset hold one cycle short (12 logic bench failures);
-the layout fault of ``signoff/integrator1.toml`` was caught by LVS.
+0.0278 (B) of Vref at y against 0.028 (schematic quantizer). The README
+gives every row at every corner. The three planted faults of that run
+were caught: the OTA1 cascode bias (ota1_dc_gain 51.9 dB), the units of
+Cs1 half B drawn 2 um small in schematic and layout (narrow_sndr 34.0 dB)
+and the reset hold one cycle short (12 logic bench failures); the layout
+fault of ``signoff/integrator1.toml`` was caught by LVS, and that
+configuration's rows on Magic's own extraction match the table.
 
 Plots
 -----
 
 The plots are generated by ``make datasheet`` (``inis_dual/datasheet.py``)
 from the model bench and sine bench run folders at tt. Those committed
-here were drawn from the runs of the CI run above.
+here were drawn by ``make datasheet`` started at 11:16 on 2026-12-21 on
+commit 35b2ee1, the netlist of the CI run above (integrator1 extracted);
+its model run gave the same 52.78 and 77.06 dB as CI and its sine run the
+same 52.61 dB.
 
 .. image:: sndr_vs_level.png
 
 SNDR against input level at the coherent tone nearest BW/5 (model, tt,
 noise seed 1, 131,072 cycles wide and 262,144 narrow, levels in 2 dB
-steps). The highest points are 52.85 dB (wide) and 76.75 dB (narrow), both
-at -2 dBFS, and both modes overload at 0 dBFS (35.6 and 47.5 dB), as a
+steps). The highest points are 52.69 dB (wide) and 76.79 dB (narrow), both
+at -2 dBFS, and both modes overload at 0 dBFS (35.3 and 47.5 dB), as a
 three-level quantizer behind this loop does. The
 spread over in-band tones from BW/10 to BW/2 is about 1.5 dB on the ideal
 loop (architecture, Loop) and was not rerun on the model.
@@ -179,9 +183,10 @@ narrow mode at -3 dBFS, Hann window.
 
 .. image:: transistor_spectrum.png
 
-Spectrum of the transistor-level modulator, 512 decisions of the sine
-bench at tt (-6 dBFS at bin 7, Hann window). The record is short, so this
-figure scatters by about 3 dB and the SNDR rows come from the model.
+Spectrum of the transistor-level modulator with integrator1 extracted,
+512 decisions of the sine bench at tt (-6 dBFS at bin 7, Hann window). The
+record is short, so this figure scatters by about 3 dB and the SNDR rows
+come from the model.
 
 Using the IP
 ------------
@@ -199,19 +204,26 @@ Power by block
 
 Supply power from VDD at tt, -6 dBFS tone, averaged over 32 cycles after
 32 to settle (bench power_blocks, ``signoff sim signoff/inis_dual.toml
-power_blocks --corner tt --at narrow=0,1``, schematic, 2026-12-21). The
-bench is dsm_core with one supply meter a block.
+power_blocks --corner tt --at narrow=0,1``, integrator1 extracted, the
+other blocks schematic, 2026-12-21 11:09). The bench is dsm_core with one
+supply meter a block.
 
 ============== ============ ============
 Block          Wide, mW     Narrow, mW
 ============== ============ ============
-integrator1    1.444        0.611
-integrator2    0.298        0.126
-quantizer      0.157        0.071
-clock_gen      0.082        0.033
+integrator1    1.455        0.615
+integrator2    0.299        0.127
+quantizer      0.160        0.072
+clock_gen      0.107        0.043
 bias_gen       0.057        0.024
-Total          2.038        0.865
+Total          2.077        0.880
 ============== ============ ============
+
+clock_gen draws 0.025 mW more in the wide mode than with integrator1 as
+its schematic and its port wiring as grounded capacitors (0.082 mW in the
+same bench earlier on 2026-12-21); the stand-ins counted the coupling of
+each phase line to other nets as coupling to vss, and the difference was
+not traced further.
 
 The 50 ohm reference sources deliver about 10 uW more in the wide mode
 and 4 uW in the narrow mode (bench power, reference_uw, in the CI run of
@@ -238,10 +250,11 @@ Estimates and limits of the figures
   mismatch sample. The OTA noise in it is an estimate from .noise,
   because ngspice has no periodic noise analysis and its devices are
   silent in transient.
-* The transistor-level figures use estimated wire loads on the undrawn
-  blocks, and integrator1 as its schematic with the extracted wiring on
-  its ports. The extracted integrator1 itself is judged in
-  ``signoff/integrator1.toml`` (settling and OTA1 loop at every corner).
+* The transistor-level figures use integrator1's extraction and
+  estimated wire loads on the undrawn blocks and between blocks. The
+  schematics write multi-finger devices with ng, which carries less
+  fringe capacitance than the drawn fingers (design notes, Extracted
+  integrator1 too slow); the extraction is what is signed.
 * The comparator offset sigma misses its 0.028 of Vref budget at
   slow_hot (0.034 and 0.044 over 30 samples, ``signoff/pending``), and 4
   of the 60 offset runs at slow_cold and fast_cold stopped in ngspice

@@ -81,7 +81,8 @@ run that covers it now. A run named "pending" is on the list that CI prints
        mismatch.
      - Row ``narrow_sndr_mismatch`` (model, each sample's capacitors
        drawn from the kit's statistics) and the planted fault
-       ``tests/faults/cs1_half_b_length.patch``, which the row
+       ``tests/faults/cs1_half_b_side.patch`` (half B drawn 2 um small in
+       schematic and layout), which the row
        ``narrow_sndr`` catches.
    * - 7
      - A reset switch across Ci pulled each OTA input to VCM and starved the

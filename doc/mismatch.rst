@@ -42,10 +42,11 @@ Modulator over three samples
 ----------------------------
 
 ``make mismatch`` also runs the sine bench (512 cycles at -6 dBFS, wide
-mode) at tt over three mismatch samples, with the modulator configuration
-as CI runs it (integrator1 as its schematic with its extracted port
-wiring). signoff runs the nominal case as well. Schematic, 2026-12-21,
-started 01:50.
+mode) at tt over three mismatch samples, with the modulator configuration.
+signoff runs the nominal case as well. The figures below come from the run
+started at 01:50 on 2026-12-21, when that configuration still simulated
+integrator1 as its schematic with its extracted port wiring (schematic);
+``make mismatch`` was not rerun with integrator1 extracted.
 
 ============== ========== ==============
 Run            SNDR       CPU time

@@ -244,12 +244,13 @@ timing run decides with 0.25 of Vref to spare, so its dead time leaves out
 a slow decision near a threshold.
 
 Figures at tt from ``signoff sim signoff/inis_dual.toml model --corner
-tt`` (schematic, started 04:39 on 2026-12-21, on the netlist with the
-squared late comparator phase). The simulations of both modes took 235 s
-of CPU on a machine with a load near 8: 93 s for the two offset runs, 34 s
-for the two timing runs, 89 s for the four OTA decks and 19 s for the
-rest. The model then gave a wide peak of 52.96 dB at -2.0 dBFS and
-76.88 dB in the narrow mode.
+tt --samples 0`` (the model step of ``make datasheet``, started 11:16 on
+2026-12-21, integrator1 extracted with its fingers merged, the other
+blocks schematic). The simulations of both modes took 254 s of CPU on a
+machine with a load near 10: 87 s for the two offset runs, 48 s for the
+two timing runs, 93 s for the four OTA decks and 26 s for the rest. The
+model then gave a wide peak of 52.78 dB at -3.0 dBFS and 77.06 dB in the
+narrow mode, as in the CI run of the README.
 
 .. list-table::
    :header-rows: 1
@@ -258,8 +259,8 @@ rest. The model then gave a wide peak of 52.96 dB at -2.0 dBFS and
      - Wide
      - Narrow
    * - dead_time_s
-     - 0.770 ns
-     - 0.756 ns
+     - 0.988 ns
+     - 0.979 ns
    * - cs1_a, cs1_b
      - 749.7 fF
      - 749.7 fF
@@ -270,8 +271,8 @@ rest. The model then gave a wide peak of 52.96 dB at -2.0 dBFS and
      - 300.1 fF, 500.5 fF
      - 300.1 fF, 500.5 fF
    * - cp1, cp2
-     - 328 fF, 47.8 fF
-     - 301 fF, 45.7 fF
+     - 555 fF, 47.8 fF
+     - 452 fF, 45.7 fF
    * - cu, c1, c2, cth (A and B)
      - 50.0, 200.0, 166.7, 25.0 fF
      - same
@@ -285,18 +286,26 @@ rest. The model then gave a wide peak of 52.96 dB at -2.0 dBFS and
      - 572 (55.2 dB), 327 (50.3 dB)
      - 922 (59.3 dB), 705 (57.0 dB)
    * - ota1_unity_hz, ota2_unity_hz
-     - 252 MHz, 151 MHz
-     - 139 MHz, 87.0 MHz
+     - 187 MHz, 134 MHz
+     - 106 MHz, 77.2 MHz
    * - ota1_slew_v_per_s, ota2_slew_v_per_s
-     - 284 V/us, 313 V/us
-     - 134 V/us, 120 V/us
+     - 229 V/us, 271 V/us
+     - 105 V/us, 108 V/us
    * - ota1_noise_v2, ota2_noise_v2
-     - 1.62e-8 V^2, 1.07e-7 V^2
-     - 1.51e-8 V^2, 9.40e-8 V^2
+     - 1.12e-8 V^2, 9.11e-8 V^2
+     - 1.09e-8 V^2, 8.06e-8 V^2
    * - offset_a, offset_b
      - -0.0020, +0.0020
      - -0.0020, +0.0020
 
+On the schematic (the same command at 04:39 on 2026-12-21) cp1 was 328
+and 301 fF, the OTA1 unity-gain frequency 252 and 139 MHz, its slew rate
+284 and 134 V/us, its noise 1.62e-8 and 1.51e-8 V^2 and the dead time
+0.770 and 0.756 ns, and the model gave 52.96 and 76.88 dB. The drawn
+integrator1 adds about 227 fF on each summing node in the wide mode: its
+wiring, and the device capacitance that the extraction counts finger by
+finger (design notes, Extracted integrator1 too slow). The two were not
+measured apart.
 
 The agreement bench runs ``benches/agreement.sp`` on the same netlist and
 options as the former deck bench. At tt, dc_input = 0.25 and narrow = 0

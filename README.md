@@ -44,66 +44,75 @@ applies the previous level.
 ## Results
 
 Every row below comes from one fresh-clone CI run (`.ci/run` with an empty
-HOME, commit 21868be, started at 05:17 on 2026-12-21), which ran `signoff
-run` on both configurations. The transistor rows are schematic, with
-integrator1 as its schematic and the wiring of its extracted layout on its
-ports; the rows of `signoff/integrator1.toml` are on the extracted
-integrator1. The SNDR rows come from the behavioural model, whose
-parameters the model bench simulates from the cells at the same corner or
-mismatch sample (`doc/model.rst`). The logic and flow rows have no analog
-corner and stand in the tt column. `doc/datasheet.rst` gives the same rows
-with their margins.
+HOME, commit 35b2ee1, started at 10:22 on 2026-12-21), which ran `signoff
+run` on both configurations. The transistor rows run on integrator1's
+extracted layout (capacitance only, its parallel fingers merged into
+devices with m by `make extracted`) with the other blocks as schematics
+and estimated wire loads between blocks; the rows of
+`signoff/integrator1.toml` run on Magic's extraction finger by finger. The
+SNDR rows come from the behavioural model, whose parameters the model
+bench simulates from the same cells at the same corner or mismatch sample
+(`doc/model.rst`). The logic and flow rows have no analog corner and stand
+in the tt column. `doc/datasheet.rst` gives the same rows with their
+margins.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Source |
 |---|---|---|---|---|---|---|
-| wide_peak_sndr, 1 MHz, peak over -12 to -1 dBFS | >= 48 dB | 52.96 dB | 52.81 dB | 52.97 dB | 52.75 dB | model, bench model |
-| narrow_sndr, 100 kHz, -3 dBFS | >= 72 dB | 76.88 dB | 76.59 dB | 77.10 dB | 77.03 dB | model, bench model |
+| wide_peak_sndr, 1 MHz, peak over -12 to -1 dBFS | >= 48 dB | 52.78 dB | 52.97 dB | 52.79 dB | 52.90 dB | model, bench model |
+| narrow_sndr, 100 kHz, -3 dBFS | >= 72 dB | 77.06 dB | 76.86 dB | 77.56 dB | 77.36 dB | model, bench model |
 | wide_peak_sndr_stretch, narrow_sndr_stretch (printed) | >= 51, >= 76 dB | met | met | met | met | model |
-| wide_peak_sndr_mismatch, 10 samples | >= 48 dB | 52.10 to 53.59 dB | | | | model, bench model |
-| narrow_sndr_mismatch, 10 samples | >= 72 dB | 74.25 to 76.93 dB | | | | model, bench model |
-| model_agreement, 128 cycles from reset, six points a corner | <= 2 % | 0 to 0.78 % | 0 % | 0 to 0.78 % | 0 to 0.78 % | model against schematic, bench agreement |
-| transistor_dc_tracking, six points a corner | <= 2 % | 0.00 % | 0.00 % | 0.00 % | 0.00 % | schematic, bench agreement |
-| transistor_sndr, wide, 512 cycles at -6 dBFS | >= 40 dB | 54.26 dB | | | | schematic, bench sine |
-| int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.0048 % | 0.119 % | 0.087 % | 0.0007 % | schematic, bench settling |
-| int1_settling | <= 0.5 % | 0.0030 % | 0.269 % | 0.294 % | 0.0016 % | extracted, signoff/integrator1.toml |
-| ota1_dc_gain, mid swing | >= 55 dB | 62.1 dB | 56.8 dB | 61.2 dB | 63.8 dB | schematic, bench ota1_loop |
-| ota1_dc_gain, mid swing | >= 55 dB | 62.1 dB | 56.8 dB | 61.2 dB | 63.8 dB | extracted |
-| ota1_phase_margin | >= 60 deg | 83.1 | 88.6 | 84.9 | 76.9 | schematic |
+| wide_peak_sndr_mismatch, 10 samples | >= 48 dB | 52.14 to 53.54 dB | | | | model, bench model |
+| narrow_sndr_mismatch, 10 samples | >= 72 dB | 74.87 to 77.28 dB | | | | model, bench model |
+| model_agreement, 128 cycles from reset, six points a corner | <= 2 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 1.56 % | model against extracted, bench agreement |
+| transistor_dc_tracking, six points a corner | <= 2 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 1.56 % | extracted, bench agreement |
+| transistor_sndr, wide, 512 cycles at -6 dBFS | >= 40 dB | 52.61 dB | | | | extracted, bench sine |
+| int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.0030 % | 0.269 % | 0.294 % | 0.0016 % | extracted, bench settling |
+| ota1_dc_gain, mid swing | >= 55 dB | 62.1 dB | 56.8 dB | 61.2 dB | 63.8 dB | extracted, bench ota1_loop |
 | ota1_phase_margin | >= 60 deg | 87.6 | 92.1 | 90.6 | 83.1 | extracted |
-| ota1_cm_phase_margin | >= 45 deg | 139.0 | 144.6 | 133.9 | 140.0 | schematic |
 | ota1_cm_phase_margin | >= 45 deg | 137.6 | 142.7 | 132.3 | 138.0 | extracted |
-| ota2_phase_margin | >= 60 deg | 90.1 | 90.4 | 92.1 | 87.2 | schematic, bench ota2_loop |
-| ota2_cm_phase_margin | >= 45 deg | 103.6 | 109.4 | 101.1 | 102.5 | schematic |
-| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 6.7 mV | 20.4 mV | 10.7 mV | 11.8 mV | schematic, bench startup |
-| wide_power | <= 2.5 mW | 2.04 mW | | | | schematic, bench power |
-| narrow_power | <= 1.2 mW | 0.86 mW | | | | schematic, bench power |
+| ota2_phase_margin | >= 60 deg | 90.0 | 90.3 | 101.2 | 87.6 | extracted integrator1 with OTA2 schematic, bench ota2_loop |
+| ota2_cm_phase_margin | >= 45 deg | 103.9 | 109.7 | 100.7 | 102.9 | the same |
+| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 7.0 mV | 18.5 mV | 20.4 mV | 20.1 mV | extracted, bench startup |
+| wide_power | <= 2.5 mW | 2.05 mW | | | | extracted, bench power |
+| narrow_power | <= 1.2 mW | 0.87 mW | | | | extracted, bench power |
 | logic_bench, 2132-cycle stream from the model | 0 failures | 0 | | | | RTL in Icarus, bench logic |
 | logic_reset | 0 unknown outputs | 0 | | | | RTL in Icarus, bench logic |
 | flow_violations | 0 | 0 | | | | routed logic, bench flow |
 | flow_setup_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 12.31 ns | | | | routed logic, bench flow |
 | flow_hold_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.118 ns | | | | routed logic, bench flow |
-| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | 0.50 to 0.60 | 0.79 to 0.96 | 0.75 to 0.92 | 0.33 to 0.40 | schematic, bench clock_gap |
+| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | 0.50 to 0.61 | 0.79 to 0.97 | 0.76 to 0.94 | 0.33 to 0.41 | extracted, bench clock_gap |
 | comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | 0.0222 / 0.0278 | | | | schematic, bench comparator_offset |
 | integrator1_area (reported) | | 187,950 um2 (404 x 465 um) | | | | extracted layout |
 
 Supply power is taken from VDD alone; in the same run the 50 ohm reference
-sources delivered a further 10.5 uW (wide) and 4.2 uW (narrow), which the
+sources delivered a further 11.5 uW (wide) and 4.6 uW (narrow), which the
 power bench prints as reference_uw. Power by block is in the
 datasheet. Rows still open are listed in `signoff/pending`, which CI
 prints, and `make test` leaves every row at every corner in
 `build/signoff/*/report.json`.
 
-In that run pytest passed 186 cases, `signoff run signoff/inis_dual.toml`
-ended SIGNOFF PASS after 3836 s of spec checks and 528 s of faults on 8
+In that run pytest passed 204 cases, `signoff run signoff/inis_dual.toml`
+ended SIGNOFF PASS after 3841 s of spec checks and 425 s of faults on 8
 cores (every row met, and the three planted faults caught: the OTA1
-cascode bias by ota1_dc_gain, Cs1 half B entered 2 um short by narrow_sndr
-at 40.4 dB, and the hold one cycle short by logic_bench), and `signoff run
+cascode bias by ota1_dc_gain at 51.9 dB, the units of Cs1 half B drawn
+2 um small in schematic and layout by narrow_sndr at 34.0 dB, and the
+hold one cycle short by logic_bench with 12 failures), and `signoff run
 signoff/integrator1.toml` ended SIGNOFF PASS (DRC, LVS, capacitance
-extraction, its five rows on the extracted netlist, and the planted layout
-fault caught). `.ci/run` exited 0. Two items of the project's own stay in
-`signoff/pending`: integrator1 is simulated as its schematic in the
-modulator configuration, and the comparator offset sigma misses its
-budget at slow_hot.
+extraction, its five rows on Magic's extracted netlist, and the planted
+layout fault caught by LVS). On that netlist int1_settling is 0.0030,
+0.269, 0.294 and 0.0016 % and the OTA1 rows are those of the table.
+`.ci/run` took 77 minutes and exited 0. One item of the project's own
+stays in `signoff/pending`: the comparator offset sigma misses its budget
+at slow_hot.
+
+With integrator1 extracted, the wide-mode DC runs come out below the input
+at 11 of their 12 points, by one decision in 128 (two at fast_cold,
+dc_input 0; none at slow_cold, dc_input 0), and four narrow-mode runs one
+decision above it, where the schematic gave no error at any point; the
+model, which agrees with the input at every point, then differs from the
+transistors by the same amount. 128 cycles from reset cannot tell a small
+offset from the end state of the integrators, and this was not traced
+further.
 
 Other records, each with the runs that made it:
 - `doc/datasheet.rst`: pins, operating conditions, every row with its
@@ -150,15 +159,18 @@ every corner. The shift is what is left of the large input at the sum.
 | slow_cold | 0.82 ns | 1.02 ns | 4.1 ns | 0.20 mV | 42.5 uA | 20.3 uA |
 | fast_cold | 0.33 ns | 0.40 ns | 2.2 ns | 0.01 mV | 59.4 uA | 27.5 uA |
 
-Simulation cost: the longest run of CI is the sine bench at tt, 2080 s of
-ngspice analysis for 533 cycles of the 353-MOS core. Each agreement run
-took 575 to 959 s for its transistor-level run and about 160 s more for
-the block parameters of its mode, and each model run about 310 s of block
-simulations and 40 s of model. The dsm_core decks use trapezoidal
-integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5, rshunt =
-1e12 and a 0.2 ns maximum step; the design notes tell how the last
-"timestep too small" stops of the DC runs were traced to the quantizer's
-self-timed comparator edge.
+Simulation cost: the longest run of CI is the sine bench at tt, 2003 s of
+ngspice analysis for 533 cycles in the CI run above (8 cores loaded). Each
+agreement run took up to 765 s for its transistor-level run and about
+160 s more for the block parameters of its mode, and each model run about
+310 s of block simulations and 40 s of model. The dsm_core decks use
+trapezoidal integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5,
+rshunt = 1e12 and a 0.2 ns maximum step; the design notes tell how the
+last "timestep too small" stops of the DC runs were traced to the
+quantizer's self-timed comparator edge. On the idle machine the cost bench
+(16 cycles at tt) takes 3.84 s of CPU a cycle with integrator1 extracted
+and its fingers merged, 4.16 s with its schematic and 6.87 s with Magic's
+netlist finger by finger (design notes, Extracted integrator1 too slow).
 
 ## integrator1 layout
 
@@ -177,16 +189,19 @@ Cg pair, CMFB) form a row of their own.
 Every terminal rises on metal 2 into the channel above its row, where each
 net has one metal 3 track, and nets that reach more than one channel run on
 metal 4 columns at the right edge. `signoff/integrator1.toml` checks DRC
-and LVS and runs the settling and OTA1 loop rows on the extracted netlist
-at every corner (table above). The modulator configuration simulates the
-schematic with the extracted wiring on its ports, because with the
-extraction there the sine run did not finish within its time limit (design
-notes), and `signoff/pending` lists that.
+and LVS and runs the settling and OTA1 loop rows on Magic's extracted
+netlist at every corner. `make extracted` takes that netlist from `signoff
+extract` and writes each group of parallel fingers as one kit device with
+m (`inis_dual/fingers.py`), every capacitor kept; the modulator
+configuration names it as integrator1's extracted netlist, so every
+transistor row above runs on the drawn integrator1. The two netlists give
+the same OTA1 loop figures at tt (62.09 dB, 87.61 deg, 137.61 deg).
 
 The charge gain of each Cs1 half on the extracted netlist (bench
-cs1_halves, `make review`, tt, 2026-12-20, before the OTA1 boosters were
-widened) is 0.24971 for half A and 0.24975 for half B, a ratio of 0.99981.
-The behavioural model takes that ratio as the mean of its half mismatch.
+cs1_halves, `signoff sim signoff/integrator1.toml cs1_halves --corner tt`,
+2026-12-21) is 0.24979 for half A and 0.24980 for half B, a ratio of
+0.99995 (0.99981 on the first drawing, 2026-12-20). The behavioural model
+takes that ratio as the mean of its half mismatch.
 
 ## Logic back end
 
@@ -219,7 +234,7 @@ make flow     # dsm_digital through the stock OpenROAD flow, slack and violation
 ```
 
 `make layout` runs the layout script with `$PYTHON_EXE` (a Python with the
-klayout module). Both create the Python environment in `.venv` (pinned numpy, scipy,
+klayout module), and `make extracted` then extracts it and merges its fingers. Both create the Python environment in `.venv` (pinned numpy, scipy,
 matplotlib and pytest) on first use. Other targets: `make tables` rebuilds
 the gm/ID and gate-delay tables, `make budget` prints the noise and OTA
 budget with the ideal-loop figures, `make cost` runs the cost bench,
@@ -239,10 +254,10 @@ the longer sweeps that CI leaves out.
 | `rtl/` | the logic back end, dsm_digital |
 | `flow/` | the flow script, its configuration and constraints, and the timing script |
 | `benches/` | ngspice decks, one a bench, the shared front end of the dsm_core decks, and the two Icarus testbenches of dsm_digital |
-| `inis_dual/` | budget, ideal loop, behavioural model and the measurements that the benches' post scripts run |
+| `inis_dual/` | budget, ideal loop, behavioural model, the finger merge of the extracted netlist, and the measurements that the benches' post scripts run |
 | `tables/` | gm/ID and gate-delay tables with the decks and scripts that generate them |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
 | `layout/` | the integrator1 layout script |
-| `tests/` | pytest cases, the planted faults under `tests/faults/`, and under `tests/cases/` the logic bench stream with its generator and the model's hand-set parameter files |
+| `tests/` | pytest cases, the planted faults under `tests/faults/`, and under `tests/cases/` the logic bench stream with its generator, the model's hand-set parameter files and the netlists of the finger-merge tests |
 | `doc/` | datasheet, design review table, design notes, model and logic documents, and the generated plots and layout picture |
