@@ -252,6 +252,9 @@ Estimates and limits of the figures
   silent in transient.
 * The transistor-level figures use integrator1's extraction and
   estimated wire loads on the undrawn blocks and between blocks. The
+  loads between blocks (10 to 30 fF a line in dsm_core) were estimated
+  for a 300 um core, before integrator1 was drawn at 404 x 465 um alone,
+  so they are likely low; they were not re-estimated. The
   schematics write multi-finger devices with ng, which carries less
   fringe capacitance than the drawn fingers (design notes, Extracted
   integrator1 too slow); the extraction is what is signed.

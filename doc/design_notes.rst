@@ -331,7 +331,9 @@ Extracted integrator1 too slow for the modulator runs
    modulator bench runs on it. The cost bench gives 3.84 s a cycle on it,
    with the same 1,104 capacitors, so the finger count was the cost.
    ota1_loop at tt on it and on Magic's netlist gave the same figures to
-   the printed digits (62.09 dB, 87.61 deg, 137.61 deg, 187.27 MHz).
+   the printed digits (62.09 dB, 87.61 deg, 137.61 deg, 187.27 MHz;
+   ``signoff sim ... ota1_loop --corner tt`` on signoff/integrator1.toml
+   and on a scratch copy naming the merged netlist, 2026-12-21).
 
    Writing a group as one device with ng fingers, as the schematic does,
    is not the same: the kit divides the outer fringe capacitance by ng

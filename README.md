@@ -168,9 +168,11 @@ trapezoidal integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5,
 rshunt = 1e12 and a 0.2 ns maximum step; the design notes tell how the
 last "timestep too small" stops of the DC runs were traced to the
 quantizer's self-timed comparator edge. On the idle machine the cost bench
-(16 cycles at tt) takes 3.84 s of CPU a cycle with integrator1 extracted
-and its fingers merged, 4.16 s with its schematic and 6.87 s with Magic's
-netlist finger by finger (design notes, Extracted integrator1 too slow).
+(16 cycles at tt, `signoff sim ... cost --corner tt` on the modulator
+configuration and on two scratch copies of it, 2026-12-21 09:33 to 09:45)
+took 3.84 s of CPU a cycle with integrator1 extracted and its fingers
+merged, 4.16 s with its schematic and 6.87 s with Magic's netlist finger
+by finger (design notes, Extracted integrator1 too slow).
 
 ## integrator1 layout
 
@@ -194,8 +196,10 @@ netlist at every corner. `make extracted` takes that netlist from `signoff
 extract` and writes each group of parallel fingers as one kit device with
 m (`inis_dual/fingers.py`), every capacitor kept; the modulator
 configuration names it as integrator1's extracted netlist, so every
-transistor row above runs on the drawn integrator1. The two netlists give
-the same OTA1 loop figures at tt (62.09 dB, 87.61 deg, 137.61 deg).
+transistor row above runs on the drawn integrator1. In the CI run above
+the two netlists gave the same OTA1 loop figures at tt (62.09 dB, 87.61
+deg, 137.61 deg), and int1_settling within 0.0004 % of each other at
+every corner.
 
 The charge gain of each Cs1 half on the extracted netlist (bench
 cs1_halves, `signoff sim signoff/integrator1.toml cs1_halves --corner tt`,
