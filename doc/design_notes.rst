@@ -462,6 +462,20 @@ Cs1 halves 0.23 % apart
    flipped (top plates down, bottom plates up), so its bottom-plate tracks
    share a channel only with the Ci1 output tabs, and the ratio is 0.99981.
 
+Fault builds removed each other's kit file
+   In the fresh-clone run of commit 9c07d33 the planted fault
+   cs1_half_b_side failed to build: its copy's ``make extracted`` stopped
+   in the layout script with FileNotFoundError on
+   /tmp/via_stack_code_pre.py. The kit's PCell library writes a
+   preprocessed module under that fixed name in the temp directory when it
+   is imported and deletes it afterwards, and signoff builds the two
+   faults that now run ``make extracted`` at the same time, so one build
+   deleted the other's file. The run of 35b2ee1 had not met the race. The
+   layout script now gives each run a temp directory of its own before it
+   imports the library. Two ``make layout`` runs started together in two
+   copies both passed and wrote the same geometry as before (KLayout
+   LayoutDiff; the GDS files differ only in their time stamps).
+
 Logic back end
 --------------
 

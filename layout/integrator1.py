@@ -1,7 +1,10 @@
 """integrator1 layout on the kit's PCells, with every wire drawn here. Run with $PYTHON_EXE."""
 
+import atexit
 import os
+import shutil
 import sys
+import tempfile
 
 # device sizes: total width (um), length (um), drawn fingers
 SIZES = {
@@ -50,6 +53,12 @@ PDK_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2",
 os.environ["KLAYOUT_PATH"] = PDK_KLAYOUT
 sys.path += [os.path.join(PDK_KLAYOUT, "python"),
              os.path.join(PDK_KLAYOUT, "python", "pycell4klayout-api", "source", "python")]
+
+# The kit's PCell library writes and deletes a preprocessed module under a fixed name in the temp
+# directory when it is imported, so two builds at once (the planted faults) removed each other's
+# file. Each run gets a temp directory of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="integrator1_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
