@@ -101,7 +101,16 @@ signoff/integrator1.toml` ended SIGNOFF PASS (DRC, LVS, capacitance
 extraction, its five rows on Magic's extracted netlist, and the planted
 layout fault caught by LVS). On that netlist int1_settling is 0.0030,
 0.269, 0.294 and 0.0016 % and the OTA1 rows are those of the table.
-`.ci/run` took 77 minutes and exited 0. One item of the project's own
+`.ci/run` took 77 minutes and exited 0. A second fresh-clone run, of
+commit 9c07d33 (docs only after 35b2ee1), met the same 25 rows but its
+faults check stopped: two fault builds ran the layout script at once and
+removed each other's temporary kit file. The layout script now takes a
+temp directory of its own (design notes, Fault builds removed each
+other's kit file), and `signoff run signoff/inis_dual.toml --only faults`
+in a fresh clone of that commit built both faults and caught all three
+(the same figures as above); its clean rerun of the rows, which the check
+makes as well, had not ended when this was written, so its verdict was
+not seen. One item of the project's own
 stays in `signoff/pending`: the comparator offset sigma misses its budget
 at slow_hot.
 
