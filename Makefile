@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget model datasheet layout extracted sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
+.PHONY: all venv tables budget model datasheet layout extracted antenna sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -47,6 +47,11 @@ layout:
 extracted: layout
 	signoff extract signoff/integrator1.toml integrator1
 	$(PYTHON_HOST) -m inis_dual.fingers blocks/integrator1.spice integrator1 build/extracted/integrator1.spice build/pex/integrator1.spice
+	$(PYTHON_HOST) -m inis_dual.symmetry build/extracted/integrator1.spice
+
+# The kit's antenna deck on the integrator1 layout, which signoff's DRC does not run
+antenna: layout
+	$(PYTHON_HOST) -m inis_dual.antenna build/gds/integrator1.gds integrator1 --run-dir build/antenna --python $(KLAYOUT_PYTHON)
 
 # Transistor-level modulator at tt: 512-cycle sine, then the DC runs
 sim: venv extracted
@@ -95,7 +100,7 @@ signoff: venv extracted
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+test: pytest antenna signoff
 
 # Design-review runs outside the rows
 review: venv extracted
