@@ -10,20 +10,34 @@
 xota sum_n sum_p outp outn vcm vbp vbpc vbn vbnc phi1 phi1b phi2 phi2b vdd vss ota1
 
 * integrating capacitors
-xcip1 sum_p outp cap_cmim w=22.3u l=22.3u $ 3.0 pF a side in four 0.75 pF units, a1 = 0.5
-xcip2 sum_p outp cap_cmim w=22.3u l=22.3u $ unit of Ci1
-xcip3 sum_p outp cap_cmim w=22.3u l=22.3u $ unit of Ci1
-xcip4 sum_p outp cap_cmim w=22.3u l=22.3u $ unit of Ci1
-xcin1 sum_n outn cap_cmim w=22.3u l=22.3u $ unit of Ci1
-xcin2 sum_n outn cap_cmim w=22.3u l=22.3u $ unit of Ci1
-xcin3 sum_n outn cap_cmim w=22.3u l=22.3u $ unit of Ci1
-xcin4 sum_n outn cap_cmim w=22.3u l=22.3u $ unit of Ci1
+* Every capacitor of the array is built of 0.375 pF units (15.75 um, area plus edge term), so that p and n
+* and both Cs1 halves share one centroid in the mirrored layout, which needs two units on each net at least.
+xcip1 sum_p outp cap_cmim w=15.75u l=15.75u $ 3.0 pF a side in eight 0.375 pF units, a1 = 0.5
+xcip2 sum_p outp cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcip3 sum_p outp cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcip4 sum_p outp cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcip5 sum_p outp cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcip6 sum_p outp cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcip7 sum_p outp cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcip8 sum_p outp cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin1 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin2 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin3 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin4 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin5 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin6 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin7 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
+xcin8 sum_n outn cap_cmim w=15.75u l=15.75u $ unit of Ci1
 
 * sampling capacitors, halves A and B with their own bottom plates
-xcsap top_p bottom_ap cap_cmim w=22.3u l=22.3u $ 0.75 pF a half (area plus edge term), Cs1 = 1.5 pF a side
-xcsan top_n bottom_an cap_cmim w=22.3u l=22.3u $ matched to xcsap
-xcsbp top_p bottom_bp cap_cmim w=22.3u l=22.3u $ matched to xcsap
-xcsbn top_n bottom_bn cap_cmim w=22.3u l=22.3u $ matched to xcsap
+xcsap1 top_p bottom_ap cap_cmim w=15.75u l=15.75u $ 0.75 pF a half in two units, Cs1 = 1.5 pF a side
+xcsap2 top_p bottom_ap cap_cmim w=15.75u l=15.75u $ matched to xcsap1
+xcsan1 top_n bottom_an cap_cmim w=15.75u l=15.75u $ matched to xcsap1
+xcsan2 top_n bottom_an cap_cmim w=15.75u l=15.75u $ matched to xcsap1
+xcsbp1 top_p bottom_bp cap_cmim w=15.75u l=15.75u $ matched to xcsap1
+xcsbp2 top_p bottom_bp cap_cmim w=15.75u l=15.75u $ matched to xcsap1
+xcsbn1 top_n bottom_bn cap_cmim w=15.75u l=15.75u $ matched to xcsap1
+xcsbn2 top_n bottom_bn cap_cmim w=15.75u l=15.75u $ matched to xcsap1
 
 * input sampling in phi1
 xbootap vinp bottom_ap phi1 phi1b vdd vss boot_switch
@@ -85,7 +99,7 @@ xcg_short_p x2_side_p phi2b x2_side_n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=
 * Cg stays on the top plates in the wide mode and floats in the narrow mode. In the narrow mode it only loads x2 in phi1.
 xcg_wide_p top_side_p wide top_p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.6 kohm at 0.29 V (slow_cold), tau 0.1 ns on 64 fF
 xcg_wide_n top_side_n wide top_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xcg_wide_p
-xwide_n wide narrow vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static gate drive, minimum size
+xwide_n wide narrow vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static gate drive, drawn as two 0.3u halves mirrored about the axis
 xwide_p wide narrow vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static gate drive, minimum size
 
 * reset, summing nodes to vrefn and a differential short at the outputs
@@ -95,7 +109,24 @@ xrst_sum_p sum_p rst vrefn vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.
 xrst_sum_n sum_n rst vrefn vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ matched to xrst_sum_p
 xrst_outn outp rst outn vss sg13_lv_nmos w=20u l=0.13u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ gate pair worst 6.2 kohm near 0.55 V (slow_cold), tau 12 ns on Ci1 and load
 xrst_outp outp rst_b outn vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80.68u pd=80.68u $ twice the NMOS for a flat on-resistance
-xrstb_n rst_b rst vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ static gate drive, minimum size
+xrstb_n rst_b rst vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static gate drive, drawn as two 0.3u halves mirrored about the axis
 xrstb_p rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static gate drive, minimum size
+
+* antenna diodes on the port nets that reach gates only (the kit's antenna rule Ant.b), one on each half
+* of the mirrored layout for the common lines and one on its own half for each decision line
+xant_phi1 vss phi1 dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_phi1b vss phi1b dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_phi1e vss phi1e dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_phi2 vss phi2 dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_phi2b vss phi2b dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_narrow vss narrow dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_rst vss rst dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_vbp vss vbp dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_vbpc vss vbpc dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_vbn vss vbn dantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF
+xant_da_p vss da_p dantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF
+xant_da_n vss da_n dantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF
+xant_db_p vss db_p dantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF
+xant_db_n vss db_n dantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF
 
 .ends integrator1

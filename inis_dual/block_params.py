@@ -53,9 +53,9 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 # Capacitors of the parameter set: name, cell, instances summed on one side, then the other side
 CAPACITORS = {
-    "cs1_a": ("integrator1", ["xcsap"], ["xcsan"]),
-    "cs1_b": ("integrator1", ["xcsbp"], ["xcsbn"]),
-    "ci1": ("integrator1", ["xcip1", "xcip2", "xcip3", "xcip4"], ["xcin1", "xcin2", "xcin3", "xcin4"]),
+    "cs1_a": ("integrator1", ["xcsap1", "xcsap2"], ["xcsan1", "xcsan2"]),
+    "cs1_b": ("integrator1", ["xcsbp1", "xcsbp2"], ["xcsbn1", "xcsbn2"]),
+    "ci1": ("integrator1", [f"xcip{unit}" for unit in range(1, 9)], [f"xcin{unit}" for unit in range(1, 9)]),
     "cg": ("integrator1", ["xcgp"], ["xcgn"]),
     "cs2": ("integrator2", ["xcsp"], ["xcsn"]),
     "ci2": ("integrator2", ["xcip"], ["xcin"]),

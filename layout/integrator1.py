@@ -1,4 +1,4 @@
-"""integrator1 layout on the kit's PCells, with every wire drawn here. Run with $PYTHON_EXE."""
+"""integrator1 layout on the kit's PCells, mirror-symmetric about x = 0, with every wire drawn here. Run with $PYTHON_EXE."""
 
 import atexit
 import os
@@ -33,20 +33,22 @@ SIZES = {
     "cg_n": (4, 0.13, 1),
     "cg_p": (8, 0.13, 1),
     "cg_wide": (2, 0.13, 1),
-    "static_n": (0.5, 0.13, 1),
+    "static_n": (0.6, 0.13, 1),
     "static_p": (1, 0.13, 1),
     "rst_sum": (20, 0.13, 2),
     "rst_out_n": (20, 0.13, 2),
     "rst_out_p": (40, 0.13, 4),
 }
 
-# capacitor sides (um)
-CAPS = {"unit": 22.3, "boot": 10.0, "cg": 6.48, "sense": 8.0, "switched": 6.0}
+# capacitor sides (um); the unit is half of a Cs1 half, 0.375 pF with its edge term
+CAPS = {"unit": 15.75, "boot": 10.0, "cg": 6.48, "sense": 8.0, "switched": 6.0}
 
 PORTS = ("vinp vinn x2p x2n da_p da_n db_p db_n outp outn vrefp vrefn vcm vbp vbpc vbn vbnc "
          "phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd vss").split()
 # inner nets that benches probe
 PROBED = ["sum_p", "sum_n", "x2_side_p", "x2_side_n", "xota.cmfb"]
+# port nets that reach gates only, each with an antenna diode on both halves (or its own half)
+ANTENNA = ["phi1", "phi1b", "phi1e", "phi2", "phi2b", "narrow", "rst", "vbp", "vbpc", "vbn", "da_{s}", "db_{s}"]
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
@@ -67,116 +69,129 @@ LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "m1": (8, 0), "pSD": (14, 0), "via1": (19, 0),
     "m2": (10, 0), "via2": (29, 0), "m3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "m4": (50, 0),
     "via4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
-    "m3_pin": (30, 2), "m3_text": (30, 25), "m4_pin": (50, 2), "m4_text": (50, 25),
+    "m3_pin": (30, 2), "m3_text": (30, 25),
 }
-POWER = ("vdd", "vss", "xota.tail")
-# Sensitive nets get wide gaps to their neighbours, because long parallel runs at minimum space
-# put about 0.1 fF/um between them, and between outp and outn that doubles as differential load.
-SENSITIVE = ("outp", "outn", "sum_p", "sum_n", "top_p", "top_n", "xota.cmfb", "xota.foldp", "xota.foldn")
+POWER = ("vdd", "vss")
+# Every sensitive track and column gets a vss shield on each side, so no clock line or other
+# sensitive net runs beside it.
+SENSITIVE = ("sum_p", "sum_n", "top_p", "top_n", "top_side_p", "top_side_n", "outp", "outn",
+             "bottom_ap", "bottom_an", "bottom_bp", "bottom_bn", "xota.topp", "xota.topn",
+             "xota.botp", "xota.botn", "xota.cmfb")
 TRACK_PITCH = 1.0
-SENSITIVE_PITCH = 3.0
 TRACK_WIDTH = 0.4
 POWER_PITCH = 2.0
 POWER_WIDTH = 1.2
 
 
-def mos(name, kind, drain, gate, source, bulk, size):
-    return {"name": name, "kind": kind, "d": drain, "g": gate, "s": source, "b": bulk, "size": size}
+# Devices are written for one half: {s} is the half's own side and {o} the other side. The p half
+# sits at x < 0 and the n half is its mirror image at x > 0.
+
+def mos(name, kind, drain, gate, source, bulk, size, fingers=None):
+    return {"name": name, "kind": kind, "d": drain, "g": gate, "s": source, "b": bulk, "size": size,
+            "fingers": fingers}
+
+
+def dummy(kind, size, rail):
+    return mos("dummy", kind, rail, rail, rail, rail, size, 1)
+
+
+def half_size(size):
+    """A device split across both halves: each half draws half the width."""
+    width, length, fingers = SIZES[size]
+    return (width / 2, length, max(fingers // 2, 1))
 
 
 def ota_devices():
     o = "xota."
-    devices = {
-        "tail": mos("tail", "p", o + "tail", "vbp", "vdd", "vdd", "tail"),
-        "inp": mos("inp", "p", o + "foldn", "sum_n", o + "tail", o + "tail", "input"),
-        "inn": mos("inn", "p", o + "foldp", "sum_p", o + "tail", o + "tail", "input"),
-        "sinkp": mos("sinkp", "n", o + "foldp", "vbn", "vss", "vss", "sink"),
-        "sinkn": mos("sinkn", "n", o + "foldn", "vbn", "vss", "vss", "sink"),
-        "ctrlp": mos("ctrlp", "n", o + "foldp", o + "cmfb", "vss", "vss", "ctrl"),
-        "ctrln": mos("ctrln", "n", o + "foldn", o + "cmfb", "vss", "vss", "ctrl"),
-        "casnp": mos("casnp", "n", "outp", o + "boostp", o + "foldp", "vss", "casn"),
-        "casnn": mos("casnn", "n", "outn", o + "boostn", o + "foldn", "vss", "casn"),
-        "caspp": mos("caspp", "p", "outp", "vbpc", o + "srcp", "vdd", "casp"),
-        "caspn": mos("caspn", "p", "outn", "vbpc", o + "srcn", "vdd", "casp"),
-        "srcp": mos("srcp", "p", o + "srcp", "vbp", "vdd", "vdd", "src"),
-        "srcn": mos("srcn", "p", o + "srcn", "vbp", "vdd", "vdd", "src"),
-        "boostp": mos("boostp", "p", o + "boostp", o + "foldp", o + "tail", "vdd", "boost"),
-        "boostn": mos("boostn", "p", o + "boostn", o + "foldn", o + "tail", "vdd", "boost"),
-        "loadp": mos("loadp", "n", o + "boostp", "vbn", "vss", "vss", "load"),
-        "loadn": mos("loadn", "n", o + "boostn", "vbn", "vss", "vss", "load"),
+    return {
+        "tail": mos("tail", "p", o + "tail", "vbp", "vdd", "vdd", "tail", SIZES["tail"][2] // 2),
+        "in_s": mos("in_s", "p", o + "fold{s}", "sum_{s}", o + "tail", o + "tail", "input"),
+        "in_o": mos("in_o", "p", o + "fold{o}", "sum_{o}", o + "tail", o + "tail", "input"),
+        "sink": mos("sink", "n", o + "fold{s}", "vbn", "vss", "vss", "sink"),
+        "ctrl": mos("ctrl", "n", o + "fold{s}", o + "cmfb", "vss", "vss", "ctrl"),
+        "casn": mos("casn", "n", "out{s}", o + "boost{s}", o + "fold{s}", "vss", "casn"),
+        "casp": mos("casp", "p", "out{s}", "vbpc", o + "src{s}", "vdd", "casp"),
+        "src": mos("src", "p", o + "src{s}", "vbp", "vdd", "vdd", "src"),
+        "boost": mos("boost", "p", o + "boost{s}", o + "fold{s}", o + "tail", "vdd", "boost"),
+        "load": mos("load", "n", o + "boost{s}", "vbn", "vss", "vss", "load"),
+        "s1n": mos("s1n", "n", o + "top{s}", "phi1", "vcm", "vss", "cmfb_n"),
+        "s1p": mos("s1p", "p", o + "top{s}", "phi1b", "vcm", "vdd", "cmfb_p"),
+        "s1b": mos("s1b", "n", o + "bot{s}", "phi1", "vbn", "vss", "cmfb_bias"),
+        "s2n": mos("s2n", "n", o + "top{s}", "phi2", "out{s}", "vss", "cmfb_n"),
+        "s2p": mos("s2p", "p", o + "top{s}", "phi2b", "out{s}", "vdd", "cmfb_p"),
+        "s2b": mos("s2b", "n", o + "bot{s}", "phi2", o + "cmfb", "vss", "cmfb_bias"),
     }
-    for phase, other, bias_side in (("1", "vcm", "vbn"), ("2", None, o + "cmfb")):
-        for side in "pn":
-            out = "out" + side if other is None else other
-            devices[f"s{phase}{side}n"] = mos(f"s{phase}{side}n", "n", o + "top" + side, "phi" + phase, out, "vss", "cmfb_n")
-            devices[f"s{phase}{side}p"] = mos(f"s{phase}{side}p", "p", o + "top" + side, "phi" + phase + "b", out, "vdd", "cmfb_p")
-            devices[f"s{phase}b{side}"] = mos(f"s{phase}b{side}", "n", o + "bot" + side, "phi" + phase, bias_side, "vss", "cmfb_bias")
-    return devices
-
-
-def boot_devices(tag, signal_in, out):
-    p = f"xboot{tag}."
-    gate, top, bottom = p + "gate", p + "boot_top", p + "boot_bottom"
-    return [
-        mos(p + "main", "n", out, gate, signal_in, "vss", "boot_main"),
-        mos(p + "recharge_bottom", "n", bottom, "phi1b", "vss", "vss", "boot_small"),
-        mos(p + "lift_bottom", "n", bottom, gate, signal_in, "vss", "boot_lift"),
-        mos(p + "pass_on", "n", p + "pass_gate", "phi1", bottom, "vss", "boot_pass"),
-        mos(p + "discharge_cascode", "n", gate, "vdd", p + "discharge", "vss", "boot_small"),
-        mos(p + "discharge", "n", p + "discharge", "phi1b", "vss", "vss", "boot_small"),
-        mos(p + "pass_off", "p", p + "pass_gate", "phi1", "vdd", "vdd", "boot_pass"),
-        mos(p + "recharge_top", "p", top, gate, "vdd", top, "boot_small"),
-        mos(p + "lift_top", "p", gate, p + "pass_gate", top, top, "boot_lift"),
-    ]
-
-
-def dac_devices():
-    devices = []
-    for half in "ab":
-        for kind, decision in (("straight", f"d{half}_p"), ("crossed", f"d{half}_n")):
-            node = f"connect_{half}_{kind}"
-            devices += [
-                mos(f"nand_{half}_{kind}_top", "n", node + "_b", decision, f"nand_{half}_{kind}", "vss", "logic_n"),
-                mos(f"nand_{half}_{kind}_bottom", "n", f"nand_{half}_{kind}", "phi2", "vss", "vss", "logic_n"),
-                mos(f"inv_{half}_{kind}_n", "n", node, node + "_b", "vss", "vss", "logic_n"),
-                mos(f"nand_{half}_{kind}_dec", "p", node + "_b", decision, "vdd", "vdd", "logic_p"),
-                mos(f"nand_{half}_{kind}_clk", "p", node + "_b", "phi2", "vdd", "vdd", "logic_p"),
-                mos(f"inv_{half}_{kind}_p", "p", node, node + "_b", "vdd", "vdd", "inv_p"),
-            ]
-        # straight decision: p side to vrefp, n side to vrefn
-        devices += [
-            mos(f"refp_{half}p", "p", f"bottom_{half}p", f"connect_{half}_straight_b", "vrefp", "vdd", "refp"),
-            mos(f"refp_{half}n", "p", f"bottom_{half}n", f"connect_{half}_crossed_b", "vrefp", "vdd", "refp"),
-            mos(f"refn_{half}p", "n", f"bottom_{half}p", f"connect_{half}_crossed", "vrefn", "vss", "refn"),
-            mos(f"refn_{half}n", "n", f"bottom_{half}n", f"connect_{half}_straight", "vrefn", "vss", "refn"),
-        ]
-    return {d["name"]: d for d in devices}
 
 
 def integrator_devices():
-    devices = [
-        mos("topp", "n", "top_p", "phi1e", "vrefn", "vss", "top"),
-        mos("topn", "n", "top_n", "phi1e", "vrefn", "vss", "top"),
-        mos("sump", "n", "top_p", "phi2", "sum_p", "vss", "top"),
-        mos("sumn", "n", "top_n", "phi2", "sum_n", "vss", "top"),
-        mos("cg_x2_pn", "n", "x2_side_p", "phi1", "x2n", "vss", "cg_n"),
-        mos("cg_x2_pp", "p", "x2_side_p", "phi1b", "x2n", "vdd", "cg_p"),
-        mos("cg_x2_nn", "n", "x2_side_n", "phi1", "x2p", "vss", "cg_n"),
-        mos("cg_x2_np", "p", "x2_side_n", "phi1b", "x2p", "vdd", "cg_p"),
-        mos("cg_short_n", "n", "x2_side_p", "phi2", "x2_side_n", "vss", "cg_n"),
-        mos("cg_short_p", "p", "x2_side_p", "phi2b", "x2_side_n", "vdd", "cg_p"),
-        mos("cg_wide_p", "n", "top_side_p", "wide", "top_p", "vss", "cg_wide"),
-        mos("cg_wide_n", "n", "top_side_n", "wide", "top_n", "vss", "cg_wide"),
-        mos("wide_n", "n", "wide", "narrow", "vss", "vss", "static_n"),
-        mos("wide_p", "p", "wide", "narrow", "vdd", "vdd", "static_p"),
-        mos("rst_sum_p", "n", "sum_p", "rst", "vrefn", "vss", "rst_sum"),
-        mos("rst_sum_n", "n", "sum_n", "rst", "vrefn", "vss", "rst_sum"),
-        mos("rst_outn", "n", "outp", "rst", "outn", "vss", "rst_out_n"),
-        mos("rst_outp", "p", "outp", "rst_b", "outn", "vdd", "rst_out_p"),
-        mos("rstb_n", "n", "rst_b", "rst", "vss", "vss", "static_n"),
-        mos("rstb_p", "p", "rst_b", "rst", "vdd", "vdd", "static_p"),
+    return {
+        "top": mos("top", "n", "top_{s}", "phi1e", "vrefn", "vss", "top"),
+        "sum": mos("sum", "n", "top_{s}", "phi2", "sum_{s}", "vss", "top"),
+        "cg_x2_n": mos("cg_x2_n", "n", "x2_side_{s}", "phi1", "x2{o}", "vss", "cg_n"),
+        "cg_x2_p": mos("cg_x2_p", "p", "x2_side_{s}", "phi1b", "x2{o}", "vdd", "cg_p"),
+        "cg_wide": mos("cg_wide", "n", "top_side_{s}", "wide", "top_{s}", "vss", "cg_wide"),
+        "rst_sum": mos("rst_sum", "n", "sum_{s}", "rst", "vrefn", "vss", "rst_sum"),
+        # shared devices, half on each side
+        "cg_short_n": mos("cg_short_n", "n", "x2_side_{s}", "phi2", "x2_side_{o}", "vss", "cg_n/2"),
+        "cg_short_p": mos("cg_short_p", "p", "x2_side_{s}", "phi2b", "x2_side_{o}", "vdd", "cg_p/2"),
+        "rst_outn": mos("rst_outn", "n", "out{s}", "rst", "out{o}", "vss", "rst_out_n/2"),
+        "rst_outp": mos("rst_outp", "p", "out{s}", "rst_b", "out{o}", "vdd", "rst_out_p/2"),
+        "wide_n": mos("wide_n", "n", "wide", "narrow", "vss", "vss", "static_n/2"),
+        "wide_p": mos("wide_p", "p", "wide", "narrow", "vdd", "vdd", "static_p/2"),
+        "rstb_n": mos("rstb_n", "n", "rst_b", "rst", "vss", "vss", "static_n/2"),
+        "rstb_p": mos("rstb_p", "p", "rst_b", "rst", "vdd", "vdd", "static_p/2"),
+    }
+
+
+def boot_devices(half):
+    p = "xboot" + half + "{s}."
+    gate, top, bottom = p + "gate", p + "boot_top", p + "boot_bottom"
+    signal_in, out = "vin{s}", "bottom_" + half + "{s}"
+    return [
+        mos("main", "n", out, gate, signal_in, "vss", "boot_main"),
+        mos("lift_bottom", "n", bottom, gate, signal_in, "vss", "boot_lift"),
+        mos("recharge_bottom", "n", bottom, "phi1b", "vss", "vss", "boot_small"),
+        mos("pass_on", "n", p + "pass_gate", "phi1", bottom, "vss", "boot_pass"),
+        mos("discharge_cascode", "n", gate, "vdd", p + "discharge", "vss", "boot_small"),
+        mos("discharge", "n", p + "discharge", "phi1b", "vss", "vss", "boot_small"),
+        mos("pass_off", "p", p + "pass_gate", "phi1", "vdd", "vdd", "boot_pass"),
+        mos("recharge_top", "p", top, gate, "vdd", top, "boot_small"),
+        mos("lift_top", "p", gate, p + "pass_gate", top, top, "boot_lift"),
     ]
-    return {d["name"]: d for d in devices}
+
+
+def dac_devices(half):
+    """One half's DAC switches and the driver of its own decision.
+
+    The p half's straight driver (da_p) mirrors the n half's crossed driver (da_n). Each driver
+    works a PMOS switch on its own half and an NMOS switch on the other half.
+    """
+    own = "{own}"
+    node = f"connect_{half}_{own}"
+    decision = f"d{half}_{{s}}"
+    nand = f"nand_{half}_{own}"
+    return {
+        "nand_top": mos("nand_top", "n", node + "_b", decision, nand, "vss", "logic_n"),
+        "nand_bottom": mos("nand_bottom", "n", nand, "phi2", "vss", "vss", "logic_n"),
+        "inv_n": mos("inv_n", "n", node, node + "_b", "vss", "vss", "logic_n"),
+        "nand_dec": mos("nand_dec", "p", node + "_b", decision, "vdd", "vdd", "logic_p"),
+        "nand_clk": mos("nand_clk", "p", node + "_b", "phi2", "vdd", "vdd", "logic_p"),
+        "inv_p": mos("inv_p", "p", node, node + "_b", "vdd", "vdd", "inv_p"),
+        "refp": mos("refp", "p", f"bottom_{half}{{s}}", f"connect_{half}_{own}_b", "vrefp", "vdd", "refp"),
+        "refn": mos("refn", "n", f"bottom_{half}{{s}}", f"connect_{half}_{{other}}", "vrefn", "vss", "refn"),
+    }
+
+
+def name(template, side):
+    other = "n" if side == "p" else "p"
+    return template.format(s=side, o=other, own="straight" if side == "p" else "crossed",
+                           other="crossed" if side == "p" else "straight")
+
+
+def sizes_of(device):
+    if device["size"].endswith("/2"):
+        return half_size(device["size"][:-2])
+    return SIZES[device["size"]]
 
 
 def split(fingers, unit):
@@ -190,7 +205,7 @@ class Drawing:
         self.top = self.layout.create_cell("integrator1")
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.pcells = {}
-        self.channels = []
+        self.mirror = {}
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -198,22 +213,38 @@ class Drawing:
     def square(self, layer, x, y, side):
         self.box(layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
 
-    def variant(self, name, params):
-        key = (name, tuple(sorted(params.items())))
+    def variant(self, cell_name, params):
+        key = (cell_name, tuple(sorted(params.items())))
         if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(name, "SG13_dev", params)
+            self.pcells[key] = self.layout.create_cell(cell_name, "SG13_dev", params)
         return self.pcells[key]
 
-    def pcell(self, name, params, x, y):
-        cell = self.variant(name, params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+    def pcell(self, cell_name, params, sign, u, y):
+        """A PCell whose left edge sits u from the axis on the side of sign, mirrored on the p side."""
+        cell = self.variant(cell_name, params)
+        if sign > 0:
+            trans = db.DCplxTrans(1, 0, False, u, y)
+        else:
+            trans = db.DCplxTrans(1, 180, True, -u, y)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), trans))
         return cell
+
+    def both(self, layer, u0, y0, u1, y1):
+        """One box on each half, mirrored."""
+        self.box(layer, -u0, y0, -u1, y1)
+        self.box(layer, u0, y0, u1, y1)
 
     def via(self, lower, x, y):
         """One via from metal `lower` (1..4) to the metal above, with pads on both."""
         self.square(f"m{lower}", x, y, 0.29)
         self.square(f"via{lower}", x, y, 0.19)
         self.square(f"m{lower + 1}", x, y, 0.29)
+
+    def pair(self, template):
+        """Both halves' names of a net, recorded as mirror images."""
+        p, n = name(template, "p"), name(template, "n")
+        self.mirror[p], self.mirror[n] = n, p
+        return p, n
 
     def stripes(self, cell, finger_width):
         """Source and drain metal 1 stripes of a PCell, left to right."""
@@ -226,310 +257,464 @@ class Drawing:
 
 
 # Wiring scheme: every terminal rises on metal 2 into the channel above its row, where each net has
-# one metal 3 track. Nets that reach more than one channel, and the ports, also get one metal 4
-# column right of everything. Capacitor plates reach the channels on metal 5 (bottom plate) and
-# top metal 1 (top plate) tabs. Nothing crosses on the same layer, so no router is needed.
+# a metal 3 track. A net of one half and its mirror share one track height, one on each side of the
+# axis. Nets that reach more than one channel get a metal 4 column at the edge of their own half,
+# or at both edges for the common nets. Capacitor plates reach the channels on metal 5 (bottom
+# plate) and top metal 1 (top plate) tabs. Nothing crosses on the same layer.
 
 
 class Row:
-    """MOS units in groups over tap strips, with the routing channel above.
+    """Both halves of a device row, drawn outward from the axis, over tap strips, channel above."""
 
-    A group is NMOS on a ptap strip, or PMOS in its own NWell on an ntap strip tied to `bulk`.
-    """
-
-    def __init__(self, drawing, y, x0):
-        self.drawing, self.y, self.x0 = drawing, y, x0
-        self.x = x0
+    def __init__(self, drawing, y, start=0.0):
+        self.drawing, self.y = drawing, y
+        self.u = start
         self.height = 0.0
         self.drops = []
         self.groups = []
 
     def group(self, kind, bulk="vss"):
         if self.groups:
-            self.groups[-1]["x1"] = self.x
-            self.x += 4.5
-        self.groups.append({"kind": kind, "bulk": bulk, "x0": self.x})
-        self.x += 1.5
-        return self.groups[-1]["x0"]
+            self.groups[-1]["u1"] = self.u
+            self.u += 4.5
+        self.groups.append({"kind": kind, "bulk": bulk, "u0": self.u, "center": self.u < 0.5})
+        self.u += 1.5
+        return self.groups[-1]["u0"]
 
-    def unit(self, device, fingers):
-        w_total, length, ng = SIZES[device["size"]]
-        finger = round(w_total / ng, 3)
-        cell = self.drawing.pcell("nmos" if device["kind"] == "n" else "pmos",
-                                  {"w": f"{finger * fingers:.3f}u", "l": f"{length}u", "ng": str(fingers)},
-                                  self.x, self.y)
-        self.height = max(self.height, finger)
-        xs = self.drawing.stripes(cell, finger)
+    def unit(self, device, fingers=None):
+        _, length, ng = sizes_of(device)
+        width = sizes_of(device)[0]
+        fingers = fingers or device["fingers"] or ng
+        finger = round(width / ng, 3)
+        params = {"w": f"{finger * fingers:.3f}u", "l": f"{length}u", "ng": str(fingers)}
+        d = self.drawing
+        cell = d.variant("nmos" if device["kind"] == "n" else "pmos", params)
+        xs = d.stripes(cell, finger)
         if len(xs) != fingers + 1:
             raise RuntimeError(f"{device['name']}: {len(xs)} stripes for {fingers} fingers")
+        self.height = max(self.height, finger)
         top = self.y + finger
-        for index, x in enumerate(xs):
-            self.drops.append((self.x + x, top - 0.145, device["s"] if index % 2 == 0 else device["d"]))
-
-        # gate bar across the fingers, contacted at every finger
-        d = self.drawing
-        gate_x = self.x + xs[-1] + 0.6
-        d.box("poly", self.x + xs[0], top + 0.1, gate_x + 0.25, top + 0.7)
-        d.box("m1", self.x + xs[0], top + 0.31, gate_x + 0.145, top + 0.59)
-        for left, right in zip(xs, xs[1:]):
-            d.square("cont", self.x + (left + right) / 2, top + 0.45, 0.16)
-        self.drops.append((gate_x, top + 0.45, device["g"]))
-        self.x = gate_x + 0.9
+        gate_u = self.u + xs[-1] + 0.6
+        for sign, side in ((-1, "p"), (1, "n")):
+            d.pcell("nmos" if device["kind"] == "n" else "pmos", params, sign, self.u, self.y)
+            for index, x in enumerate(xs):
+                net = device["s"] if index % 2 == 0 else device["d"]
+                self.drops.append((sign * (self.u + x), top - 0.145, name(net, side)))
+            # gate bar across the fingers, contacted at every finger
+            d.box("poly", sign * (self.u + xs[0]), top + 0.1, sign * (gate_u + 0.25), top + 0.7)
+            d.box("m1", sign * (self.u + xs[0]), top + 0.31, sign * (gate_u + 0.145), top + 0.59)
+            for left, right in zip(xs, xs[1:]):
+                d.square("cont", sign * (self.u + (left + right) / 2), top + 0.45, 0.16)
+            self.drops.append((sign * gate_u, top + 0.45, name(device["g"], side)))
+        for net in ("d", "g", "s"):
+            d.pair(device[net])
+        self.u = gate_u + 0.9
         return self
 
-    def interleave(self, first, second, unit):
-        """Two matched devices interdigitated in units of up to `unit` fingers, ABAB."""
-        chunks = [split(SIZES[device["size"]][2], unit) for device in (first, second)]
-        for index in range(max(len(chunks[0]), len(chunks[1]))):
-            for device, parts in zip((first, second), chunks):
-                if index < len(parts):
-                    self.unit(device, parts[index])
+    def units(self, device, unit):
+        fingers = device["fingers"] or sizes_of(device)[2]
+        for part in split(fingers, unit):
+            self.unit(device, part)
+
+    def diode(self, net):
+        """Antenna diode, n+ in the substrate, on the net of each half."""
+        d = self.drawing
+        for sign, side in ((-1, "p"), (1, "n")):
+            d.pcell("dantenna", {"w": "0.78u", "l": "0.78u"}, sign, self.u, self.y)
+            # the PCell's metal 1 is too small for M1.c1, so it gets 0.05 um more on each side
+            d.box("m1", sign * (self.u + 0.09), self.y + 0.09, sign * (self.u + 0.69), self.y + 0.69)
+            self.drops.append((sign * (self.u + 0.39), self.y + 0.39, name(net, side)))
+        d.pair(net)
+        self.height = max(self.height, 0.78)
+        self.u += 0.78 + 0.9
 
     def finish(self):
         d = self.drawing
-        self.groups[-1]["x1"] = self.x
+        self.groups[-1]["u1"] = self.u
         tap_y = self.y - 2.2
         for group in self.groups:
-            x0, x1 = group["x0"], group["x1"]
-            if group["kind"] == "n":
-                d.pcell("ptap1", {"w": f"{x1 - x0 + 0.5:.2f}u", "l": "1u"}, x0 - 0.5, tap_y)
+            u0, u1 = group["u0"], group["u1"]
+            cell = "ptap1" if group["kind"] == "n" else "ntap1"
+            if group["center"]:
+                d.pcell(cell, {"w": f"{2 * u1 + 1.0:.2f}u", "l": "1u"}, 1, -u1 - 0.5, tap_y)
+                if group["kind"] == "p":
+                    d.box("nwell", -u1 - 0.4, tap_y - 0.4, u1 + 0.4, self.y + self.height + 0.8)
+                tap_u = 1.0
             else:
-                d.pcell("ntap1", {"w": f"{x1 - x0 + 0.5:.2f}u", "l": "1u"}, x0 - 0.5, tap_y)
-                d.box("nwell", x0 - 0.9, tap_y - 0.4, x1 + 0.4, self.y + self.height + 0.8)
-            self.drops.append((x0 + 0.2, tap_y + 0.5, group["bulk"]))
+                for sign in (-1, 1):
+                    d.pcell(cell, {"w": f"{u1 - u0 + 0.5:.2f}u", "l": "1u"}, sign, u0 - 0.5, tap_y)
+                if group["kind"] == "p":
+                    d.both("nwell", u0 - 0.9, tap_y - 0.4, u1 + 0.4, self.y + self.height + 0.8)
+                tap_u = u0 + 0.2
+            for sign, side in ((-1, "p"), (1, "n")):
+                self.drops.append((sign * tap_u, tap_y + 0.5, name(group["bulk"], side)))
+            d.pair(group["bulk"])
 
     def top(self):
         return self.y + self.height + 0.8
 
 
 class Channel:
-    """Horizontal metal 3 tracks, one a net, between two rows."""
+    """Horizontal metal 3 tracks between two rows."""
 
     def __init__(self, y):
         self.y = y
         # (x, y, net, kind), kind m1 (metal 2 riser), m5 or m5_up (bottom plate tab), tm1 or tm1_down (top plate tab)
         self.drops = []
-        self.tracks = {}
+        self.tracks = []
 
-    def assign(self):
-        y = self.y + 1.0
-        # Nets with the most risers take the lowest tracks, which keeps the parallel risers short.
-        count = {}
+    def assign(self, mirror):
+        self.tracks = []
+        xs = {}
         for drop in self.drops:
-            count[drop[2]] = count.get(drop[2], 0) + 1
-        for net in sorted(count, key=lambda n: (n not in POWER, -count[n], n)):
-            pitch = POWER_PITCH if net in POWER else SENSITIVE_PITCH if net in SENSITIVE else TRACK_PITCH
-            self.tracks[net] = y + pitch / 2
+            xs.setdefault(drop[2], []).append(drop[0])
+        if not xs:
+            self.top = self.y + 0.5
+            return self.top
+        span = (min(min(v) for v in xs.values()) - 0.6, max(max(v) for v in xs.values()) + 0.6)
+        y = self.y + 1.0
+        shielded = False
+
+        def add(nets, pitch, width):
+            nonlocal y
+            for net in nets:
+                self.tracks.append({"net": net, "y": y + pitch / 2, "x0": min(xs[net]) - 0.25,
+                                    "x1": max(xs[net]) + 0.25, "width": width})
             y += pitch
+
+        def shield():
+            self.tracks.append({"net": "vss", "y": y + TRACK_PITCH / 2, "x0": span[0], "x1": span[1],
+                                "width": TRACK_WIDTH, "shield": True})
+
+        # Nets with the most risers take the lowest tracks, which keeps the parallel risers short.
+        order = sorted(xs, key=lambda n: (n not in POWER, -len(xs[n]), min(n, mirror.get(n, n))))
+        done = set()
+        for net in order:
+            if net in done:
+                continue
+            partner = mirror.get(net, net)
+            members = [net] if partner == net or partner not in xs else [net, partner]
+            done.update(members)
+            sensitive = any(member in SENSITIVE for member in members)
+            if net in POWER:
+                add([net], POWER_PITCH, POWER_WIDTH)
+                shielded = net == "vss"
+                continue
+            apart = len(members) == 2 and (max(xs[members[0]]) < min(xs[members[1]]) - 1.5 or
+                                           max(xs[members[1]]) < min(xs[members[0]]) - 1.5)
+            lines = [members] if apart or len(members) == 1 else [[member] for member in members]
+            # a pair that crosses the axis takes two tracks, each between shields, so that both
+            # see the same neighbours
+            sensitive = sensitive or len(lines) > 1
+            for line in lines:
+                if sensitive and not shielded:
+                    shield()
+                    y += TRACK_PITCH
+                add(line, TRACK_PITCH, TRACK_WIDTH)
+                shielded = False
+                if sensitive:
+                    shield()
+                    y += TRACK_PITCH
+                    shielded = True
         self.top = y + 1.0
         return self.top
 
 
-def build(widths=None):
-    """Draws everything. Given the widths of a first pass, rows align right, next to the columns."""
+def build():
     d = Drawing()
     ota = ota_devices()
     integ = integrator_devices()
-    dac = dac_devices()
-    boots = [boot_devices(tag, vin, f"bottom_{tag}") for tag, vin in
-             (("ap", "vinp"), ("an", "vinn"), ("bp", "vinp"), ("bn", "vinn"))]
-
-    rows, channels = [], []
+    channels = []
     y = 3.0
 
-    def start():
-        if widths is None:
-            return 4.0
-        return 4.0 + max(widths) - widths[len(rows)]
-
-    def new_row(kind, bulk="vss"):
-        row = Row(d, y, start())
-        row.group(kind, bulk)
-        rows.append(row)
-        return row
-
     def close(row):
+        nonlocal y
         row.finish()
         channel = Channel(row.top())
         channel.drops += [(x, yy, net, "m1") for x, yy, net in row.drops]
         channels.append(channel)
+        y = channel.assign(d.mirror) + 3.2
         return channel
 
-    def advance(channel):
-        nonlocal y
-        y = channel.assign() + 3.2
+    # OTA1 NMOS: folding sinks, CMFB sinks and cascodes, each set between dummies
+    row = Row(d, y)
+    row.group("n")
+    row.unit(dummy("n", "sink", "vss"))
+    row.units(ota["sink"], 5)
+    row.units(ota["ctrl"], 5)
+    row.unit(dummy("n", "sink", "vss"))
+    row.unit(dummy("n", "casn", "vss"))
+    row.units(ota["casn"], 2)
+    row.unit(dummy("n", "casn", "vss"))
+    row.unit(ota["load"])
+    for key in ("s1n", "s2n", "s1b", "s2b"):
+        row.unit(ota[key])
+    close(row)
 
-    # OTA1 NMOS: folding sinks and CMFB sinks interdigitated, cascodes, booster loads, CMFB switches
-    row = new_row("n")
-    row.interleave(ota["sinkp"], ota["sinkn"], 5)
-    row.interleave(ota["ctrlp"], ota["ctrln"], 5)
-    row.interleave(ota["casnp"], ota["casnn"], 2)
-    row.interleave(ota["loadp"], ota["loadn"], 1)
-    for name in ("s1pn", "s1nn", "s2pn", "s2nn", "s1bp", "s1bn", "s2bp", "s2bn"):
-        row.unit(ota[name], 1)
-    advance(close(row))
+    # OTA1 PMOS on vdd: tail halves, sources and cascodes, boosters, CMFB switches
+    row = Row(d, y)
+    row.group("p", "vdd")
+    row.unit(dummy("p", "tail", "vdd"))
+    row.units(ota["tail"], 12)
+    row.unit(dummy("p", "tail", "vdd"))
+    row.units(ota["src"], 4)
+    row.unit(dummy("p", "src", "vdd"))
+    row.unit(dummy("p", "casp", "vdd"))
+    row.units(ota["casp"], 4)
+    row.unit(dummy("p", "casp", "vdd"))
+    row.units(ota["boost"], 1)
+    for key in ("s1p", "s2p"):
+        row.unit(ota[key])
+    close(row)
 
-    # OTA1 PMOS on vdd: tail, sources and cascodes interdigitated, boosters, CMFB switches
-    row = new_row("p", "vdd")
-    for fingers in split(SIZES["tail"][2], 12):
-        row.unit(ota["tail"], fingers)
-    row.interleave(ota["srcp"], ota["srcn"], 4)
-    row.interleave(ota["caspp"], ota["caspn"], 4)
-    row.interleave(ota["boostp"], ota["boostn"], 1)
-    for name in ("s1pp", "s1np", "s2pp", "s2np"):
-        row.unit(ota[name], 1)
-    advance(close(row))
-
-    # input pair in its own well on the tail, common centroid ABBA BAAB
-    row = new_row("p", "xota.tail")
+    # Input pair in its own well on the tail, common centroid across the axis: each half holds
+    # own, other, other, own from the axis out, so both devices centre on x = 0.
+    row = Row(d, y)
+    row.group("p", "xota.tail")
     fingers = SIZES["input"][2] // 4
     if fingers * 4 != SIZES["input"][2]:
         raise RuntimeError("the input pair needs a multiple of 4 fingers for its common centroid")
-    for key in ("inp", "inn", "inn", "inp", "inn", "inp", "inp", "inn"):
+    pair_dummy = dummy("p", "input", "xota.tail")
+    row.unit(pair_dummy)
+    for key in ("in_s", "in_o", "in_o", "in_s"):
         row.unit(ota[key], fingers)
-    advance(close(row))
+    row.unit(pair_dummy)
+    row.finish()
+    channel = Channel(row.top() + 1.5)
+    channel.drops += [(x, yy, net, "m1") for x, yy, net in row.drops]
+    guard_ring(d, row, channel)
+    channels.append(channel)
+    y = channel.assign(d.mirror) + 3.2
 
-    # top-plate, summing, resonator and reset switches
-    row = new_row("n")
-    for name in ("topp", "sump", "sumn", "topn", "rst_sum_p", "rst_sum_n", "rst_outn", "rstb_n", "wide_n",
-                 "cg_x2_pn", "cg_x2_nn", "cg_short_n", "cg_wide_p", "cg_wide_n"):
-        row.unit(integ[name], SIZES[integ[name]["size"]][2])
+    # top-plate, summing, resonator and reset switches with the shared devices split in halves
+    row = Row(d, y)
+    row.group("n")
+    for key in ("rst_outn", "cg_short_n", "wide_n", "rstb_n", "top", "sum", "rst_sum", "cg_wide", "cg_x2_n"):
+        row.unit(integ[key])
     row.group("p", "vdd")
-    for name in ("rst_outp", "rstb_p", "wide_p", "cg_x2_pp", "cg_x2_np", "cg_short_p"):
-        row.unit(integ[name], SIZES[integ[name]["size"]][2])
-    advance(close(row))
+    for key in ("rst_outp", "cg_short_p", "wide_p", "rstb_p", "cg_x2_p"):
+        row.unit(integ[key])
+    close(row)
 
-    # DAC switches next to their drivers, so the switch gates stay short
-    row = new_row("n")
+    # DAC switches with their drivers, the bootstrap switches and the antenna diodes
+    row = Row(d, y)
+    row.group("n")
+    for net in ANTENNA:
+        row.diode(net)
+    boot_u = []
     for half in "ab":
-        for kind in ("straight", "crossed"):
-            for part in ("nand_{}_{}_top", "nand_{}_{}_bottom", "inv_{}_{}_n"):
-                row.unit(dac[part.format(half, kind)], 1)
-        for side in "pn":
-            row.unit(dac[f"refn_{half}{side}"], 1)
-    row.group("p", "vdd")
+        dac = dac_devices(half)
+        for key in ("nand_top", "nand_bottom", "inv_n", "refn"):
+            row.unit(dac[key])
     for half in "ab":
-        for kind in ("straight", "crossed"):
-            for part in ("nand_{}_{}_dec", "nand_{}_{}_clk", "inv_{}_{}_p"):
-                row.unit(dac[part.format(half, kind)], 1)
-        for side in "pn":
-            row.unit(dac[f"refp_{half}{side}"], 1)
-    advance(close(row))
-
-    # Bootstrap switches, each a compact cluster under its own capacitor. The gate, boot_top and
-    # boot_bottom nets must stay short, because their wiring shares the boot charge with the gate.
-    row = Row(d, y, start())
-    rows.append(row)
-    cluster_x = []
-    for tag, boot in zip(("ap", "an", "bp", "bn"), boots):
-        cluster_x.append(row.group("n"))
+        boot = boot_devices(half)
+        boot_u.append(row.u)
         for device in boot[:6]:
-            row.unit(device, 1)
-        row.group("p", "vdd")
-        row.unit(boot[6], 1)
-        row.group("p", f"xboot{tag}.boot_top")
-        row.unit(boot[7], 1)
-        row.unit(boot[8], 1)
+            row.unit(device)
+    row.group("p", "vdd")
+    for half in "ab":
+        dac = dac_devices(half)
+        for key in ("nand_dec", "nand_clk", "inv_p", "refp"):
+            row.unit(dac[key])
+    for half in "ab":
+        boot = boot_devices(half)
+        row.unit(boot[6])
+    for half in "ab":
+        boot = boot_devices(half)
+        row.group("p", boot[7]["b"])
+        row.unit(boot[7])
+        row.unit(boot[8])
     last = close(row)
 
     # small capacitors over the boot row, both plates reaching down into its channel
-    caps = [(x, CAPS["boot"], f"xboot{tag}.boot_top", f"xboot{tag}.boot_bottom")
-            for x, tag in zip(cluster_x, ("ap", "an", "bp", "bn"))]
-    x = max(row.x, cluster_x[-1] + CAPS["boot"]) + 6.2
+    caps = []
+    u = 1.0
     for kind, top_net, bottom_net in [
-            ("cg", "top_side_p", "x2_side_p"), ("cg", "top_side_n", "x2_side_n"),
-            ("sense", "outp", "xota.cmfb"), ("sense", "outn", "xota.cmfb"),
-            ("switched", "xota.topp", "xota.botp"), ("switched", "xota.topn", "xota.botn")]:
-        caps.append((x, CAPS[kind], top_net, bottom_net))
-        x += CAPS[kind] + 6.2
-    cap_channels = [last, cap_row(d, last, caps, down=True)]
+            ("boot", "xbootb{s}.boot_top", "xbootb{s}.boot_bottom"),
+            ("boot", "xboota{s}.boot_top", "xboota{s}.boot_bottom"),
+            ("cg", "top_side_{s}", "x2_side_{s}"), ("sense", "out{s}", "xota.cmfb"),
+            ("switched", "xota.top{s}", "xota.bot{s}")]:
+        caps.append((u, CAPS[kind], top_net, bottom_net, "down", "down"))
+        u += CAPS[kind] + 6.2
+    below = cap_row(d, last, caps)
 
-    # main array: Ci1 and both Cs1 halves in common centroid inside a ring of dummies
+    # Main array: Ci1 and both Cs1 halves, p and n in common centroid inside a ring of dummies.
+    # Rows from the bottom, columns from the axis out on the p half; the n half mirrors with p and n
+    # swapped, so every capacitor has units on both halves.
     pattern = [
-        ["dummy"] * 6,
-        ["dummy", "cin", "cip", "cip", "cin", "dummy"],
-        ["dummy", "csap", "csbp", "csbn", "csan", "dummy"],
-        ["dummy", "cip", "cin", "cin", "cip", "dummy"],
-        ["dummy"] * 6,
+        ["dummy"] * 4,
+        ["ci{o}", "ci{s}", "ci{o}", "dummy"],
+        ["csb{s}", "csa{s}", "ci{s}", "dummy"],
+        ["csb{o}", "csa{o}", "ci{o}", "dummy"],
+        ["ci{s}", "ci{o}", "ci{s}", "dummy"],
+        ["dummy"] * 4,
     ]
-    nets = {"cip": ("sum_p", "outp"), "cin": ("sum_n", "outn"), "csap": ("top_p", "bottom_ap"),
-            "csan": ("top_n", "bottom_an"), "csbp": ("top_p", "bottom_bp"), "csbn": ("top_n", "bottom_bn"),
+    # plate directions of each row: (Ci1 and dummies, Cs1)
+    directions = ["down", "up", ("down", "up"), ("up", "down"), "down", "up"]
+    nets = {"ci{s}": ("sum_{s}", "out{s}"), "ci{o}": ("sum_{o}", "out{o}"),
+            "csa{s}": ("top_{s}", "bottom_a{s}"), "csa{o}": ("top_{o}", "bottom_a{o}"),
+            "csb{s}": ("top_{s}", "bottom_b{s}"), "csb{o}": ("top_{o}", "bottom_b{o}"),
             "dummy": ("vss", "vss")}
     side = CAPS["unit"]
-    array_width = len(pattern[0]) * (side + 4.2)
-    array_x = start()
-    # The Cs1 row is flipped, so its bottom-plate tracks never run under the summing-node tabs of
-    # Ci1, whose coupling would add charge to one half more than to the other.
-    for line in pattern:
-        caps = [(array_x + col * (side + 4.2), side) + nets[name] for col, name in enumerate(line)]
-        cap_channels.append(cap_row(d, cap_channels[-1], caps, flip="csap" in line))
-    cap_channels[-1].assign()
-
-    d.widths = [row.x - row.x0 for row in rows] + [array_width]
-    draw_routing(d, rows, channels[:-1] + cap_channels)
+    pitch = side + 4.2
+    for line, direction in zip(pattern, directions):
+        caps = []
+        for column, key in enumerate(line):
+            if isinstance(direction, tuple):
+                way = direction[1] if key.startswith("cs") else direction[0]
+            else:
+                way = direction
+            caps.append((1.0 + column * pitch, side) + nets[key] + (way, way))
+        if below not in channels:
+            channels.append(below)
+        below = cap_row(d, below, caps)
+    below.assign(d.mirror)
+    channels.append(below)
+    channels = [channel for channel in channels if channel.tracks]
+    draw_routing(d, channels)
+    d.channels = channels
     return d
 
 
-def cap_row(d, below, caps, down=False, flip=False):
-    """Capacitors (x, side, top net, bottom net) over channel `below`; returns the channel above them.
+def guard_ring(d, row, channel):
+    """ntap ring on the tail around the input pair, inside its well.
 
-    Normally bottom plates reach down into `below` and top plates up into the new channel. With
-    `down` both reach down. With `flip` top plates reach down and bottom plates up.
+    The strips are separate PCells with gaps at the corners, each tied to the tail track by its
+    own riser, because overlapping tap PCells merge their contacts into bars.
     """
-    plates, top_drops = [], []
-    for x, side, top_net, bottom_net in caps:
-        plates.append(d.variant("cmim", {"w": f"{side}u", "l": f"{side}u"}).dbbox_per_layer(d.layers["tm1"]))
-        if not flip:
-            below.drops.append([x + 0.5, None, bottom_net, "m5"])
-        if down or flip:
-            # a flipped row's top tabs keep clear of the top tabs rising from the row below
-            offset = 5.0 if flip else 1.0
-            top_drops.append([x + plates[-1].right - offset, None, top_net, "tm1_down"])
-            below.drops.append(top_drops[-1])
-    below.assign()
+    tap_y = row.y - 2.2
+    u1 = row.groups[-1]["u1"]
+    top = row.y + row.height + 1.3
+    for sign in (-1, 1):
+        d.pcell("ntap1", {"w": "1u", "l": f"{top - tap_y - 5.0:.2f}u"}, sign, u1 + 1.0, tap_y + 3.0)
+        channel.drops.append((sign * (u1 + 1.5), top - 1.9, "xota.tail", "m1"))
+    d.pcell("ntap1", {"w": f"{2 * u1 + 3.0:.2f}u", "l": "1u"}, 1, -u1 - 1.5, top)
+    for sign in (-1, 1):
+        channel.drops.append((sign * 1.0, top + 0.5, "xota.tail", "m1"))
+    d.box("nwell", -u1 - 2.4, tap_y - 0.4, u1 + 2.4, top + 1.4)
+
+
+def cap_row(d, below, caps):
+    """Capacitors (u, side, top net, bottom net, top way, bottom way) over channel `below`, on both
+    halves; returns the channel above them. A plate reaches down into `below` or up into the new one.
+    """
+    plates = []
+    pending = []
+    for u, side, top_net, bottom_net, top_way, bottom_way in caps:
+        plate = d.variant("cmim", {"w": f"{side}u", "l": f"{side}u"}).dbbox_per_layer(d.layers["tm1"])
+        plates.append(plate)
+        for sign, half in ((-1, "p"), (1, "n")):
+            top, bottom = name(top_net, half), name(bottom_net, half)
+            d.pair(top_net)
+            d.pair(bottom_net)
+            if bottom_way == "down":
+                below.drops.append([sign * (u + 0.5), None, bottom, "m5"])
+            if top_way == "down":
+                offset = 5.0 if side > 12 else 1.0
+                drop = [sign * (u + plate.right - offset), None, top, "tm1_down", plate.bottom]
+                below.drops.append(drop)
+                pending.append(drop)
+    below.assign(d.mirror)
     y = below.top + 1.6
     for drop in below.drops:
         if drop[1] is None:
-            drop[1] = y - 0.6
-    for drop, plate in zip(top_drops, plates):
-        drop[1] = y + plate.bottom
-    above = Channel(y + max(side for _, side, _, _ in caps) + 0.6)
-    for (x, side, top_net, bottom_net), plate in zip(caps, plates):
-        d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, x, y)
-        if flip:
-            above.drops.append([x + 3.0, y + side + 0.6, bottom_net, "m5_up"])
-        elif not down:
-            above.drops.append([x + plate.right - 1.0, y + plate.top, top_net, "tm1"])
+            drop[1] = y - 0.6 if drop[3] == "m5" else y + drop[4]
+    side_max = max(cap[1] for cap in caps)
+    above = Channel(y + side_max + 0.6)
+    for (u, side, top_net, bottom_net, top_way, bottom_way), plate in zip(caps, plates):
+        for sign, half in ((-1, "p"), (1, "n")):
+            d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, sign, u, y)
+            if bottom_way == "up":
+                above.drops.append([sign * (u + 3.0), y + side + 0.6, name(bottom_net, half), "m5_up"])
+            if top_way == "up":
+                above.drops.append([sign * (u + plate.right - 1.0), y + plate.top, name(top_net, half), "tm1"])
+    above.cap_row = True
     return above
 
 
-def draw_routing(d, rows, channels):
-    # nets on more than one channel, and every port, get a metal 4 column on the right
+def draw_routing(d, channels):
+    mirror = d.mirror
     seen = {}
     for index, channel in enumerate(channels):
-        for net in channel.tracks:
-            seen.setdefault(net, set()).add(index)
-    right = max(max(row.x for row in rows), max(x for ch in channels for x, _, _, _ in ch.drops)) + 4.0
-    spine_nets = sorted(net for net, where in seen.items() if len(where) > 1 or net in PORTS)
-    spine_nets = sorted(spine_nets, key=lambda n: (n not in POWER, n))
+        for track in channel.tracks:
+            seen.setdefault(track["net"], set()).add(index)
+    edge = max(max(abs(drop[0]) for drop in ch.drops) for ch in channels) + 3.0
+    edge = max(edge, max(max(abs(t["x0"]), abs(t["x1"])) for ch in channels for t in ch.tracks) + 2.0)
+
+    # columns: sides of each net, and the y span it needs
+    needed = [net for net, where in seen.items() if len(where) > 1]
+    spans = {}
+    for net in needed:
+        members = (net, mirror.get(net, net))
+        ys = [t["y"] for ch in channels for t in ch.tracks if t["net"] in members and not t.get("shield")]
+        spans[net] = (min(ys) - 0.6, max(ys) + 0.6)
+    sides = {}
+    for net in needed:
+        if mirror.get(net, net) == net:
+            sides[net] = (-1, 1)
+        else:
+            xs = [x for ch in channels for x, _, n, *_ in ch.drops if n == net]
+            sides[net] = (-1,) if sum(xs) < 0 else (1,)
+    bottom = min(ch.y for ch in channels)
+    top = max(ch.top for ch in channels)
+
+    # slots outward from the edge: vss, each sensitive net between vss shields, vdd, then the rest
+    slots = []  # [distance, width, [(net, y0, y1)]]
+    position = edge
+
+    def new_slot(width, gap):
+        nonlocal position
+        slots.append([position + width / 2, width, []])
+        position += width + gap
+        return slots[-1]
+
+    new_slot(POWER_WIDTH * 2, 0.8)[2].append(("vss", bottom, top))
+    done = set()
+    sensitive = [net for net in sorted(needed) if net in SENSITIVE]
+    for net in sensitive:
+        if net in done:
+            continue
+        done.update((net, mirror.get(net, net)))
+        new_slot(TRACK_WIDTH, 0.6)[2].append((min(net, mirror.get(net, net)),) + spans[net])
+        new_slot(TRACK_WIDTH, 0.6)[2].append(("vss", bottom, top))
+    new_slot(POWER_WIDTH * 2, 0.8)[2].append(("vdd", bottom, top))
+    plain = []
+    for net in sorted(needed, key=lambda n: (-(spans[n][1] - spans[n][0]), n)):
+        if net in done or net in POWER:
+            continue
+        done.update((net, mirror.get(net, net)))
+        y0, y1 = spans[net]
+        for slot in plain:
+            if all(y1 + 1.0 < a or y0 - 1.0 > b for _, a, b in slot[2]):
+                break
+        else:
+            slot = new_slot(TRACK_WIDTH, 0.6)
+            plain.append(slot)
+        slot[2].append((min(net, mirror.get(net, net)), y0, y1))
+
+    # column x of every net on each side
     columns = {}
-    x = right
-    for net in spine_nets:
-        width = POWER_WIDTH * 2 if net in POWER else TRACK_WIDTH
-        gap = 3.0 if net in SENSITIVE else 1.0 if net in POWER else 0.6
-        if net in SENSITIVE:
-            x += gap - 0.6
-        columns[net] = x + width / 2
-        x += width + gap
-    # ports that no device uses (vbnc, phi2e) still get a labelled stub
-    for net in [net for net in PORTS if net not in columns]:
-        columns[net] = x + TRACK_WIDTH / 2
-        x += TRACK_WIDTH + 0.6
+    for distance, width, members in slots:
+        for net, y0, y1 in members:
+            names = {net, mirror.get(net, net)}
+            for member in names:
+                for sign in sides.get(member, (-1, 1)):
+                    x = sign * distance
+                    columns.setdefault(member, []).append((x, width, y0, y1))
+                    d.box("m4", x - width / 2, y0, x + width / 2, y1)
 
     for channel in channels:
-        for x_drop, y_drop, net, kind in channel.drops:
-            track = channel.tracks[net]
+        tracks_of = {}
+        for track in channel.tracks:
+            if not track.get("shield"):
+                tracks_of.setdefault(track["net"], []).append(track)
+        for drop in channel.drops:
+            x_drop, y_drop, net, kind = drop[:4]
+            candidates = tracks_of[net]
+            track = min(candidates, key=lambda t: 0 if t["x0"] - 0.3 <= x_drop <= t["x1"] + 0.3 else 1)["y"]
             if kind == "m1":
+                # a taller metal 1 pad, so the narrowest stripes reach the minimum metal 1 area
+                d.box("m1", x_drop - 0.145, y_drop - 0.2, x_drop + 0.145, y_drop + 0.145)
                 d.via(1, x_drop, y_drop)
                 d.box("m2", x_drop - 0.1, y_drop, x_drop + 0.1, track)
                 d.via(2, x_drop, track)
@@ -543,46 +728,56 @@ def draw_routing(d, rows, channels):
                 d.via(3, x_drop, track)
             else:
                 if kind == "tm1":
-                    d.box("tm1", x_drop - 1.0, y_drop - 0.5, x_drop + 1.0, track + 1.0)
+                    d.box("tm1", x_drop - 1.0, y_drop - 0.5, x_drop + 1.0, track + 0.7)
                 else:
-                    d.box("tm1", x_drop - 1.0, y_drop + 0.5, x_drop + 1.0, track - 1.0)
+                    d.box("tm1", x_drop - 1.0, y_drop + 0.5, x_drop + 1.0, track - 0.7)
                 d.square("tv1", x_drop, track, 0.42)
                 d.square("m5", x_drop, track, 1.0)
                 d.via(4, x_drop, track)
                 d.square("m4", x_drop, track, 0.5)
                 d.via(3, x_drop, track)
 
-        for net, track in channel.tracks.items():
-            xs = [x_drop for x_drop, _, n, _ in channel.drops if n == net]
-            width = POWER_WIDTH if net in POWER else TRACK_WIDTH
-            lo, hi = min(xs) - 0.25, max(xs) + 0.25
-            if net in columns:
-                hi = max(hi, columns[net] + 0.25)
-                d.via(3, columns[net], track)
-            d.box("m3", lo, track - width / 2, hi, track + width / 2)
+        for track in channel.tracks:
+            net, y_track, width = track["net"], track["y"], track["width"]
+            lo, hi = track["x0"], track["x1"]
+            for x, column_width, y0, y1 in columns.get(net, []):
+                if y0 <= y_track <= y1:
+                    if net == "vss" or (x < 0) == (lo < 0) or (x > 0) == (hi > 0) or lo < 0 < hi:
+                        lo, hi = min(lo, x - column_width / 2), max(hi, x + column_width / 2)
+            for x, column_width, y0, y1 in columns.get(net, []):
+                if y0 <= y_track <= y1 and lo <= x <= hi:
+                    d.via(3, x, y_track)
+            d.box("m3", lo, y_track - width / 2, hi, y_track + width / 2)
+            track["x0"], track["x1"] = lo, hi
 
-    top = max(ch.top for ch in channels)
-    for net, x in columns.items():
-        tracks = [ch.tracks[net] for ch in channels if net in ch.tracks]
-        width = POWER_WIDTH * 2 if net in POWER else TRACK_WIDTH
-        y0 = min(tracks) - 0.3 if tracks else top - 3.0
-        y1 = max(tracks) + 0.3 if tracks else top
-        if y1 - y0 < 3.0:
-            y1 = y0 + 3.0
-        d.box("m4", x - width / 2, y0, x + width / 2, y1)
-        if net in PORTS:
-            d.box("m4_pin", x - width / 2, y1 - 1.0, x + width / 2, y1)
-            d.top.shapes(d.layers["m4_text"]).insert(db.DText(net, db.DTrans(x, y1 - 0.5)))
+    # port labels on each port's first track, stubs for ports that no device uses
+    labelled = set()
+    for channel in channels:
+        for track in channel.tracks:
+            net = track["net"]
+            if net in PORTS and net not in labelled and not track.get("shield"):
+                labelled.add(net)
+                x = track["x0"] + 0.3
+                d.box("m3_pin", track["x0"], track["y"] - track["width"] / 2, track["x0"] + 0.6,
+                      track["y"] + track["width"] / 2)
+                d.top.shapes(d.layers["m3_text"]).insert(db.DText(net, db.DTrans(db.DVector(x, track["y"]))))
+    x = -edge
+    for net in [net for net in PORTS if net not in labelled]:
+        d.box("m3", x, top + 1.0, x + 0.4, top + 4.0)
+        d.box("m3_pin", x, top + 3.0, x + 0.4, top + 4.0)
+        d.top.shapes(d.layers["m3_text"]).insert(db.DText(net, db.DTrans(db.DVector(x + 0.2, top + 3.5))))
+        x += 1.0
     for net in PROBED:
-        for ch in channels:
-            if net in ch.tracks:
-                xs = [x_drop for x_drop, _, n, _ in ch.drops if n == net]
-                d.top.shapes(d.layers["m3_text"]).insert(db.DText(net.replace(".", "_"), db.DTrans(min(xs), ch.tracks[net])))
+        for channel in channels:
+            found = [t for t in channel.tracks if t["net"] == net and not t.get("shield")]
+            if found:
+                d.top.shapes(d.layers["m3_text"]).insert(
+                    db.DText(net.replace(".", "_"), db.DTrans(db.DVector(found[0]["x0"] + 0.3, found[0]["y"]))))
                 break
 
 
 def main():
-    d = build(build().widths)
+    d = build()
     out = os.path.join(ROOT, "build", "gds", "integrator1.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     d.layout.write(out)
