@@ -47,8 +47,9 @@ PORTS = ("vinp vinn x2p x2n da_p da_n db_p db_n outp outn vrefp vrefn vcm vbp vb
          "phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd vss").split()
 # inner nets that benches probe
 PROBED = ["sum_p", "sum_n", "x2_side_p", "x2_side_n", "xota.cmfb"]
-# port nets that reach gates only, each with an antenna diode on both halves (or its own half)
-ANTENNA = ["phi1", "phi1b", "phi1e", "phi2", "phi2b", "narrow", "rst", "vbp", "vbpc", "vbn", "da_{s}", "db_{s}"]
+# port nets that reach gates only, each with an antenna diode on both halves (or its own half); the
+# bias nets get theirs in the OTA rows
+ANTENNA = ["phi1", "phi1b", "phi1e", "phi2", "phi2b", "narrow", "rst", "da_{s}", "db_{s}"]
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_KLAYOUT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
@@ -77,8 +78,8 @@ POWER = ("vdd", "vss")
 SENSITIVE = ("sum_p", "sum_n", "top_p", "top_n", "top_side_p", "top_side_n", "outp", "outn",
              "bottom_ap", "bottom_an", "bottom_bp", "bottom_bn", "xota.topp", "xota.topn",
              "xota.botp", "xota.botn", "xota.cmfb")
-TRACK_PITCH = 1.0
-TRACK_WIDTH = 0.4
+TRACK_PITCH = 0.7
+TRACK_WIDTH = 0.3
 POWER_PITCH = 2.0
 POWER_WIDTH = 1.2
 
@@ -206,6 +207,10 @@ class Drawing:
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.pcells = {}
         self.mirror = {}
+        self.all_channels = []
+        self.plan = None
+        self.seen, self.nearest, self.xsum = {}, {}, {}
+        self.drop_xs, self.tabs = {}, set()
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -273,10 +278,10 @@ class Row:
         self.drops = []
         self.groups = []
 
-    def group(self, kind, bulk="vss"):
+    def group(self, kind, bulk="vss", gap=4.5):
         if self.groups:
             self.groups[-1]["u1"] = self.u
-            self.u += 4.5
+            self.u += gap
         self.groups.append({"kind": kind, "bulk": bulk, "u0": self.u, "center": self.u < 0.5})
         self.u += 1.5
         return self.groups[-1]["u0"]
@@ -317,10 +322,14 @@ class Row:
             self.unit(device, part)
 
     def diode(self, net):
-        """Antenna diode, n+ in the substrate, on the net of each half."""
+        """Antenna diode, p+ in the vdd well of a PMOS group, on the net of each half.
+
+        The p+ diode is used because the n+ one (dantenna) carries a 0.7 us transit time in its
+        model, which stopped the cold transient runs at the first clock edges.
+        """
         d = self.drawing
         for sign, side in ((-1, "p"), (1, "n")):
-            d.pcell("dantenna", {"w": "0.78u", "l": "0.78u"}, sign, self.u, self.y)
+            d.pcell("dpantenna", {"w": "0.78u", "l": "0.78u"}, sign, self.u, self.y)
             # the PCell's metal 1 is too small for M1.c1, so it gets 0.05 um more on each side
             d.box("m1", sign * (self.u + 0.09), self.y + 0.09, sign * (self.u + 0.69), self.y + 0.69)
             self.drops.append((sign * (self.u + 0.39), self.y + 0.39, name(net, side)))
@@ -357,13 +366,18 @@ class Row:
 class Channel:
     """Horizontal metal 3 tracks between two rows."""
 
-    def __init__(self, y):
-        self.y = y
+    def __init__(self, drawing, y):
+        self.drawing, self.y = drawing, y
+        self.index = len(drawing.all_channels)
+        drawing.all_channels.append(self)
         # (x, y, net, kind), kind m1 (metal 2 riser), m5 or m5_up (bottom plate tab), tm1 or tm1_down (top plate tab)
         self.drops = []
         self.tracks = []
 
-    def assign(self, mirror):
+    def assign(self):
+        """Packs the tracks: nets with disjoint runs share a height, sensitive nets go between shields."""
+        d = self.drawing
+        mirror, plan = d.mirror, d.plan
         self.tracks = []
         xs = {}
         for drop in self.drops:
@@ -371,57 +385,101 @@ class Channel:
         if not xs:
             self.top = self.y + 0.5
             return self.top
+        for drop in self.drops:
+            if drop[3] != "m1":
+                d.tabs.add((round(drop[0], 3), self.index))
+        for net, values in xs.items():
+            d.drop_xs.setdefault(net, {})[self.index] = values
+            d.seen.setdefault(net, set()).add(self.index)
+            d.nearest[net] = min(d.nearest.get(net, (1e9, 0)), (min(abs(x) for x in values), self.index))
+            d.xsum[net] = d.xsum.get(net, 0.0) + sum(values)
         span = (min(min(v) for v in xs.values()) - 0.6, max(max(v) for v in xs.values()) + 0.6)
-        y = self.y + 1.0
-        shielded = False
 
-        def add(nets, pitch, width):
-            nonlocal y
-            for net in nets:
-                self.tracks.append({"net": net, "y": y + pitch / 2, "x0": min(xs[net]) - 0.25,
-                                    "x1": max(xs[net]) + 0.25, "width": width})
-            y += pitch
+        def multi(net):
+            return plan is not None and len(plan["channels"].get(net, ())) > 1
 
-        def shield():
-            self.tracks.append({"net": "vss", "y": y + TRACK_PITCH / 2, "x0": span[0], "x1": span[1],
-                                "width": TRACK_WIDTH, "shield": True})
+        def segment(net, values, side=None):
+            """(net, x0, x1, reach0, reach1): the run, and the run with its way out to its column."""
+            x0, x1 = min(values) - 0.25, max(values) + 0.25
+            reach0, reach1 = x0, x1
+            for x in plan["columns"].get(net, ()) if plan else ():
+                if (x < 0 and x0 < 0 and side != 1) or (x > 0 and x1 > 0 and side != -1):
+                    reach0, reach1 = min(reach0, x - 0.5), max(reach1, x + 0.5)
+            return (net, x0, x1, reach0, reach1)
 
-        # Nets with the most risers take the lowest tracks, which keeps the parallel risers short.
-        order = sorted(xs, key=lambda n: (n not in POWER, -len(xs[n]), min(n, mirror.get(n, n))))
+        items = []
         done = set()
-        for net in order:
-            if net in done:
+        for net in sorted(xs, key=lambda n: (-len(xs[n]), min(n, mirror.get(n, n)))):
+            if net in done or net in POWER:
                 continue
             partner = mirror.get(net, net)
             members = [net] if partner == net or partner not in xs else [net, partner]
             done.update(members)
             sensitive = any(member in SENSITIVE for member in members)
-            if net in POWER:
-                add([net], POWER_PITCH, POWER_WIDTH)
-                shielded = net == "vss"
+            if len(members) == 2:
+                first, second = (xs[member] for member in members)
+                if max(first) < min(second) - 1.5 or max(second) < min(first) - 1.5:
+                    items.append(([segment(m, xs[m]) for m in members], sensitive))
+                else:
+                    # a pair that crosses the axis takes two tracks, each between shields, so that
+                    # both see the same neighbours
+                    items += [([segment(m, xs[m])], True) for m in members]
                 continue
-            apart = len(members) == 2 and (max(xs[members[0]]) < min(xs[members[1]]) - 1.5 or
-                                           max(xs[members[1]]) < min(xs[members[0]]) - 1.5)
-            lines = [members] if apart or len(members) == 1 else [[member] for member in members]
-            # a pair that crosses the axis takes two tracks, each between shields, so that both
-            # see the same neighbours
-            sensitive = sensitive or len(lines) > 1
-            for line in lines:
-                if sensitive and not shielded:
-                    shield()
-                    y += TRACK_PITCH
-                add(line, TRACK_PITCH, TRACK_WIDTH)
-                shielded = False
-                if sensitive:
-                    shield()
-                    y += TRACK_PITCH
-                    shielded = True
+            left = [x for x in xs[net] if x < 0]
+            right = [x for x in xs[net] if x > 0]
+            # A common net that reaches the columns on both sides elsewhere runs out to them here,
+            # one half each way, and leaves the middle free.
+            if (multi(net) and plan["cross"][net] != self.index and left and right
+                    and min(abs(x) for x in xs[net]) > 2.0):
+                items.append(([segment(net, left, -1), segment(net, right, 1)], sensitive))
+            else:
+                items.append(([segment(net, xs[net])], sensitive))
+
+        def place(rows, segments):
+            for number, taken in enumerate(rows):
+                if all(r1 + 0.8 < a or r0 - 0.8 > b for *_, r0, r1 in segments for a, b in taken):
+                    taken += [(r0, r1) for *_, r0, r1 in segments]
+                    return number
+            rows.append([(r0, r1) for *_, r0, r1 in segments])
+            return len(rows) - 1
+
+        free, shielded = [], []
+        placed = []
+        for segments, sensitive in sorted(items, key=lambda item: -max(s[4] - s[3] for s in item[0])):
+            rows = shielded if sensitive else free
+            placed.append((segments, sensitive, place(rows, segments)))
+
+        y = self.y + 1.0
+        for net in POWER:
+            if net in xs:
+                self.tracks.append({"net": net, "y": y + POWER_PITCH / 2, "x0": min(xs[net]) - 0.25,
+                                    "x1": max(xs[net]) + 0.25, "width": POWER_WIDTH})
+                y += POWER_PITCH
+        heights = {}
+        for number in range(len(free)):
+            heights[(False, number)] = y + TRACK_PITCH / 2
+            y += TRACK_PITCH
+        for number in range(len(shielded)):
+            if number == 0:
+                self.tracks.append({"net": "vss", "y": y + TRACK_PITCH / 2, "x0": span[0], "x1": span[1],
+                                    "width": TRACK_WIDTH, "shield": True})
+                y += TRACK_PITCH
+            heights[(True, number)] = y + TRACK_PITCH / 2
+            y += TRACK_PITCH
+            self.tracks.append({"net": "vss", "y": y + TRACK_PITCH / 2, "x0": span[0], "x1": span[1],
+                                "width": TRACK_WIDTH, "shield": True})
+            y += TRACK_PITCH
+        for segments, sensitive, number in placed:
+            for net, x0, x1, _, _ in segments:
+                self.tracks.append({"net": net, "y": heights[(sensitive, number)], "x0": x0, "x1": x1,
+                                    "width": TRACK_WIDTH})
         self.top = y + 1.0
         return self.top
 
 
-def build():
+def build(plan=None):
     d = Drawing()
+    d.plan = plan
     ota = ota_devices()
     integ = integrator_devices()
     channels = []
@@ -430,45 +488,60 @@ def build():
     def close(row):
         nonlocal y
         row.finish()
-        channel = Channel(row.top())
+        channel = Channel(d, row.top())
         channel.drops += [(x, yy, net, "m1") for x, yy, net in row.drops]
         channels.append(channel)
-        y = channel.assign(d.mirror) + 3.2
+        y = channel.assign() + 3.2
         return channel
 
-    # OTA1 NMOS: folding sinks, CMFB sinks and cascodes, each set between dummies
+    # OTA1 NMOS: folding sinks and cascodes, then the CMFB sinks, each set between dummies
     row = Row(d, y)
     row.group("n")
     row.unit(dummy("n", "sink", "vss"))
     row.units(ota["sink"], 5)
-    row.units(ota["ctrl"], 5)
     row.unit(dummy("n", "sink", "vss"))
     row.unit(dummy("n", "casn", "vss"))
     row.units(ota["casn"], 2)
     row.unit(dummy("n", "casn", "vss"))
     row.unit(ota["load"])
+    close(row)
+
+    row = Row(d, y)
+    row.group("n")
+    row.unit(dummy("n", "ctrl", "vss"))
+    row.units(ota["ctrl"], 5)
+    row.unit(dummy("n", "ctrl", "vss"))
     for key in ("s1n", "s2n", "s1b", "s2b"):
         row.unit(ota[key])
     close(row)
 
-    # OTA1 PMOS on vdd: tail halves, sources and cascodes, boosters, CMFB switches
+    # OTA1 PMOS on vdd: tail halves and sources, then cascodes, boosters and CMFB switches
     row = Row(d, y)
     row.group("p", "vdd")
     row.unit(dummy("p", "tail", "vdd"))
     row.units(ota["tail"], 12)
     row.unit(dummy("p", "tail", "vdd"))
+    row.unit(dummy("p", "src", "vdd"))
     row.units(ota["src"], 4)
     row.unit(dummy("p", "src", "vdd"))
+    close(row)
+
+    row = Row(d, y)
+    row.group("p", "vdd")
     row.unit(dummy("p", "casp", "vdd"))
     row.units(ota["casp"], 4)
     row.unit(dummy("p", "casp", "vdd"))
     row.units(ota["boost"], 1)
     for key in ("s1p", "s2p"):
         row.unit(ota[key])
+    for net in ("vbp", "vbpc", "vbn"):
+        row.diode(net)
     close(row)
 
     # Input pair in its own well on the tail, common centroid across the axis: each half holds
-    # own, other, other, own from the axis out, so both devices centre on x = 0.
+    # own, other, other, own from the axis out, so both devices centre on x = 0. The top-plate,
+    # summing, resonator and reset switches follow outside its guard ring, the shared devices
+    # split in halves.
     row = Row(d, y)
     row.group("p", "xota.tail")
     fingers = SIZES["input"][2] // 4
@@ -479,48 +552,46 @@ def build():
     for key in ("in_s", "in_o", "in_o", "in_s"):
         row.unit(ota[key], fingers)
     row.unit(pair_dummy)
-    row.finish()
-    channel = Channel(row.top() + 1.5)
-    channel.drops += [(x, yy, net, "m1") for x, yy, net in row.drops]
-    guard_ring(d, row, channel)
-    channels.append(channel)
-    y = channel.assign(d.mirror) + 3.2
-
-    # top-plate, summing, resonator and reset switches with the shared devices split in halves
-    row = Row(d, y)
-    row.group("n")
+    pair_u1 = row.u
+    row.group("n", gap=6.5)
     for key in ("rst_outn", "cg_short_n", "wide_n", "rstb_n", "top", "sum", "rst_sum", "cg_wide", "cg_x2_n"):
         row.unit(integ[key])
     row.group("p", "vdd")
     for key in ("rst_outp", "cg_short_p", "wide_p", "rstb_p", "cg_x2_p"):
         row.unit(integ[key])
-    close(row)
+    row.finish()
+    channel = Channel(d, row.top() + 1.5)
+    channel.drops += [(x, yy, net, "m1") for x, yy, net in row.drops]
+    guard_ring(d, row, channel, pair_u1)
+    channels.append(channel)
+    y = channel.assign() + 3.2
 
-    # DAC switches with their drivers, the bootstrap switches and the antenna diodes
+    # DAC switches with their drivers, and the antenna diodes of the clock and decision lines
     row = Row(d, y)
     row.group("n")
-    for net in ANTENNA:
-        row.diode(net)
-    boot_u = []
     for half in "ab":
         dac = dac_devices(half)
         for key in ("nand_top", "nand_bottom", "inv_n", "refn"):
             row.unit(dac[key])
-    for half in "ab":
-        boot = boot_devices(half)
-        boot_u.append(row.u)
-        for device in boot[:6]:
-            row.unit(device)
     row.group("p", "vdd")
     for half in "ab":
         dac = dac_devices(half)
         for key in ("nand_dec", "nand_clk", "inv_p", "refp"):
             row.unit(dac[key])
+    for net in ANTENNA:
+        row.diode(net)
+    close(row)
+
+    # Bootstrap switches, each a compact cluster under its own capacitor. The gate, boot_top and
+    # boot_bottom nets must stay short, because their wiring shares the boot charge with the gate.
+    row = Row(d, y)
     for half in "ab":
         boot = boot_devices(half)
+        row.group("n")
+        for device in boot[:6]:
+            row.unit(device)
+        row.group("p", "vdd")
         row.unit(boot[6])
-    for half in "ab":
-        boot = boot_devices(half)
         row.group("p", boot[7]["b"])
         row.unit(boot[7])
         row.unit(boot[8])
@@ -556,7 +627,7 @@ def build():
             "csb{s}": ("top_{s}", "bottom_b{s}"), "csb{o}": ("top_{o}", "bottom_b{o}"),
             "dummy": ("vss", "vss")}
     side = CAPS["unit"]
-    pitch = side + 4.2
+    pitch = side + 2.2
     for line, direction in zip(pattern, directions):
         caps = []
         for column, key in enumerate(line):
@@ -568,22 +639,22 @@ def build():
         if below not in channels:
             channels.append(below)
         below = cap_row(d, below, caps)
-    below.assign(d.mirror)
+    below.assign()
     channels.append(below)
     channels = [channel for channel in channels if channel.tracks]
-    draw_routing(d, channels)
+    if plan is not None:
+        draw_routing(d, channels)
     d.channels = channels
     return d
 
 
-def guard_ring(d, row, channel):
+def guard_ring(d, row, channel, u1):
     """ntap ring on the tail around the input pair, inside its well.
 
     The strips are separate PCells with gaps at the corners, each tied to the tail track by its
     own riser, because overlapping tap PCells merge their contacts into bars.
     """
     tap_y = row.y - 2.2
-    u1 = row.groups[-1]["u1"]
     top = row.y + row.height + 1.3
     for sign in (-1, 1):
         d.pcell("ntap1", {"w": "1u", "l": f"{top - tap_y - 5.0:.2f}u"}, sign, u1 + 1.0, tap_y + 3.0)
@@ -614,13 +685,13 @@ def cap_row(d, below, caps):
                 drop = [sign * (u + plate.right - offset), None, top, "tm1_down", plate.bottom]
                 below.drops.append(drop)
                 pending.append(drop)
-    below.assign(d.mirror)
+    below.assign()
     y = below.top + 1.6
     for drop in below.drops:
         if drop[1] is None:
             drop[1] = y - 0.6 if drop[3] == "m5" else y + drop[4]
     side_max = max(cap[1] for cap in caps)
-    above = Channel(y + side_max + 0.6)
+    above = Channel(d, y + side_max + 0.6)
     for (u, side, top_net, bottom_net, top_way, bottom_way), plate in zip(caps, plates):
         for sign, half in ((-1, "p"), (1, "n")):
             d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, sign, u, y)
@@ -634,74 +705,25 @@ def cap_row(d, below, caps):
 
 def draw_routing(d, channels):
     mirror = d.mirror
-    seen = {}
-    for index, channel in enumerate(channels):
-        for track in channel.tracks:
-            seen.setdefault(track["net"], set()).add(index)
     edge = max(max(abs(drop[0]) for drop in ch.drops) for ch in channels) + 3.0
     edge = max(edge, max(max(abs(t["x0"]), abs(t["x1"])) for ch in channels for t in ch.tracks) + 2.0)
+    edge = max([edge] + [abs(x) + 2.0 for xs in d.plan["columns"].values() for x in xs])
 
-    # columns: sides of each net, and the y span it needs
-    needed = [net for net, where in seen.items() if len(where) > 1]
-    spans = {}
-    for net in needed:
-        members = (net, mirror.get(net, net))
-        ys = [t["y"] for ch in channels for t in ch.tracks if t["net"] in members and not t.get("shield")]
-        spans[net] = (min(ys) - 0.6, max(ys) + 0.6)
-    sides = {}
-    for net in needed:
-        if mirror.get(net, net) == net:
-            sides[net] = (-1, 1)
-        else:
-            xs = [x for ch in channels for x, _, n, *_ in ch.drops if n == net]
-            sides[net] = (-1,) if sum(xs) < 0 else (1,)
+    # columns from the plan, each over the span of its own tracks; vss and vdd at both edges
     bottom = min(ch.y for ch in channels)
     top = max(ch.top for ch in channels)
-
-    # slots outward from the edge: vss, each sensitive net between vss shields, vdd, then the rest
-    slots = []  # [distance, width, [(net, y0, y1)]]
-    position = edge
-
-    def new_slot(width, gap):
-        nonlocal position
-        slots.append([position + width / 2, width, []])
-        position += width + gap
-        return slots[-1]
-
-    new_slot(POWER_WIDTH * 2, 0.8)[2].append(("vss", bottom, top))
-    done = set()
-    sensitive = [net for net in sorted(needed) if net in SENSITIVE]
-    for net in sensitive:
-        if net in done:
-            continue
-        done.update((net, mirror.get(net, net)))
-        new_slot(TRACK_WIDTH, 0.6)[2].append((min(net, mirror.get(net, net)),) + spans[net])
-        new_slot(TRACK_WIDTH, 0.6)[2].append(("vss", bottom, top))
-    new_slot(POWER_WIDTH * 2, 0.8)[2].append(("vdd", bottom, top))
-    plain = []
-    for net in sorted(needed, key=lambda n: (-(spans[n][1] - spans[n][0]), n)):
-        if net in done or net in POWER:
-            continue
-        done.update((net, mirror.get(net, net)))
-        y0, y1 = spans[net]
-        for slot in plain:
-            if all(y1 + 1.0 < a or y0 - 1.0 > b for _, a, b in slot[2]):
-                break
-        else:
-            slot = new_slot(TRACK_WIDTH, 0.6)
-            plain.append(slot)
-        slot[2].append((min(net, mirror.get(net, net)), y0, y1))
-
-    # column x of every net on each side
-    columns = {}
-    for distance, width, members in slots:
-        for net, y0, y1 in members:
-            names = {net, mirror.get(net, net)}
-            for member in names:
-                for sign in sides.get(member, (-1, 1)):
-                    x = sign * distance
-                    columns.setdefault(member, []).append((x, width, y0, y1))
-                    d.box("m4", x - width / 2, y0, x + width / 2, y1)
+    columns = {"vss": [(-edge - 1.2, 2.4, bottom, top), (edge + 1.2, 2.4, bottom, top)],
+               "vdd": [(-edge - 4.4, 2.4, bottom, top), (edge + 4.4, 2.4, bottom, top)]}
+    for net, xs in d.plan["columns"].items():
+        ys = [t["y"] for ch in channels for t in ch.tracks if t["net"] == net and not t.get("shield")]
+        for x in xs:
+            on_side = [t["y"] for ch in channels for t in ch.tracks if t["net"] == net and not t.get("shield")
+                       and ((x < 0 and t["x0"] < 0) or (x > 0 and t["x1"] > 0))]
+            if on_side:
+                columns.setdefault(net, []).append((x, TRACK_WIDTH, min(on_side) - 0.3, max(on_side) + 0.3))
+    for net, placed in columns.items():
+        for x, width, y0, y1 in placed:
+            d.box("m4", x - width / 2, y0, x + width / 2, y1)
 
     for channel in channels:
         tracks_of = {}
@@ -741,9 +763,8 @@ def draw_routing(d, channels):
             net, y_track, width = track["net"], track["y"], track["width"]
             lo, hi = track["x0"], track["x1"]
             for x, column_width, y0, y1 in columns.get(net, []):
-                if y0 <= y_track <= y1:
-                    if net == "vss" or (x < 0) == (lo < 0) or (x > 0) == (hi > 0) or lo < 0 < hi:
-                        lo, hi = min(lo, x - column_width / 2), max(hi, x + column_width / 2)
+                if y0 <= y_track <= y1 and ((x < 0 and lo < 0) or (x > 0 and hi > 0) or net in POWER):
+                    lo, hi = min(lo, x - column_width / 2), max(hi, x + column_width / 2)
             for x, column_width, y0, y1 in columns.get(net, []):
                 if y0 <= y_track <= y1 and lo <= x <= hi:
                     d.via(3, x, y_track)
@@ -758,7 +779,7 @@ def draw_routing(d, channels):
             if net in PORTS and net not in labelled and not track.get("shield"):
                 labelled.add(net)
                 x = track["x0"] + 0.3
-                d.box("m3_pin", track["x0"], track["y"] - track["width"] / 2, track["x0"] + 0.6,
+                d.box("m3_pin", track["x0"], track["y"] - track["width"] / 2, min(track["x0"] + 0.6, track["x1"]),
                       track["y"] + track["width"] / 2)
                 d.top.shapes(d.layers["m3_text"]).insert(db.DText(net, db.DTrans(db.DVector(x, track["y"]))))
     x = -edge
@@ -776,8 +797,66 @@ def draw_routing(d, channels):
                 break
 
 
+def plan_of(first):
+    """What a first pass tells the second: the channels each net reaches, the channel where a common
+    net crosses the axis, the side of each net of one half, and the x of every column."""
+    plan = {"channels": first.seen, "cross": {net: where for net, (_, where) in first.nearest.items()},
+            "side": {net: -1 if total < 0 else 1 for net, total in first.xsum.items()}}
+    plan["columns"] = place_columns(first, plan["side"])
+    return plan
+
+
+def place_columns(first, side):
+    """A metal 4 column for each net that reaches several channels, over the rows themselves.
+
+    Each column goes where its net already has risers in every channel it joins, if such a place
+    is free, so the tracks need not run out to it. A net of one half gets one column and its
+    mirror the mirrored one; a common net gets a mirrored pair. Sensitive columns keep 3 um from
+    every other column.
+    """
+    mirror = first.mirror
+    taken = [(x, index, index, 0.8) for x, index in first.tabs]
+    columns = {}
+    nets = [net for net, where in first.seen.items() if len(where) > 1 and net not in POWER]
+    limit = max(abs(x) for values in first.drop_xs.values() for xs in values.values() for x in xs)
+    for net in sorted(nets, key=lambda n: (n not in SENSITIVE, min(first.seen[n]) - max(first.seen[n]), n)):
+        if net in columns:
+            continue
+        partner = mirror.get(net, net)
+        sign = 1 if partner == net else side[net]
+        where = first.seen[net] | first.seen.get(partner, set())
+        first_channel, last_channel = min(where), max(where)
+        ranges = []
+        for xs in first.drop_xs[net].values():
+            us = [sign * x for x in xs if sign * x > 0]
+            if us:
+                ranges.append((min(us), max(us)))
+        clearance = 3.0 if net in SENSITIVE else 1.0
+        best = None
+        for step in range(3, int(2 * (limit + 40))):
+            u = step / 2
+            cost = sum(max(0.0, low - u, u - high) for low, high in ranges)
+            xs = [sign * u] + ([-sign * u] if partner == net else [])
+            if any(abs(x - tx) < max(clearance, other) and not (last_channel < i0 or first_channel > i1)
+                   for x in xs for tx, i0, i1, other in taken):
+                continue
+            score = (round(cost, 1), u)
+            if best is None or score < best[0]:
+                best = (score, u)
+        u = best[1]
+        if partner == net:
+            columns[net] = (-u, u)
+            taken += [(-u, first_channel, last_channel, clearance), (u, first_channel, last_channel, clearance)]
+        else:
+            columns[net] = (sign * u,)
+            columns[partner] = (-sign * u,)
+            taken += [(sign * u, first_channel, last_channel, clearance),
+                      (-sign * u, first_channel, last_channel, clearance)]
+    return columns
+
+
 def main():
-    d = build()
+    d = build(plan_of(build()))
     out = os.path.join(ROOT, "build", "gds", "integrator1.gds")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     d.layout.write(out)
