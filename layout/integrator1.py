@@ -699,7 +699,6 @@ def cap_row(d, below, caps):
                 above.drops.append([sign * (u + 3.0), y + side + 0.6, name(bottom_net, half), "m5_up"])
             if top_way == "up":
                 above.drops.append([sign * (u + plate.right - 1.0), y + plate.top, name(top_net, half), "tm1"])
-    above.cap_row = True
     return above
 
 
@@ -712,8 +711,8 @@ def draw_routing(d, channels):
     # columns from the plan, each over the span of its own tracks; vss and vdd at both edges
     bottom = min(ch.y for ch in channels)
     top = max(ch.top for ch in channels)
-    columns = {"vss": [(-edge - 1.2, 2.4, bottom, top), (edge + 1.2, 2.4, bottom, top)],
-               "vdd": [(-edge - 4.4, 2.4, bottom, top), (edge + 4.4, 2.4, bottom, top)]}
+    columns = {"vss": [(-edge - 0.6, 1.2, bottom, top), (edge + 0.6, 1.2, bottom, top)],
+               "vdd": [(-edge - 2.4, 1.2, bottom, top), (edge + 2.4, 1.2, bottom, top)]}
     for net, xs in d.plan["columns"].items():
         ys = [t["y"] for ch in channels for t in ch.tracks if t["net"] == net and not t.get("shield")]
         for x in xs:
