@@ -261,19 +261,21 @@ class Drawing:
         return sorted(set(round(x, 3) for x in found))
 
 
-# Wiring scheme: every terminal rises on metal 2 into the channel above its row, where each net has
-# a metal 3 track. A net of one half and its mirror share one track height, one on each side of the
-# axis. Nets that reach more than one channel get a metal 4 column at the edge of their own half,
-# or at both edges for the common nets. Capacitor plates reach the channels on metal 5 (bottom
+# Wiring scheme: every terminal rises on metal 2 into the channel above its row, where its net has
+# a metal 3 track. Nets whose runs do not overlap share a track height, so a net of one half and
+# its mirror sit at the same height on either side of the axis. Sensitive nets get heights of
+# their own between vss shields. Nets that reach more than one channel get a metal 4 column, placed
+# over the rows where the net already has risers, on its own half (mirrored for the other half) or
+# on both halves for the common nets. Capacitor plates reach the channels on metal 5 (bottom
 # plate) and top metal 1 (top plate) tabs. Nothing crosses on the same layer.
 
 
 class Row:
     """Both halves of a device row, drawn outward from the axis, over tap strips, channel above."""
 
-    def __init__(self, drawing, y, start=0.0):
+    def __init__(self, drawing, y):
         self.drawing, self.y = drawing, y
-        self.u = start
+        self.u = 0.0
         self.height = 0.0
         self.drops = []
         self.groups = []
@@ -284,11 +286,9 @@ class Row:
             self.u += gap
         self.groups.append({"kind": kind, "bulk": bulk, "u0": self.u, "center": self.u < 0.5})
         self.u += 1.5
-        return self.groups[-1]["u0"]
 
     def unit(self, device, fingers=None):
-        _, length, ng = sizes_of(device)
-        width = sizes_of(device)[0]
+        width, length, ng = sizes_of(device)
         fingers = fingers or device["fingers"] or ng
         finger = round(width / ng, 3)
         params = {"w": f"{finger * fingers:.3f}u", "l": f"{length}u", "ng": str(fingers)}
@@ -720,6 +720,10 @@ def draw_routing(d, channels):
                        and ((x < 0 and t["x0"] < 0) or (x > 0 and t["x1"] > 0))]
             if on_side:
                 columns.setdefault(net, []).append((x, TRACK_WIDTH, min(on_side) - 0.3, max(on_side) + 0.3))
+                # a vss column on each side of a sensitive one, over the same span
+                if net in SENSITIVE:
+                    columns["vss"] += [(x + dx, TRACK_WIDTH, min(on_side) - 0.3, max(on_side) + 0.3)
+                                       for dx in (-1.0, 1.0)]
     for net, placed in columns.items():
         for x, width, y0, y1 in placed:
             d.box("m4", x - width / 2, y0, x + width / 2, y1)
