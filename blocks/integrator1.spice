@@ -112,21 +112,23 @@ xrst_outp outp rst_b outn vdd sg13_lv_pmos w=40u l=0.13u as=13.6p ad=13.6p ps=80
 xrstb_n rst_b rst vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ static gate drive, drawn as two 0.3u halves mirrored about the axis
 xrstb_p rst_b rst vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static gate drive, minimum size
 
-* antenna diodes, p+ in the vdd well, on the port nets that reach gates only (the kit's antenna rule Ant.b), one on each half
-* of the mirrored layout for the common lines and one on its own half for each decision line
-xant_phi1 phi1 vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_phi1b phi1b vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_phi1e phi1e vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_phi2 phi2 vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_phi2b phi2b vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_narrow narrow vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_rst rst vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_vbp vbp vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_vbpc vbpc vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_vbn vbn vdd dpantenna w=0.78u l=0.78u m=2 $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_da_p da_p vdd dpantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_da_n da_n vdd dpantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_db_p db_p vdd dpantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
-xant_db_n db_n vdd dpantenna w=0.78u l=0.78u $ smallest diode of the kit, about 1 fF; the n+ dantenna model stops cold transients
+* Antenna protection on the port nets that reach gates only (the kit's antenna rule Ant.b): the drain
+* junction of an off PMOS in the vdd well, one on each half of the mirrored layout for the common lines and
+* one on its own half for each decision line. The kit's dantenna and dpantenna cells stopped the operating
+* point of cold and narrow-mode runs on the extracted netlist (NaN under gmin stepping).
+xant_phi1 phi1 vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ smallest drain above the deck's 0.16 um2 diode area, gate, source and bulk on vdd
+xant_phi1b phi1b vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_phi1e phi1e vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_phi2 phi2 vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_phi2b phi2b vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_narrow narrow vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_rst rst vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_vbp vbp vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_vbpc vbpc vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_vbn vbn vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u m=2 as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_da_p da_p vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_da_n da_n vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_db_p db_p vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
+xant_db_n db_n vdd vdd vdd sg13_lv_pmos w=0.78u l=0.13u as=0.265p ad=0.265p ps=2.24u pd=2.24u $ as xant_phi1
 
 .ends integrator1

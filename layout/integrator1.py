@@ -38,6 +38,7 @@ SIZES = {
     "rst_sum": (20, 0.13, 2),
     "rst_out_n": (20, 0.13, 2),
     "rst_out_p": (40, 0.13, 4),
+    "antenna": (0.78, 0.13, 1),
 }
 
 # capacitor sides (um); the unit is half of a Cs1 half, 0.375 pF with its edge term
@@ -47,8 +48,8 @@ PORTS = ("vinp vinn x2p x2n da_p da_n db_p db_n outp outn vrefp vrefn vcm vbp vb
          "phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd vss").split()
 # inner nets that benches probe
 PROBED = ["sum_p", "sum_n", "x2_side_p", "x2_side_n", "xota.cmfb"]
-# port nets that reach gates only, each with an antenna diode on both halves (or its own half); the
-# bias nets get theirs in the OTA rows
+# port nets that reach gates only, each with antenna protection on both halves (or its own half);
+# the bias nets get theirs in the OTA rows
 ANTENNA = ["phi1", "phi1b", "phi1e", "phi2", "phi2b", "narrow", "rst", "da_{s}", "db_{s}"]
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -322,20 +323,12 @@ class Row:
             self.unit(device, part)
 
     def diode(self, net):
-        """Antenna diode, p+ in the vdd well of a PMOS group, on the net of each half.
+        """Antenna protection on the net of each half: the drain of an off PMOS in the vdd well.
 
-        The p+ diode is used because the n+ one (dantenna) carries a 0.7 us transit time in its
-        model, which stopped the cold transient runs at the first clock edges.
+        The kit's dantenna and dpantenna cells made the operating point of the cold and narrow-mode
+        runs fail (NaN under gmin stepping), so the same p+ junction is drawn as a transistor drain.
         """
-        d = self.drawing
-        for sign, side in ((-1, "p"), (1, "n")):
-            d.pcell("dpantenna", {"w": "0.78u", "l": "0.78u"}, sign, self.u, self.y)
-            # the PCell's metal 1 is too small for M1.c1, so it gets 0.05 um more on each side
-            d.box("m1", sign * (self.u + 0.09), self.y + 0.09, sign * (self.u + 0.69), self.y + 0.69)
-            self.drops.append((sign * (self.u + 0.39), self.y + 0.39, name(net, side)))
-        d.pair(net)
-        self.height = max(self.height, 0.78)
-        self.u += 0.78 + 0.9
+        self.unit(mos("tie_down", "p", net, "vdd", "vdd", "vdd", "antenna"))
 
     def finish(self):
         d = self.drawing
