@@ -111,8 +111,8 @@ def charges(scale=1.0):
 
 def test_capacitor_values_mean_of_sides_and_sum_of_units():
     values = bp.capacitor_values(charges())
-    assert values["cs1_a"] == pytest.approx(2e-13)
-    assert values["ci1"] == pytest.approx(8e-13)
+    assert values["cs1_a"] == pytest.approx(4e-13)
+    assert values["ci1"] == pytest.approx(16e-13)
     assert bp.capacitor_values(charges(2.0))["cu_b"] == pytest.approx(4e-13)
 
 
@@ -122,7 +122,7 @@ def test_capacitor_values_missing_or_negative_fails():
     with pytest.raises(bp.SimulationError):
         bp.capacitor_values(broken)
     broken = charges()
-    broken["cap_integrator1_xcsap"] = -1e-13
+    broken["cap_integrator1_xcsap2"] = -1e-13
     with pytest.raises(bp.SimulationError):
         bp.capacitor_values(broken)
 
