@@ -1,5 +1,7 @@
 * Supply, references and IREF for the block benches, decoupled as in dsm_core
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
+* iref_scale = 2 gives the bias current of the wider mode on the wide-mode legs
+.param iref_scale=1
 
 * supply and references through their source impedances
 vsupply vdd 0 {vdd}
@@ -19,6 +21,6 @@ xdecap_c1 vcm 0 cap_cmim w=58u l=58u
 xdecap_c2 vcm 0 cap_cmim w=58u l=58u
 
 * reference current, 10 uA from a 1 Mohm, 1 pF source
-iiref 0 iref 10u
+iiref 0 iref {10u * iref_scale}
 riref iref 0 1meg
 ciref iref 0 1p

@@ -48,30 +48,30 @@ xrefn_bp bottom_bp connect_b_crossed vrefn vss sg13_lv_nmos w=6u l=0.13u as=2.04
 xrefn_bn bottom_bn connect_b_straight vrefn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matched to xrefn_ap
 
 * DAC drivers, decision AND phi2
-xnand_a_straight_top connect_a_straight_b da_p nand_a_straight vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives 20 fF of switch gate and one inverter in about 60 ps
-xnand_a_straight_bottom nand_a_straight phi2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_top
-xnand_a_straight_dec connect_a_straight_b da_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ single pull-up of the NAND, 1u is enough
-xnand_a_straight_clk connect_a_straight_b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_dec
-xinv_a_straight_n connect_a_straight connect_a_straight_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives a 6u switch gate in about 50 ps
-xinv_a_straight_p connect_a_straight connect_a_straight_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS for a balanced edge
-xnand_a_crossed_top connect_a_crossed_b da_n nand_a_crossed vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_top
-xnand_a_crossed_bottom nand_a_crossed phi2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_top
-xnand_a_crossed_dec connect_a_crossed_b da_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_dec
-xnand_a_crossed_clk connect_a_crossed_b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_dec
-xinv_a_crossed_n connect_a_crossed connect_a_crossed_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xinv_a_straight_n
-xinv_a_crossed_p connect_a_crossed connect_a_crossed_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_p
-xnand_b_straight_top connect_b_straight_b db_p nand_b_straight vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_top
-xnand_b_straight_bottom nand_b_straight phi2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_top
-xnand_b_straight_dec connect_b_straight_b db_p vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_dec
-xnand_b_straight_clk connect_b_straight_b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_dec
-xinv_b_straight_n connect_b_straight connect_b_straight_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xinv_a_straight_n
-xinv_b_straight_p connect_b_straight connect_b_straight_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_p
-xnand_b_crossed_top connect_b_crossed_b db_n nand_b_crossed vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_top
-xnand_b_crossed_bottom nand_b_crossed phi2 vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_top
-xnand_b_crossed_dec connect_b_crossed_b db_n vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_dec
-xnand_b_crossed_clk connect_b_crossed_b phi2 vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_dec
-xinv_b_crossed_n connect_b_crossed connect_b_crossed_b vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xinv_a_straight_n
-xinv_b_crossed_p connect_b_crossed connect_b_crossed_b vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_p
+xnand_a_straight_top connect_a_straight_b da_p nand_a_straight vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2u in the stack to shorten the decision-to-switch delay
+xnand_a_straight_bottom nand_a_straight phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
+xnand_a_straight_dec connect_a_straight_b da_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ single pull-up of the NAND, as wide as the stack
+xnand_a_straight_clk connect_a_straight_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
+xinv_a_straight_n connect_a_straight connect_a_straight_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives a 6u switch gate, 2u for a short edge
+xinv_a_straight_p connect_a_straight connect_a_straight_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS for a balanced edge
+xnand_a_crossed_top connect_a_crossed_b da_n nand_a_crossed vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
+xnand_a_crossed_bottom nand_a_crossed phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
+xnand_a_crossed_dec connect_a_crossed_b da_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
+xnand_a_crossed_clk connect_a_crossed_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
+xinv_a_crossed_n connect_a_crossed connect_a_crossed_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_n
+xinv_a_crossed_p connect_a_crossed connect_a_crossed_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_p
+xnand_b_straight_top connect_b_straight_b db_p nand_b_straight vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
+xnand_b_straight_bottom nand_b_straight phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
+xnand_b_straight_dec connect_b_straight_b db_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
+xnand_b_straight_clk connect_b_straight_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
+xinv_b_straight_n connect_b_straight connect_b_straight_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_n
+xinv_b_straight_p connect_b_straight connect_b_straight_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_p
+xnand_b_crossed_top connect_b_crossed_b db_n nand_b_crossed vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
+xnand_b_crossed_bottom nand_b_crossed phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
+xnand_b_crossed_dec connect_b_crossed_b db_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
+xnand_b_crossed_clk connect_b_crossed_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
+xinv_b_crossed_n connect_b_crossed connect_b_crossed_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_n
+xinv_b_crossed_p connect_b_crossed connect_b_crossed_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_p
 
 * resonator, x2 sampled crossed in phi1 and dumped through the top plates in phi2
 xcgp top_side_p x2_side_p cap_cmim w=6.48u l=6.48u $ 64 fF, Cg/Ci1 = g/b2 = 0.0213

@@ -6,20 +6,20 @@
 
 * input pair
 xtail tail vbp vdd vdd sg13_lv_pmos w=480u l=0.5u ng=48 as=83.3p ad=83.3p ps=506.7u pd=506.7u        $ 48 units, 500 uA to the pair at slow_cold for 150 V/us a side into 1.65 pF
-xinp foldn inp tail tail sg13_lv_pmos w=160u l=0.2u ng=16 as=28.9p ad=28.9p ps=175.8u pd=175.8u      $ 1.8 uA/um, gm/ID 16 at L=0.2u (tables/gmid tt), gm 4.5 mS tt and 3.6 mS slow_hot
-xinn foldp inn tail tail sg13_lv_pmos w=160u l=0.2u ng=16 as=28.9p ad=28.9p ps=175.8u pd=175.8u      $ matched to xinp
+xinp foldn inp tail vdd sg13_lv_pmos w=320u l=0.2u ng=32 as=56.1p ad=56.1p ps=341.2u pd=341.2u      $ 0.9 uA/um, gm/ID 15.5 at sf_hot and 13.5 at twice the current; bulk at vdd lifts the tail about 70 mV for the fold sinks
+xinn foldp inn tail vdd sg13_lv_pmos w=320u l=0.2u ng=32 as=56.1p ad=56.1p ps=341.2u pd=341.2u      $ matched to xinp
 
 * folding sinks, half on the CMFB node
-xsinkp foldp vbn vss vss sg13_lv_nmos w=125u l=1u ng=25 as=22.1p ad=22.1p ps=138.8u pd=138.8u         $ 25 units, 2.4 uA/um, gm/ID 16 at L=1u (tables/gmid tt), long for a high fold resistance
-xsinkn foldn vbn vss vss sg13_lv_nmos w=125u l=1u ng=25 as=22.1p ad=22.1p ps=138.8u pd=138.8u         $ matched to xsinkp
-xctrlp foldp cmfb vss vss sg13_lv_nmos w=115u l=1u ng=23 as=20.4p ad=20.4p ps=128.2u pd=128.2u        $ 23 units, a unit above the source and pair currents
-xctrln foldn cmfb vss vss sg13_lv_nmos w=115u l=1u ng=23 as=20.4p ad=20.4p ps=128.2u pd=128.2u        $ matched to xctrlp
+xsinkp foldp vbn vss vss sg13_lv_nmos w=60u l=1u ng=12 as=11.05p ad=11.05p ps=69.42u pd=69.42u         $ 12 units, the fixed part of the fold current
+xsinkn foldn vbn vss vss sg13_lv_nmos w=60u l=1u ng=12 as=11.05p ad=11.05p ps=69.42u pd=69.42u         $ matched to xsinkp
+xctrlp foldp cmfb vss vss sg13_lv_nmos w=180u l=1u ng=36 as=31.45p ad=31.45p ps=197.6u pd=197.6u        $ 36 units, three quarters of the fold current on the CMFB for its loop gain; sinks and controls together match the pair half and the source
+xctrln foldn cmfb vss vss sg13_lv_nmos w=180u l=1u ng=36 as=31.45p ad=31.45p ps=197.6u pd=197.6u        $ matched to xctrlp
 
 * cascodes
-xcasnp outp boostp foldp vss sg13_lv_nmos w=100u l=0.5u ng=10 as=18.7p ad=18.7p ps=113.7u pd=113.7u   $ 2.9 uA/um, gm/ID 15 at L=0.5u (tables/gmid tt), gain 17
-xcasnn outn boostn foldn vss sg13_lv_nmos w=100u l=0.5u ng=10 as=18.7p ad=18.7p ps=113.7u pd=113.7u   $ matched to xcasnp
-xcaspp outp vbpc srcp vdd sg13_lv_pmos w=196u l=0.5u ng=28 as=34.51p ad=34.51p ps=212.9u pd=212.9u     $ 1.5 uA/um, gm/ID 15 at L=0.5u (tables/gmid tt), gain 34 at slow_hot
-xcaspn outn vbpc srcn vdd sg13_lv_pmos w=196u l=0.5u ng=28 as=34.51p ad=34.51p ps=212.9u pd=212.9u     $ matched to xcaspp
+xcasnp outp boostp foldp vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ weak inversion, gm/ID 16.5, so its Vgs leaves the booster 0.19 V of drain-source voltage at sf_hot
+xcasnn outn boostn foldn vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ matched to xcasnp
+xcaspp outp vbpc srcp vdd sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u     $ 1.9 uA/um, its Vsg takes part of the source's spare headroom, which grows with the current
+xcaspn outn vbpc srcn vdd sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u     $ matched to xcaspp
 xsrcp srcp vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ 24 units, above the half pair current that slewing takes
 xsrcn srcn vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ matched to xsrcp
 
