@@ -6,17 +6,17 @@
 
 * input pair
 xtail tail vbp vdd vdd sg13_lv_pmos w=480u l=0.5u ng=48 as=83.3p ad=83.3p ps=506.7u pd=506.7u        $ 48 units, 500 uA to the pair at slow_cold for 150 V/us a side into 1.65 pF
-xinp foldn inp tail vdd sg13_lv_pmos w=320u l=0.2u ng=32 as=56.1p ad=56.1p ps=341.2u pd=341.2u      $ 0.9 uA/um, gm/ID 15.5 at sf_hot and 13.5 at twice the current; bulk at vdd lifts the tail about 70 mV for the fold sinks
-xinn foldp inn tail vdd sg13_lv_pmos w=320u l=0.2u ng=32 as=56.1p ad=56.1p ps=341.2u pd=341.2u      $ matched to xinp
+xinp foldn inp tail tail sg13_lv_pmos w=320u l=0.2u ng=32 as=56.1p ad=56.1p ps=341.2u pd=341.2u   $ 0.9 uA/um, gm/ID 15.4 at sf_hot and 13.1 at twice the current
+xinn foldp inn tail tail sg13_lv_pmos w=320u l=0.2u ng=32 as=56.1p ad=56.1p ps=341.2u pd=341.2u      $ matched to xinp
 
 * folding sinks, half on the CMFB node
 xsinkp foldp vbn vss vss sg13_lv_nmos w=60u l=1u ng=12 as=11.05p ad=11.05p ps=69.42u pd=69.42u         $ 12 units, the fixed part of the fold current
 xsinkn foldn vbn vss vss sg13_lv_nmos w=60u l=1u ng=12 as=11.05p ad=11.05p ps=69.42u pd=69.42u         $ matched to xsinkp
-xctrlp foldp cmfb vss vss sg13_lv_nmos w=180u l=1u ng=36 as=31.45p ad=31.45p ps=197.6u pd=197.6u        $ 36 units, three quarters of the fold current on the CMFB for its loop gain; sinks and controls together match the pair half and the source
+xctrlp foldp cmfb vss vss sg13_lv_nmos w=180u l=1u ng=36 as=31.45p ad=31.45p ps=197.6u pd=197.6u        $ 36 units, three quarters of the fold current under CMFB control, with the sinks they match the pair half and the source
 xctrln foldn cmfb vss vss sg13_lv_nmos w=180u l=1u ng=36 as=31.45p ad=31.45p ps=197.6u pd=197.6u        $ matched to xctrlp
 
 * cascodes
-xcasnp outp boostp foldp vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ weak inversion, gm/ID 16.5, so its Vgs leaves the booster 0.19 V of drain-source voltage at sf_hot
+xcasnp outp boostp foldp vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ weak inversion, gm/ID 16.6, so its low Vgs leaves the booster 0.24 V of drain-source voltage at sf_hot
 xcasnn outn boostn foldn vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ matched to xcasnp
 xcaspp outp vbpc srcp vdd sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u     $ 1.9 uA/um, its Vsg takes part of the source's spare headroom, which grows with the current
 xcaspn outn vbpc srcn vdd sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u     $ matched to xcaspp
@@ -24,11 +24,14 @@ xsrcp srcp vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258
 xsrcn srcn vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ matched to xsrcp
 
 * NMOS cascode boosters
-* The booster sources sit on the tail node, so the fold node follows the input common mode.
-xboostp boostp foldp tail vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u          $ 0.5 uA/um at L=1u, bulk at vdd lifts Vsg, width lowers it to raise the fold node at slow_hot
-xboostn boostn foldn tail vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u          $ matched to xboostp
-xloadp boostp vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                $ 8 uA, booster gain 10 to 12
-xloadn boostn vbn vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u                $ matched to xloadp
+* The booster sources sit on a node of their own, a PMOS diode fed from six bias units. On the input
+* tail they closed a second common-mode loop through Ci1 that held the CMFB loop gain to 6 to 10 dB.
+xboostp boostp foldp bsrc vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u   $ 1 uA/um at L=1u, the booster's drain-source voltage is its Vsg less the cascode Vgs
+xboostn boostn foldn bsrc vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u          $ matched to xboostp
+xbsrc bsrc vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=11.9p ad=11.9p ps=72.38u pd=72.38u   $ 6 units, about 33 uA to the diode beside the two booster currents
+xbdio vss vss bsrc vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ gate and drain at vss, holds the fold nodes near 0.24 V at sf_hot (its Vsg less the booster's)
+xloadp boostp vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u   $ 2 units, fast enough to keep the booster's doublet out of the settling
+xloadn boostn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u                $ matched to xloadp
 
 * CMFB sense and switched capacitors
 xcsensep outp cmfb cap_cmim w=8u l=8u                                      $ 96 fF, small next to the 1.5 pF load
