@@ -29,7 +29,7 @@ xsrcn srcn vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258
 xboostp boostp foldp bsrc vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u   $ 1 uA/um at L=1u, the booster's drain-source voltage is its Vsg less the cascode Vgs
 xboostn boostn foldn bsrc vdd sg13_lv_pmos w=20u l=1u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u          $ matched to xboostp
 xbsrc bsrc vbp vdd vdd sg13_lv_pmos w=60u l=0.5u ng=6 as=11.9p ad=11.9p ps=72.38u pd=72.38u   $ 6 units, about 33 uA to the diode beside the two booster currents
-xbdio vss vss bsrc vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ gate and drain at vss, holds the fold nodes near 0.24 V at sf_hot (its Vsg less the booster's)
+xbdio vss vss bsrc vdd sg13_lv_pmos w=6u l=1u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u   $ gate and drain at vss, holds the fold nodes near 0.26 V at sf_hot (its Vsg less the booster's)
 xloadp boostp vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u   $ 2 units, fast enough to keep the booster's doublet out of the settling
 xloadn boostn vbn vss vss sg13_lv_nmos w=8u l=1u ng=2 as=2.04p ad=2.04p ps=13.02u pd=13.02u                $ matched to xloadp
 
