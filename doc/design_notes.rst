@@ -81,6 +81,59 @@ Wide-mode gain at the ends of the swing at slow_hot
    smaller drop across the sources raises the ends (53.4 dB) but lowers the
    mid-swing figure below 58 dB, so the mid-swing figure was kept.
 
+OTA1 boosters in triode at sf_hot
+   Each booster's drain-source voltage is its own Vsg less the NMOS
+   cascode's Vgs. With slow NMOS and fast PMOS at 1.08 V and 125 C that
+   left 0.13 V against a 0.19 V saturation voltage, and OTA1 fell to
+   52.9 dB. The NMOS cascodes are now 300 um wide, so they run in weak
+   inversion with a low Vgs, and each booster runs at twice its former
+   current. The booster now has 0.24 V against 0.21 V, and OTA1 gives
+   59.6 dB at mid swing there (schematic, ota1_loop on
+   ``signoff/integrator1.toml``, sf_hot, 2026-12-21).
+
+CMFB loop gain of 5 to 9 dB
+   The booster sources sat on the input tail. The tail follows the summing
+   nodes, and the summing nodes follow the output common mode through Ci1,
+   so the boosters closed a second common-mode loop through the NMOS
+   cascodes. That loop set the output common mode by device ratios and
+   left the CMFB 5.4 to 8.5 dB of loop gain. The booster sources now sit on
+   a node of their own (bsrc), a PMOS diode fed from six bias units, and
+   three quarters of the fold current is under CMFB control. The CMFB loop
+   gain is now 22 to 25 dB at all five corners of integrator1 (schematic,
+   ota1_loop, 2026-12-21).
+
+Fold sinks in triode after the input pair doubled
+   The wider input pair has a smaller Vsg, so the tail dropped and the
+   fold nodes that hung from it dropped too, to 0.165 V at sf_hot against
+   the sinks' 0.2 V. On the diode node the fold level is the diode's Vsg
+   less the booster's, 0.26 V at sf_hot. Raising the fold node also raises
+   the cascode's threshold through the body effect, so the diode is sized
+   to keep the fold node as low as the sinks allow.
+
+Slow settling tail from the boosters
+   With 400 um cascodes and the boosters still at their first current, each
+   booster's bandwidth fell to about 20 MHz. That left a doublet with a 5 ns
+   tail, and int1_settling rose to 1.1 % at slow_hot. The boosters got two
+   bias units each on their loads and the cascodes went back to 300 um. The
+   error is now 0.027 % at slow_hot and 0.006 % at sf_hot (schematic,
+   settling, 2026-12-21).
+
+OTA1 at twice the bias current (still open for the wider mode)
+   The input pair was doubled to 320 um, so at twice the current its gm/ID
+   stays near 13 and the GBW at beta (0.59 with the larger input
+   capacitance) reaches 508 to 989 MHz against the 393 MHz that the 64 MHz
+   budget asks (schematic, ota1_loop with ``iref_scale = 2``, five
+   corners). The gain at twice IREF misses 55 dB at slow_hot (52.5 dB) and
+   sf_hot (51.2 dB): the PMOS cascodes go into triode there because
+   bias_gen's vbpc leg does not follow the doubled current (0.228 V against
+   0.258 V at sf_hot), and a scratch copy with vbpc 80 mV higher gave
+   54.1 dB. Twice IREF also gives only about 1.8 times the tail current,
+   290 and 307 V/us a side at slow_cold and slow_hot against 338 V/us; 2.4
+   times IREF gives 339 and 359 V/us. The third current level of bias_gen,
+   with its own vbpc leg, belongs to the wider mode and must close both.
+   OTA1's static current rises 1.81 times at tt, inside the 2.24 times
+   that the wider mode's power allows integrator1.
+
 CMFB switches too slow
    1/2 um gate pairs measured about 160 kohm at 0.54 V at slow_cold. They are
    now 4/8 um pairs (18 kohm) with 2 um NMOS on the bias side (7 kohm at
