@@ -9,14 +9,16 @@ import tempfile
 # device sizes: total width (um), length (um), drawn fingers
 SIZES = {
     "tail": (480, 0.5, 48),
-    "input": (160, 0.2, 16),
-    "sink": (125, 1.0, 25),
-    "ctrl": (115, 1.0, 23),
-    "casn": (100, 0.5, 10),
-    "casp": (196, 0.5, 28),
+    "input": (320, 0.2, 32),
+    "sink": (60, 1.0, 12),
+    "ctrl": (180, 1.0, 36),
+    "casn": (300, 0.5, 30),
+    "casp": (150, 0.5, 15),
     "src": (240, 0.5, 24),
     "boost": (20, 1.0, 2),
-    "load": (4, 1.0, 1),
+    "boost_src": (60, 0.5, 6),
+    "boost_diode": (6, 1.0, 1),
+    "load": (8, 1.0, 2),
     "cmfb_n": (4, 0.13, 1),
     "cmfb_p": (8, 0.13, 1),
     "cmfb_bias": (2, 0.13, 1),
@@ -27,9 +29,9 @@ SIZES = {
     "top": (10, 0.13, 1),
     "refp": (10, 0.13, 1),
     "refn": (6, 0.13, 1),
-    "logic_n": (1, 0.13, 1),
-    "logic_p": (1, 0.13, 1),
-    "inv_p": (2, 0.13, 1),
+    "logic_n": (2, 0.13, 1),
+    "logic_p": (2, 0.13, 1),
+    "inv_p": (4, 0.13, 1),
     "cg_n": (4, 0.13, 1),
     "cg_p": (8, 0.13, 1),
     "cg_wide": (2, 0.13, 1),
@@ -114,7 +116,9 @@ def ota_devices():
         "casn": mos("casn", "n", "out{s}", o + "boost{s}", o + "fold{s}", "vss", "casn"),
         "casp": mos("casp", "p", "out{s}", "vbpc", o + "src{s}", "vdd", "casp"),
         "src": mos("src", "p", o + "src{s}", "vbp", "vdd", "vdd", "src"),
-        "boost": mos("boost", "p", o + "boost{s}", o + "fold{s}", o + "tail", "vdd", "boost"),
+        "boost": mos("boost", "p", o + "boost{s}", o + "fold{s}", o + "bsrc", "vdd", "boost"),
+        "bsrc": mos("bsrc", "p", o + "bsrc", "vbp", "vdd", "vdd", "boost_src/2"),
+        "bdio": mos("bdio", "p", "vss", "vss", o + "bsrc", "vdd", "boost_diode/2"),
         "load": mos("load", "n", o + "boost{s}", "vbn", "vss", "vss", "load"),
         "s1n": mos("s1n", "n", o + "top{s}", "phi1", "vcm", "vss", "cmfb_n"),
         "s1p": mos("s1p", "p", o + "top{s}", "phi1b", "vcm", "vdd", "cmfb_p"),
@@ -211,7 +215,7 @@ class Drawing:
         self.all_channels = []
         self.plan = None
         self.seen, self.nearest, self.xsum = {}, {}, {}
-        self.drop_xs, self.tabs = {}, set()
+        self.drop_xs, self.tabs, self.plates = {}, set(), []
 
     def box(self, layer, x0, y0, x1, y1):
         self.top.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
@@ -442,7 +446,9 @@ class Channel:
             rows = shielded if sensitive else free
             placed.append((segments, sensitive, place(rows, segments)))
 
-        y = self.y + 1.0
+        # Plate tabs need room to the plates above and below (TopMetal1 spacing); risers do not.
+        margin = 0.5 if all(drop[3] == "m1" for drop in self.drops) else 1.0
+        y = self.y + margin
         for net in POWER:
             if net in xs:
                 self.tracks.append({"net": net, "y": y + POWER_PITCH / 2, "x0": min(xs[net]) - 0.25,
@@ -466,7 +472,7 @@ class Channel:
             for net, x0, x1, _, _ in segments:
                 self.tracks.append({"net": net, "y": heights[(sensitive, number)], "x0": x0, "x1": x1,
                                     "width": TRACK_WIDTH})
-        self.top = y + 1.0
+        self.top = y + margin
         return self.top
 
 
@@ -487,28 +493,30 @@ def build(plan=None):
         y = channel.assign() + 3.2
         return channel
 
-    # OTA1 NMOS: folding sinks and cascodes, then the CMFB sinks, each set between dummies
+    # OTA1 NMOS: CMFB sinks and booster loads, then folding sinks, cascodes and CMFB switches, each
+    # matched set between dummies
     row = Row(d, y)
     row.group("n")
-    row.unit(dummy("n", "sink", "vss"))
-    row.units(ota["sink"], 5)
-    row.unit(dummy("n", "sink", "vss"))
-    row.unit(dummy("n", "casn", "vss"))
-    row.units(ota["casn"], 2)
-    row.unit(dummy("n", "casn", "vss"))
+    row.unit(dummy("n", "ctrl", "vss"))
+    row.units(ota["ctrl"], 9)
+    row.unit(dummy("n", "ctrl", "vss"))
     row.unit(ota["load"])
     close(row)
 
     row = Row(d, y)
     row.group("n")
-    row.unit(dummy("n", "ctrl", "vss"))
-    row.units(ota["ctrl"], 5)
-    row.unit(dummy("n", "ctrl", "vss"))
+    row.unit(dummy("n", "sink", "vss"))
+    row.units(ota["sink"], 6)
+    row.unit(dummy("n", "sink", "vss"))
+    row.unit(dummy("n", "casn", "vss"))
+    row.units(ota["casn"], 10)
+    row.unit(dummy("n", "casn", "vss"))
     for key in ("s1n", "s2n", "s1b", "s2b"):
         row.unit(ota[key])
     close(row)
 
-    # OTA1 PMOS on vdd: tail halves and sources, then cascodes, boosters and CMFB switches
+    # OTA1 PMOS on vdd: tail halves and sources, then cascodes, boosters with their source bias,
+    # CMFB switches, the antenna protection of the bias lines and the output reset
     row = Row(d, y)
     row.group("p", "vdd")
     row.unit(dummy("p", "tail", "vdd"))
@@ -522,13 +530,20 @@ def build(plan=None):
     row = Row(d, y)
     row.group("p", "vdd")
     row.unit(dummy("p", "casp", "vdd"))
-    row.units(ota["casp"], 4)
+    row.units(ota["casp"], 5)
     row.unit(dummy("p", "casp", "vdd"))
     row.units(ota["boost"], 1)
+    row.unit(ota["bsrc"])
+    row.unit(ota["bdio"])
     for key in ("s1p", "s2p"):
         row.unit(ota[key])
     for net in ("vbp", "vbpc", "vbn"):
         row.diode(net)
+    for key in ("rst_outp", "rstb_p"):
+        row.unit(integ[key])
+    row.group("n")
+    for key in ("rst_outn", "rstb_n"):
+        row.unit(integ[key])
     close(row)
 
     # Input pair in its own well on the tail, common centroid across the axis: each half holds
@@ -547,10 +562,10 @@ def build(plan=None):
     row.unit(pair_dummy)
     pair_u1 = row.u
     row.group("n", gap=6.5)
-    for key in ("rst_outn", "cg_short_n", "wide_n", "rstb_n", "top", "sum", "rst_sum", "cg_wide", "cg_x2_n"):
+    for key in ("cg_short_n", "wide_n", "top", "sum", "rst_sum", "cg_wide", "cg_x2_n"):
         row.unit(integ[key])
     row.group("p", "vdd")
-    for key in ("rst_outp", "cg_short_p", "wide_p", "rstb_p", "cg_x2_p"):
+    for key in ("cg_short_p", "wide_p", "cg_x2_p"):
         row.unit(integ[key])
     row.finish()
     channel = Channel(d, row.top() + 1.5)
@@ -614,7 +629,7 @@ def build(plan=None):
         ["dummy"] * 4,
     ]
     # plate directions of each row: (Ci1 and dummies, Cs1)
-    directions = ["down", "up", ("down", "up"), ("up", "down"), "down", "up"]
+    directions = ["down", "up", ("down", "up"), ("up", "down"), "down", "down"]
     nets = {"ci{s}": ("sum_{s}", "out{s}"), "ci{o}": ("sum_{o}", "out{o}"),
             "csa{s}": ("top_{s}", "bottom_a{s}"), "csa{o}": ("top_{o}", "bottom_a{o}"),
             "csb{s}": ("top_{s}", "bottom_b{s}"), "csb{o}": ("top_{o}", "bottom_b{o}"),
@@ -685,6 +700,9 @@ def cap_row(d, below, caps):
             drop[1] = y - 0.6 if drop[3] == "m5" else y + drop[4]
     side_max = max(cap[1] for cap in caps)
     above = Channel(d, y + side_max + 0.6)
+    for u, side, *_ in caps:
+        d.plates += [(-u - side - 0.6, -u + 0.6, below.index, above.index),
+                     (u - 0.6, u + side + 0.6, below.index, above.index)]
     for (u, side, top_net, bottom_net, top_way, bottom_way), plate in zip(caps, plates):
         for sign, half in ((-1, "p"), (1, "n")):
             d.pcell("cmim", {"w": f"{side}u", "l": f"{side}u"}, sign, u, y)
@@ -699,13 +717,14 @@ def draw_routing(d, channels):
     mirror = d.mirror
     edge = max(max(abs(drop[0]) for drop in ch.drops) for ch in channels) + 3.0
     edge = max(edge, max(max(abs(t["x0"]), abs(t["x1"])) for ch in channels for t in ch.tracks) + 2.0)
-    edge = max([edge] + [abs(x) + 2.0 for xs in d.plan["columns"].values() for x in xs])
+    edge = max([edge] + [abs(x) + (1.5 if net in SENSITIVE else 0.8)
+                         for net, xs in d.plan["columns"].items() for x in xs])
 
     # columns from the plan, each over the span of its own tracks; vss and vdd at both edges
     bottom = min(ch.y for ch in channels)
     top = max(ch.top for ch in channels)
-    columns = {"vss": [(-edge - 0.6, 1.2, bottom, top), (edge + 0.6, 1.2, bottom, top)],
-               "vdd": [(-edge - 2.4, 1.2, bottom, top), (edge + 2.4, 1.2, bottom, top)]}
+    columns = {"vss": [(-edge - 0.4, 0.8, bottom, top), (edge + 0.4, 0.8, bottom, top)],
+               "vdd": [(-edge - 1.6, 0.8, bottom, top), (edge + 1.6, 0.8, bottom, top)]}
     for net, xs in d.plan["columns"].items():
         ys = [t["y"] for ch in channels for t in ch.tracks if t["net"] == net and not t.get("shield")]
         for x in xs:
@@ -806,9 +825,10 @@ def place_columns(first, side):
     """A metal 4 column for each net that reaches several channels, over the rows themselves.
 
     Each column goes where its net already has risers in every channel it joins, if such a place
-    is free, so the tracks need not run out to it. A net of one half gets one column and its
-    mirror the mirrored one; a common net gets a mirrored pair. Sensitive columns keep 3 um from
-    every other column.
+    is free, so the tracks need not run out to it. No column crosses a capacitor row, because a
+    column under one unit couples its net to that unit's plates and to no other. A net of one half gets one column and its
+    mirror the mirrored one; a common net gets a mirrored pair. Sensitive columns keep 2 um from
+    every other column, room for the vss column drawn on each side of them.
     """
     mirror = first.mirror
     taken = [(x, index, index, 0.8) for x, index in first.tabs]
@@ -827,7 +847,7 @@ def place_columns(first, side):
             us = [sign * x for x in xs if sign * x > 0]
             if us:
                 ranges.append((min(us), max(us)))
-        clearance = 3.0 if net in SENSITIVE else 1.0
+        clearance = 2.0 if net in SENSITIVE else 1.0
         best = None
         for step in range(3, int(2 * (limit + 40))):
             u = step / 2
@@ -835,6 +855,9 @@ def place_columns(first, side):
             xs = [sign * u] + ([-sign * u] if partner == net else [])
             if any(abs(x - tx) < max(clearance, other) and not (last_channel < i0 or first_channel > i1)
                    for x in xs for tx, i0, i1, other in taken):
+                continue
+            if any(x0 - clearance < x < x1 + clearance and first_channel <= below and last_channel >= above
+                   for x in xs for x0, x1, below, above in first.plates):
                 continue
             score = (round(cost, 1), u)
             if best is None or score < best[0]:
