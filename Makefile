@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget model datasheet layout extracted sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
+.PHONY: all venv tables budget model datasheet layout extracted sim cost offset test pytest signoff cpu-table review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -95,7 +95,24 @@ signoff: venv extracted
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest signoff
+# pytest and every configuration side by side, each log printed whole once its run has ended.
+# The modulator's spec check is the longest part, and the others end within its first half hour.
+# Each signoff run takes every core, so the short ones share the cores with it while they last.
+test: venv extracted
+	@mkdir -p build/logs; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & pids=$$!; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; set -- $$pids; \
+	for name in pytest $(basename $(notdir $(CONFIGS))); do \
+	  wait $$1 || status=1; shift; \
+	  echo "== $$name"; cat build/logs/$$name.log; \
+	done; exit $$status
+
+# CPU seconds of every bench run that the last make test left, by bench
+cpu-table:
+	$(PYTHON_HOST) -m inis_dual.cpu_table --untimed logic,flow build/signoff/*/
 
 # Design-review runs outside the rows
 review: venv extracted

@@ -6,7 +6,7 @@ inis-dual agreement: 128 decisions from reset at a DC input, transistor-level co
 .csparam tstop={tstop}
 .option method=trap reltol=1e-3
 .save v(qa) v(qb) v(vdd) v(par_period) v(par_first) v(par_dc)
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1

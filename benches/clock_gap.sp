@@ -8,7 +8,7 @@ inis-dual clock gap: non-overlap of phi1 and phi2 in the running modulator
 .csparam period={period}
 .option method=trap reltol=1e-3
 .save v(vdd) v(xcore.phi1) v(xcore.phi2) v(xcore.phi1e)
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1

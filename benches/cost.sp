@@ -6,12 +6,13 @@ inis-dual cost: CPU seconds per clock cycle of dsm_core, 16 wide-mode cycles
 .csparam tstop={tstop}
 .option method=trap reltol=1e-3
 .save v(qa) v(qb)
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1
 run
 rusage time > cpu.txt
 rusage time
+rusage all
 .endc
 .end

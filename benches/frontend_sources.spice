@@ -5,6 +5,8 @@
 .param ramp=1n ramp_from=1
 .param period={narrow > 0.5 ? 78.125n : 31.25n}
 .param edge=100p
+.param max_step={period / 64}
+.param guard_hz=700meg guard_width={narrow > 0.5 ? 11n : 7n}
 .param clock_start={period}
 .param release={clock_start + reset_cycles * period}
 
@@ -36,3 +38,16 @@ rinp vinp_s vinp 50
 vinn_source vinn_s 0 sin({vcm - 0.25 * dc_input} {-0.25 * amplitude} {tone} {release})
 rinn vinn_s vinn 50
 
+
+* Time-step guard, on a node of its own. The quantizer times its late comparator phase itself, so no
+* source breakpoint marks that edge, and a long step across it stopped runs with "timestep too small".
+* From each fall of the clock for guard_width the truncation error of the two guard capacitors holds
+* the step near 0.2 ns (two phases, so that one of them binds where the other crosses zero).
+* Over the four corners the edge comes 2.3 to 5.5 ns after the fall in the wide mode and 3.7 to 8.6 ns
+* in the narrow mode (clock_gap deck, schematic quantizer), so the window keeps 1.5 ns and 2.4 ns to
+* spare. Elsewhere the step may grow to max_step.
+vguard_window guard_window 0 pulse(0 1 {clock_start + period / 2} {edge} {edge} {guard_width} {period})
+bguard_sin guard_sin 0 v = v(guard_window) * sin({2 * pi * guard_hz} * time)
+bguard_cos guard_cos 0 v = v(guard_window) * cos({2 * pi * guard_hz} * time)
+cguard_sin guard_sin 0 1p
+cguard_cos guard_cos 0 1p

@@ -10,7 +10,7 @@ inis-dual params_timing: DAC connection against the fall of phi2 in the running 
 .option method=trap reltol=1e-3
 .save v(vdd) v(xcore.phi2) v(xcore.xint1.connect_a_straight) v(xcore.xint1.connect_a_crossed)
 + v(xcore.xint1.connect_b_straight) v(xcore.xint1.connect_b_crossed)
-.tran 20p {tstop} 0 0.5n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1

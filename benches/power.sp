@@ -8,7 +8,7 @@ inis-dual power: supply power over 32 cycles after 32 to settle, -6 dBFS tone
 .csparam tstop={tstop}
 .option method=trap reltol=1e-3
 .save v(vdd) v(vrefp_s) v(vrefn_s) v(vcm_s) i(vsupply) i(vrefp_source) i(vrefn_source) i(vvcm_source) v(par_period)
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1

@@ -64,7 +64,7 @@ vpar_period par_period 0 {period}
 .csparam tstop={tstop}
 .option method=trap reltol=1e-3
 .save v(vdd) i(vsupply) i(vmeter_clock) i(vmeter_bias) i(vmeter_int1) i(vmeter_int2) i(vmeter_quant) v(par_period)
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1

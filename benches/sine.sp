@@ -8,7 +8,7 @@ inis-dual sine: wide mode, -6 dBFS tone at bin 7 of 512, transistor-level core
 .csparam tstop={tstop}
 .option method=trap reltol=1e-3
 .save v(qa) v(qb) v(vdd) v(par_period) v(par_first)
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ inis-dual startup: 1 us supply ramp with the clock running, 64 cycles after
 .csparam tstop={tstop}
 .option method=trap reltol=1e-3
 .save v(vcm) v(xcore.x1p) v(xcore.x1n) v(xcore.x2p) v(xcore.x2n) v(par_period)
-.tran 20p {tstop} 0 0.2n
+.tran 20p {tstop} 0 {max_step}
 
 .control
 set num_threads=1
