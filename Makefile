@@ -112,7 +112,7 @@ test: venv extracted
 
 # CPU seconds of every bench run that the last make test left, by bench
 cpu-table:
-	$(PYTHON_HOST) -m inis_dual.cpu_table --untimed logic,flow build/signoff/*/
+	$(PYTHON_HOST) -m inis_dual.cpu_table --untimed logic,flow $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 
 # Design-review runs outside the rows
 review: venv extracted

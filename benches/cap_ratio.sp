@@ -42,5 +42,6 @@ echo "half_ratio_ppm = $&half_ratio_ppm"
 echo "c1_weight = $&c1_weight"
 echo "c2_weight = $&c2_weight"
 echo "cth_weight = $&cth_weight"
+rusage time
 .endc
 .end

@@ -413,7 +413,9 @@ Modulator runs stopped with "timestep too small"
    six fast_cold DC runs (``signoff sim signoff/inis_dual.toml agreement
    --corner fast_cold``, 2026-12-21, 0.00 % each). A 0.2 ns step cost
    about 15 % more CPU to that point of the narrow run (101 s against
-   88 s), trtol = 1 cost 42 % and a 0.1 ns step 70 %.
+   88 s), trtol = 1 cost 42 % and a 0.1 ns step 70 %. The decks now
+   keep the 0.2 ns step only over the late phase, through a time-step
+   guard (see CI run of 77 minutes below).
 
 Plate resets overlapped the signal switches
    The vrefp resets of the feedforward bottom plates turned on at the same
@@ -475,6 +477,59 @@ Fault builds removed each other's kit file
    imports the library. Two ``make layout`` runs started together in two
    copies both passed and wrote the same geometry as before (KLayout
    LayoutDiff; the GDS files differ only in their time stamps).
+
+Simulation cost
+---------------
+
+CI run of 77 minutes
+   The fresh-clone CI runs of 2026-12-21 took 77 and 82 minutes, and the
+   rows of signoff/inis_dual.toml alone took 3,841 s of wall time and about
+   25,500 s of CPU on 8 cores. Most of it went to the 128-cycle DC runs
+   of the agreement bench, and most of their time points were set by the
+   0.2 ns maximum step of the dsm_core decks. On the cost bench at tt (16
+   cycles, ``rusage all``) 63 % of the wide-mode steps were at the
+   maximum, 83 % of the CPU went to device evaluation at 3.3 Newton
+   iterations a point, and a narrow-mode cycle of 78 ns needed at least
+   390 points. The step was cut to 0.2 ns only for the quantizer's
+   self-timed late phase (see the entry on "timestep too small" above),
+   which comes once a cycle: 2.3 to 5.5 ns after the fall of the clock in
+   the wide mode and 3.7 to 8.6 ns in the narrow mode at the four corners
+   (clock_gap deck with the late nodes saved, extracted integrator1,
+   2026-12-21).
+
+   A longer step everywhere is not safe, since 0.5 ns had stopped the
+   fast_cold narrow run at that edge. A pulse source with breakpoints over
+   the edge is no help either, because ngspice restarts the step at a
+   tenth of its last value after every breakpoint, which costs more points
+   than the 0.2 ns step it replaces. The decks now take a maximum step of
+   a 64th of the clock period (0.49 ns wide, 1.22 ns narrow) and a
+   time-step guard in benches/frontend_sources.spice. Two sine voltages at
+   700 MHz in quadrature, gated by a window that opens at each fall of the
+   clock (7 ns wide, 11 ns narrow), drive two 1 pF capacitors on nodes of
+   their own. Their truncation error holds the step at or below 0.2 ns
+   while the window is open and does not bind outside it. With one sine
+   alone the step grew to the maximum wherever the sine crossed zero.
+   params_timing.sp, which runs the modulator for the dead time, takes the
+   same step and guard in place of its own 0.5 ns. On the cost bench the
+   Newton iterations fell from 12,776 to about 11,100 in the wide mode and
+   from 20,890 to 13,158 in the narrow mode.
+
+   With the guard all four DC runs that had stopped at the late edge
+   completed (slow_hot and fast_cold at dc_input = 0.25 in the wide mode,
+   slow_cold and fast_cold at 0.25 in the narrow mode), and every figure
+   measured at tt came out as before except the dead time, which moved by
+   0.5 % (table below). The decision counts of the DC runs are chaotic,
+   so a completed run says little about another netlist; the guard window
+   has to be widened if a later quantizer moves its late phase beyond
+   5.5 ns (wide) or 8.6 ns (narrow) after the clock's fall.
+
+   make test now starts pytest and the integrator1 configuration beside
+   the modulator's, which removes about four minutes from CI. Signoff
+   runs a configuration's benches in the order of its rows, the locked
+   limits file first, so the sine run starts only after 24 others. The
+   rows are CPU-bound on 8 cores, so that order costs little: list
+   scheduling of the measured runs in signoff's order gives 2,591 s
+   against 2,512 s of CPU shared evenly.
 
 Logic back end
 --------------

@@ -169,8 +169,8 @@ findings follow the numbering above.
        only moved the stops. The last steps before a stop showed
        trapezoidal integration jumping across the quantizer's own late
        comparator edge. The reference decoupling now sits beside the
-       blocks, two inverters square that edge, and the dsm_core decks run
-       with a 0.2 ns maximum step (design notes).
+       blocks, two inverters square that edge, and the dsm_core decks hold
+       the step near 0.2 ns across it (design notes).
      - Row ``transistor_dc_tracking`` at all 24 points.
    * - 14
      - The preamplifier tails took their gate from VCM, so their current

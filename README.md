@@ -168,20 +168,24 @@ every corner. The shift is what is left of the large input at the sum.
 | slow_cold | 0.82 ns | 1.02 ns | 4.1 ns | 0.20 mV | 42.5 uA | 20.3 uA |
 | fast_cold | 0.33 ns | 0.40 ns | 2.2 ns | 0.01 mV | 59.4 uA | 27.5 uA |
 
-Simulation cost: the longest run of CI is the sine bench at tt, 2003 s of
-ngspice analysis for 533 cycles in the CI run above (8 cores loaded). Each
+Simulation cost: in the CI run above the longest run was the sine bench
+at tt, 2003 s of ngspice analysis for 533 cycles (8 cores loaded). Each
 agreement run took up to 765 s for its transistor-level run and about
 160 s more for the block parameters of its mode, and each model run about
 310 s of block simulations and 40 s of model. The dsm_core decks use
-trapezoidal integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5,
-rshunt = 1e12 and a 0.2 ns maximum step; the design notes tell how the
-last "timestep too small" stops of the DC runs were traced to the
-quantizer's self-timed comparator edge. On the idle machine the cost bench
-(16 cycles at tt, `signoff sim ... cost --corner tt` on the modulator
-configuration and on two scratch copies of it, 2026-12-21 09:33 to 09:45)
-took 3.84 s of CPU a cycle with integrator1 extracted and its fingers
-merged, 4.16 s with its schematic and 6.87 s with Magic's netlist finger
-by finger (design notes, Extracted integrator1 too slow).
+trapezoidal integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5
+and rshunt = 1e12. That run used a 0.2 ns maximum step throughout. The
+decks now take a 64th of the clock period (0.49 ns wide, 1.22 ns narrow)
+and hold the step near 0.2 ns only over the quantizer's self-timed late
+phase, through a time-step guard in `benches/frontend_sources.spice`
+(design notes, CI run of 77 minutes). On the cost bench at tt with
+integrator1 extracted (`signoff sim signoff/inis_dual.toml cost --corner
+tt`, and with `--at narrow=1`, 2026-12-21 19:31, machine loaded) that
+gives 3.06 s of CPU a cycle in the wide mode and 3.87 s in the narrow
+mode, against 3.80 s and 6.17 s with the 0.2 ns step (the same commands
+at 18:38). `make cpu-table` prints the CPU
+seconds of every bench run that the last `make test` left, with the sum
+and the longest run of each bench.
 
 ## integrator1 layout
 
@@ -241,7 +245,7 @@ failure is on the pending list.
 
 ```
 make sim      # transistor-level modulator at tt: 512-cycle sine, then the DC tracking runs
-make test     # pytest, then signoff run on every configuration in signoff/
+make test     # pytest and signoff run on every configuration in signoff/, side by side
 make logic    # Icarus stream bench and reset test of dsm_digital
 make flow     # dsm_digital through the stock OpenROAD flow, slack and violations
 ```
