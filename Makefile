@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget model datasheet layout extracted antenna sim cost offset test pytest signoff review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
+.PHONY: all venv tables budget model datasheet layout extracted antenna sim cost offset test pytest signoff cpu-table review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -47,10 +47,10 @@ layout:
 extracted: layout
 	signoff extract signoff/integrator1.toml integrator1
 	$(PYTHON_HOST) -m inis_dual.fingers blocks/integrator1.spice integrator1 build/extracted/integrator1.spice build/pex/integrator1.spice
-	$(PYTHON_HOST) -m inis_dual.symmetry build/extracted/integrator1.spice
+	$(PYTHON_HOST) -m inis_dual.symmetry --strict build/extracted/integrator1.spice
 
-# The kit's antenna deck on the integrator1 layout, which signoff's DRC does not run
-antenna: layout
+# The kit's antenna deck on the integrator1 layout that make layout wrote, which signoff's DRC does not run
+antenna:
 	$(PYTHON_HOST) -m inis_dual.antenna build/gds/integrator1.gds integrator1 --run-dir build/antenna --python $(KLAYOUT_PYTHON)
 
 # Transistor-level modulator at tt: 512-cycle sine, then the DC runs
@@ -100,7 +100,24 @@ signoff: venv extracted
 	  signoff run $$config || status=1; \
 	done; exit $$status
 
-test: pytest antenna signoff
+# pytest and every configuration side by side, each log printed whole once its run has ended.
+# The modulator's spec check is the longest part, and the others end within its first half hour.
+# Each signoff run takes every core, so the short ones share the cores with it while they last.
+test: venv extracted
+	@mkdir -p build/logs; \
+	$(PYTHON) -m pytest -q tests > build/logs/pytest.log 2>&1 & pids=$$!; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; $(MAKE) --no-print-directory antenna || status=1; set -- $$pids; \
+	for name in pytest $(basename $(notdir $(CONFIGS))); do \
+	  wait $$1 || status=1; shift; \
+	  echo "== $$name"; cat build/logs/$$name.log; \
+	done; exit $$status
+
+# CPU seconds of every bench run that the last make test left, by bench
+cpu-table:
+	$(PYTHON_HOST) -m inis_dual.cpu_table --untimed logic,flow $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 
 # Design-review runs outside the rows
 review: venv extracted
