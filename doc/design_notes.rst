@@ -517,6 +517,40 @@ Cs1 halves 0.23 % apart
    flipped (top plates down, bottom plates up), so its bottom-plate tracks
    share a channel only with the Ci1 output tabs, and the ratio is 0.99981.
 
+Offset of -3.8 mV from one clock line
+   In the first drawing phi2b coupled 7.88 fF onto top_side_n and
+   0.002 fF onto its mirror. Cg joins top_side_n to top_n in the wide
+   mode, so the phi2b edge entered the n side's sampled charge and x1
+   drifted at zero input. The bench ``offset`` put it at -3.84 mV referred
+   to the input in the wide mode and +1.37 mV in the narrow mode (tt,
+   extracted first drawing, 2026-12-21), where the schematic gave 0.000.
+   This was the one decision in 128 that the DC runs showed. integrator1
+   is now drawn mirror-symmetric about the differential axis, so every
+   clock line meets both halves alike, and the table that ``make
+   extracted`` prints holds every p/n pair within 2 % or 1 fF and every
+   summing-side clock coupling within 0.2 fF.
+
+Offset of -0.82 mV from the Cs1 halves
+   The mirror does not remove every offset. The DAC's zero level is half A
+   straight plus half B crossed, which the mirror maps to its opposite, so
+   the two Cs1 halves must match each other as well as p and n. In the
+   first mirrored drawing the top_p column ran 3 um from bottom_ap's column
+   and 6 um from bottom_bp's. That coupled top_p to half A 2.3 fF more than
+   to half B and gave -0.82 mV at tt in the wide mode. A vss column now
+   runs beside every sensitive column and no column crosses the capacitor
+   array, which brought the difference to 0.1 fF and the offset to
+   -0.09 mV. The estimate dC x (Vref/2) / Cs1 predicts the measured offset
+   to about 10 %.
+
+Antenna diodes stopped the operating point
+   With the kit's dantenna, and then dpantenna, on the port-driven gate
+   nets, the operating point of the extracted circuit failed (NaN under
+   gmin stepping) at slow_cold, and with dpantenna also at tt in the
+   narrow mode. The same netlist solved with the diodes removed or
+   replaced by PMOS drains. Each protected net now has the drain of an off
+   PMOS (gate, source and bulk on vdd, 0.78 um wide), which is a p+ to
+   n-well diode that the kit's antenna deck accepts.
+
 Fault builds removed each other's kit file
    In the fresh-clone run of commit 9c07d33 the planted fault
    cs1_half_b_side failed to build: its copy's ``make extracted`` stopped

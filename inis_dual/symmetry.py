@@ -37,6 +37,11 @@ for half in "ab":
     DAC_MIRROR[f"nand_{half}_straight"] = f"nand_{half}_crossed"
 DAC_MIRROR.update({n: p for p, n in list(DAC_MIRROR.items())})
 
+# The DAC's zero level is half A straight plus half B crossed, so the halves must also match each other.
+# A bottom plate's coupling onto its own side's summing group adds to its charge gain, and onto the other
+# side's takes from it.
+HALF_LIMIT = 0.2e-15
+
 PAIR_SHARE = 0.02
 PAIR_FLOOR = 1e-15
 SUMMING_LIMIT = 0.2e-15
@@ -119,7 +124,22 @@ def table(couplings):
                 limit = pair_limit(p_value, n_value)
             quantity = line if line not in DAC_MIRROR else f"{line}/{DAC_MIRROR[line]}"
             rows.append((name, quantity, p_value, n_value, limit))
+    for side, other in (("p", "n"), ("n", "p")):
+        rows.append((f"bottom_a{side}/bottom_b{side}", "summing group, own less other side",
+                     half_coupling(couplings, "a", side, other), half_coupling(couplings, "b", side, other),
+                     HALF_LIMIT))
     return [(pair, quantity, p, n, limit, abs(p - n) <= limit) for pair, quantity, p, n, limit in rows]
+
+
+def summing_group(side):
+    return [net[:-1] + side for net in sorted(SUMMING)]
+
+
+def half_coupling(couplings, half, side, other):
+    """Wiring coupling of one Cs1 half's bottom plate onto its own side's summing group, less the other side's."""
+    plate = f"bottom_{half}{side}"
+    own = sum(couplings.get(frozenset((plate, net)), 0.0) for net in summing_group(side))
+    return own - sum(couplings.get(frozenset((plate, net)), 0.0) for net in summing_group(other))
 
 
 def format_table(rows, everything=False):

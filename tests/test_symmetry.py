@@ -74,3 +74,21 @@ def test_garbled_capacitor_fails(tmp_path):
 def test_missing_net_fails(tmp_path):
     path = netlist(tmp_path, skip=("sum_n",))
     assert symmetry.main([str(path)]) == 1
+
+
+@pytest.mark.parametrize("order", [("2.9f", "2.4f"), ("2.4f", "2.9f")])
+def test_cs1_halves_must_match_each_other(tmp_path, order):
+    extra = [("bottom_ap", "top_p", order[0]), ("bottom_bp", "top_p", order[1]),
+             ("bottom_an", "top_n", "2.6f"), ("bottom_bn", "top_n", "2.6f")]
+    rows = rows_by(symmetry.table(symmetry.read_couplings(netlist(tmp_path, extra))))
+    a, b, limit, within = rows[("bottom_ap/bottom_bp", "summing group, own less other side")]
+    assert (a, b) == pytest.approx((float(order[0][:-1]) * 1e-15, float(order[1][:-1]) * 1e-15))
+    assert limit == pytest.approx(0.2e-15) and not within
+    assert rows[("bottom_an/bottom_bn", "summing group, own less other side")][3]
+
+
+def test_coupling_to_the_other_side_counts_against_a_half(tmp_path):
+    extra = [("bottom_ap", "top_p", "2.8f"), ("bottom_ap", "top_n", "0.5f"), ("bottom_bp", "top_p", "2.3f")]
+    rows = rows_by(symmetry.table(symmetry.read_couplings(netlist(tmp_path, extra))))
+    a, b, _, within = rows[("bottom_ap/bottom_bp", "summing group, own less other side")]
+    assert a == pytest.approx(2.3e-15) and b == pytest.approx(2.3e-15) and within
