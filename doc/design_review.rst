@@ -169,8 +169,8 @@ findings follow the numbering above.
        only moved the stops. The last steps before a stop showed
        trapezoidal integration jumping across the quantizer's own late
        comparator edge. The reference decoupling now sits beside the
-       blocks, two inverters square that edge, and the dsm_core decks hold
-       the step near 0.2 ns across it (design notes).
+       blocks, two inverters square that edge, and the dsm_core decks run
+       with a 0.2 ns maximum step (design notes).
      - Row ``transistor_dc_tracking`` at all 24 points.
    * - 14
      - The preamplifier tails took their gate from VCM, so their current
@@ -217,3 +217,147 @@ findings follow the numbering above.
      - Files removed, ``benches/supplies.spice`` shared by ota1_loop,
        ota2_loop, settling and vref_current, finding 4 corrected.
      - This table and the benches.
+
+Review of the drawn first integrator and of the work beyond the specification
+-----------------------------------------------------------------------------
+
+The landed project was rerun from a fresh clone and its netlists, layout
+script and extraction were read, with short runs of the reviewers' own.
+The plan for the work beyond the specification (the redrawn integrator1,
+the wider mode and the decimation filter) was then read by one more
+reviewer. Findings 24 to 30 and 32 belong to the wider mode and the
+decimation filter and are covered there. Until those parts are built they
+stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 18
+     - In the first drawing phi2b coupled 7.88 fF onto top_side_n and
+       0.002 fF onto top_side_p. Cg joins top_side_n to top_n in the wide
+       mode, so x1 drifted at zero input (-3.84 mV referred to the input
+       in the wide mode and +1.37 mV in the narrow mode at tt, bench
+       ``offset`` on that drawing). This was the one decision in 128 of the
+       DC runs.
+     - costs margin
+     - integrator1 redrawn mirror-symmetric about the differential axis, so
+       every clock and switching line meets both halves alike. The Cg top
+       sides run as top plates between shields. The offset is -0.13 to
+       -0.08 mV at the five corners in both modes (extracted, bench
+       ``offset``).
+     - Row ``int1_offset`` (extracted, both modes, five corners) and the
+       symmetry table of ``make extracted``.
+   * - 19
+     - The CMFB tracks xota.botp and xota.topn ran side by side (16.9 fF
+       against 0.25 fF for the mirror pair), so the CMFB weighed outp and
+       outn unequally.
+     - costs margin
+     - The CMFB capacitors sit in the mirrored OTA rows and their plates run
+       locally between vss shields. botp to topn is now under 0.001 fF.
+     - The symmetry table of ``make extracted`` (pairs xota_topp/xota_topn
+       and xota_botp/xota_botn) and row ``int1_offset``.
+   * - 20
+     - The four Cs1 bottom-plate tracks ran 120 to 235 um side by side, with
+       45 to 50 fF between halves and unequal totals.
+     - costs margin
+     - Each bottom plate runs in a column of its own between vss columns,
+       from the middle channel of the array to its switches. Bottom plates
+       of different halves now couple by at most 2.5 fF, and half A is
+       matched to half B onto the summing nodes (a row of the symmetry
+       table).
+     - The symmetry table (bottom_ap/bottom_an, bottom_bp/bottom_bn) and row
+       ``int1_settling``.
+   * - 21
+     - The kit's antenna deck found 18 gates over Ant.b, which signoff's DRC
+       does not run.
+     - blocks a release
+     - An antenna diode on each port-driven gate net. The kit's deck runs in
+       CI as ``make antenna`` and fails on any violation. ``signoff/pending``
+       keeps the row ``integrator1_antenna`` (a 'tool:' reason).
+     - ``make antenna`` in ``make test``, ``tests/test_antenna.py``.
+   * - 22
+     - 404 x 465 um, of which 80 % was wiring and empty space.
+     - costs area
+     - A new floorplan with the device rows under the capacitor array and
+       metal 4 columns over the rows.
+     - Stretch row ``integrator1_area``.
+   * - 23
+     - At sf, 1.08 V, 125 C the boosters' drain-source voltage (a PMOS Vsg
+       less an NMOS cascode Vgs) fell to 0.128 V against a 0.186 V Vdsat,
+       and OTA1's gain to 52.9 dB.
+     - blocks a binding row
+     - NMOS cascodes widened to 300 um (weak inversion, low Vgs) and the
+       boosters at twice their current: 0.24 V against 0.21 V at sf_hot,
+       59.6 dB at mid swing there (schematic).
+     - The corner sf_hot in ``signoff/integrator1.toml`` (every OTA1 row and
+       ``int1_settling``), and ``make crossings`` at sf and fs.
+   * - 24
+     - The StrongARM dominates the comparator offset behind a preamplifier
+       gain of 3.4, and the stored preamplifier offset is only 72 to 78 %
+       cancelled.
+     - costs margin
+     - Belongs to the wider mode, where the decision window halves.
+     - Pending (``wider_mode``, ``comparator_offset_corners``).
+   * - 25
+     - No case overloads the loop, and no long idle record exists.
+     - untested
+     - An overload bench and a long zero-input run, with the wider mode.
+     - Pending (``wider_mode``).
+   * - 26
+     - A third-order CIC and a half-band cannot meet the ripple or the
+       alias-rejection row.
+     - blocks two rows
+     - A fourth-order CIC with a three-tap droop compensator ahead of the
+       half-band.
+     - Pending (``decimation_filter``).
+   * - 27
+     - Twice the bias current does not give OTA1 twice the gm at 64 MHz.
+     - blocks a row
+     - The OTA1 input pair doubled to 320 um, so its gm/ID holds near 13 at
+       twice the current (GBW 508 MHz or more at every corner with twice
+       IREF, schematic), and the DAC drivers doubled (decision to switch
+       gate 101 ps and 177 ps against 142 ps and 264 ps). The gain at twice
+       IREF still misses 55 dB at slow_hot and sf_hot, because bias_gen's
+       vbpc leg does not follow the current; the wider mode's bias level
+       must rebias it (design notes).
+     - The wider-bias runs of ``ota1_loop`` and ``settling`` (deck parameter
+       ``iref_scale = 2``, design notes), then the wider mode's rows
+       (pending, ``wider_mode``).
+   * - 28
+     - The wider mode's OTA1 rows would never meet sf_hot.
+     - hides a row's worst case
+     - ``signoff/integrator1_wider.limits.toml`` holds them at all five
+       corners of integrator1 once the wider mode is built.
+     - Pending (``wider_mode``).
+   * - 29
+     - Plain switches sized for 32 MHz phases miss the 1 % rule at 64 MHz.
+     - costs margin
+     - Resized with the wider mode.
+     - Pending (``wider_mode``).
+   * - 30
+     - The wider rows add about 25 minutes of CI.
+     - blocks the CI aim
+     - The dsm_core decks take a maximum step of a 64th of the clock
+       period, held near 0.2 ns over the quantizer's self-timed edge by a
+       time-step guard, and ``make test`` runs pytest and both
+       configurations side by side.
+     - The CPU table in the README, from the fresh-clone CI run.
+   * - 31
+     - OTA1's CMFB loop gain was 6 to 10 dB, 5.7 dB at sf_hot.
+     - costs margin
+     - The booster sources moved from the input tail to a diode-biased node
+       of their own, and three quarters of the fold current is under CMFB
+       control: 22 to 25 dB at the five corners (schematic).
+     - ``ota1_loop`` prints ``cm_loop_gain_db`` at every corner.
+   * - 32
+     - In reset with the clock stopped low, 1.09 mA flows from VREFP to
+       VREFN.
+     - costs margin at every clock change
+     - Broken with the wider mode, which adds a bench ``reset_current``.
+     - Pending (``wider_mode``).
