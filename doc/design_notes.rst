@@ -514,22 +514,70 @@ CI run of 77 minutes
    Newton iterations fell from 12,776 to about 11,100 in the wide mode and
    from 20,890 to 13,158 in the narrow mode.
 
-   With the guard all four DC runs that had stopped at the late edge
-   completed (slow_hot and fast_cold at dc_input = 0.25 in the wide mode,
-   slow_cold and fast_cold at 0.25 in the narrow mode), and every figure
-   measured at tt came out as before except the dead time, which moved by
-   0.5 % (table below). The decision counts of the DC runs are chaotic,
-   so a completed run says little about another netlist; the guard window
-   has to be widened if a later quantizer moves its late phase beyond
-   5.5 ns (wide) or 8.6 ns (narrow) after the clock's fall.
+   With the guard every DC run tried completed: the four that had stopped
+   at the late edge (slow_hot and fast_cold at dc_input = 0.25 in the wide
+   mode, slow_cold and fast_cold at 0.25 in the narrow mode), the other
+   four fast_cold points, slow_hot at 0.25 narrow and slow_cold at 0.25
+   wide. Each gave 0, 0.78 or 1.56 %, as the CI run gave at those corners,
+   and slow_hot at 0.25 wide gave 0.78 % with the 0.2 ns step as well. The
+   startup run at fast_cold, which had stopped once with xmu = 0.4, gave
+   20.30 mV (20.1 mV in the CI run). At tt every figure came within 0.2 %
+   of its value with the 0.2 ns step except two (table below). The dead
+   time of the wide mode moved by 0.5 %. The startup error moved from
+   7.02 to 7.51 mV, and a 0.1 ns step gave 7.15 mV, so that figure
+   carries about 0.4 mV of numerical error at either step, against a
+   50 mV limit. The decision counts of the DC runs
+   are chaotic, so a completed run says little about another netlist. The
+   guard window has to be widened if a later quantizer moves its late
+   phase beyond 5.5 ns (wide) or 8.6 ns (narrow) after the clock's fall.
+
+   Three further options were measured on the cost bench and not taken,
+   since each would need its own round of checks. trtol = 14, with the
+   guard at 990 MHz to keep its 0.2 ns, cut the Newton iterations by
+   another 13 % (wide) and 12 % (narrow). A maximum step of a 32nd of the
+   period cut about 9 % in both modes without the guard. In the comparator
+   offset deck every bisection step starts from a fresh operating point
+   whose gmin stepping fails before source stepping converges;
+   ``.option gminsteps=0`` cut that deck from 39 to 35 s of CPU with the
+   same offsets and sum gain at tt (wide mode).
+
+   Every run below is ``signoff sim signoff/inis_dual.toml BENCH`` on
+   the extracted integrator1, one run folder a run, on 2026-12-21 between
+   18:38 and 20:00 with other work on the machine. The runs with the
+   0.2 ns step used the previous decks, and the sine figure with that
+   step is the CI run's. CPU is ngspice's analysis time of the deck,
+   or for the agreement bench the CPU of its transistor-level run, in
+   seconds.
+
+   ================================  =========  ========  ==========================  ==========================
+   Bench, corner, point              CPU 0.2ns  CPU now   Figure with 0.2 ns          Figure now
+   ================================  =========  ========  ==========================  ==========================
+   cost, tt, wide, 16 cycles         61         49        3.80 s a cycle              3.06 s a cycle
+   cost, tt, narrow, 16 cycles       99         62        6.17 s a cycle              3.87 s a cycle
+   agreement, tt, 0.25, wide         461        406       0.78 %, dead time 0.988 ns  0.78 %, dead time 0.983 ns
+   agreement, tt, 0.25, narrow       785        450       0.00 %, dead time 0.979 ns  0.00 %, dead time 0.979 ns
+   sine, tt                          2003 (CI)  1623      52.61 dB                    52.61 dB
+   power, tt, wide                   228        201       2.051 mW                    2.051 mW
+   power, tt, narrow                 368        235       0.870 mW                    0.870 mW
+   startup, tt                       250        251       7.02 mV                     7.51 mV
+   clock_gap, tt                     41         31        0.497 to 0.612 ns           0.496 to 0.613 ns
+   power_blocks, tt                  225        211       2.077 mW                    2.078 mW
+   ================================  =========  ========  ==========================  ==========================
 
    make test now starts pytest and the integrator1 configuration beside
-   the modulator's, which removes about four minutes from CI. Signoff
-   runs a configuration's benches in the order of its rows, the locked
-   limits file first, so the sine run starts only after 24 others. The
-   rows are CPU-bound on 8 cores, so that order costs little: list
-   scheduling of the measured runs in signoff's order gives 2,591 s
-   against 2,512 s of CPU shared evenly.
+   the modulator's, and .ci/run rebuilds the tables beside make test,
+   since no test reads them. Signoff runs a configuration's benches in the
+   order of its rows, the locked limits file first, so the sine run starts
+   only after 24 others and cannot be moved. The rows are CPU-bound on 8
+   cores, so that order costs little. List scheduling of the runs in
+   signoff's order on 8 cores, with the CPU of the CI run scaled by the
+   ratios above, gives 3,372 s for the old decks (the CI run took 3,841 s,
+   a factor of 1.14 for the model runs, post scripts and contention) and
+   2,591 s now, so about 2,950 s of rows, some 400 s of planted faults and
+   two minutes of set-up: about 58 minutes for .ci/run against 77. Reaching
+   45 minutes needs about a third less CPU again, which the options above
+   do not give. On 2 cores the same estimate is about 11,500 s for the
+   rows alone, beyond the 120-minute limit of CI.
 
 Logic back end
 --------------
