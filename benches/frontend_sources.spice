@@ -38,7 +38,6 @@ rinp vinp_s vinp 50
 vinn_source vinn_s 0 sin({vcm - 0.25 * dc_input} {-0.25 * amplitude} {tone} {release})
 rinn vinn_s vinn 50
 
-
 * Time-step guard, on a node of its own. The quantizer times its late comparator phase itself, so no
 * source breakpoint marks that edge, and a long step across it stopped runs with "timestep too small".
 * From each fall of the clock for guard_width the truncation error of the two guard capacitors holds

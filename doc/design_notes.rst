@@ -511,7 +511,7 @@ CI run of 77 minutes
    alone the step grew to the maximum wherever the sine crossed zero.
    params_timing.sp, which runs the modulator for the dead time, takes the
    same step and guard in place of its own 0.5 ns. On the cost bench the
-   Newton iterations fell from 12,776 to about 11,100 in the wide mode and
+   Newton iterations fell from 12,776 to 11,285 in the wide mode and
    from 20,890 to 13,158 in the narrow mode.
 
    With the guard every DC run tried completed: the four that had stopped
