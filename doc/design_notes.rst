@@ -519,7 +519,8 @@ CI run of 77 minutes
    mode, slow_cold and fast_cold at 0.25 in the narrow mode), the other
    four fast_cold points, slow_hot at 0.25 narrow and slow_cold at 0.25
    wide. Each gave 0, 0.78 or 1.56 %, as the CI run gave at those corners,
-   and slow_hot at 0.25 wide gave 0.78 % with the 0.2 ns step as well. The
+   and the two points that first stopped gave the same with the 0.2 ns
+   step. The
    startup run at fast_cold, which had stopped once with xmu = 0.4, gave
    20.30 mV (20.1 mV in the CI run). At tt every figure came within 0.2 %
    of its value with the 0.2 ns step except two (table below). The dead
@@ -556,6 +557,8 @@ CI run of 77 minutes
    cost, tt, narrow, 16 cycles       99         62        6.17 s a cycle              3.87 s a cycle
    agreement, tt, 0.25, wide         461        406       0.78 %, dead time 0.988 ns  0.78 %, dead time 0.983 ns
    agreement, tt, 0.25, narrow       785        450       0.00 %, dead time 0.979 ns  0.00 %, dead time 0.979 ns
+   agreement, slow_hot, 0.25, wide   376        385       0.78 %                      0.78 %
+   agreement, slow_cold, 0.25, nar.  707        469       0.78 %                      0.78 %
    sine, tt                          2003 (CI)  1623      52.61 dB                    52.61 dB
    power, tt, wide                   228        201       2.051 mW                    2.051 mW
    power, tt, narrow                 368        235       0.870 mW                    0.870 mW
