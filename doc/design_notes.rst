@@ -576,8 +576,10 @@ CI run of 77 minutes
    signoff's order on 8 cores, with the CPU of the CI run scaled by the
    ratios above, gives 3,372 s for the old decks (the CI run took 3,841 s,
    a factor of 1.14 for the model runs, post scripts and contention) and
-   2,591 s now, so about 2,950 s of rows, some 400 s of planted faults and
-   two minutes of set-up: about 58 minutes for .ci/run against 77. Reaching
+   2,591 s now. With about 2,950 s of rows, some 400 s of planted faults,
+   two minutes of set-up and three for the CPU that the integrator1
+   configuration (1,181 s with -j 2), pytest and the tables take beside
+   them, .ci/run should take about 61 minutes against 77. Reaching
    45 minutes needs about a third less CPU again, which the options above
    do not give. On 2 cores the same estimate is about 11,500 s for the
    rows alone, beyond the 120-minute limit of CI.
