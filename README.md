@@ -183,9 +183,11 @@ integrator1 extracted (`signoff sim signoff/inis_dual.toml cost --corner
 tt`, and with `--at narrow=1`, 2026-12-21 19:31, machine loaded) that
 gives 3.06 s of CPU a cycle in the wide mode and 3.87 s in the narrow
 mode, against 3.80 s and 6.17 s with the 0.2 ns step (the same commands
-at 18:38). `make cpu-table` prints the CPU
-seconds of every bench run that the last `make test` left, with the sum
-and the longest run of each bench.
+at 18:38). From these and the other runs listed there, the design notes
+estimate .ci/run at about 61 minutes on 8 cores, against 77 for the CI
+run above. `make cpu-table` prints the CPU seconds of every bench run
+that the last `make test` left, with the sum and the longest run of each
+bench.
 
 ## integrator1 layout
 
