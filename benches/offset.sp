@@ -72,7 +72,7 @@ vhalf half 0 {dvdd / 2}
 
 .option method=trap reltol=1e-3
 .save v(x1p) v(x1n) v(half)
-.tran 20p {tstop} 0 {period / 150}
+.tran 20p {tstop} 0 {period / 64}
 
 .control
 set num_threads=1

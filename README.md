@@ -193,34 +193,43 @@ bench.
 
 `layout/integrator1.py` draws integrator1 on the kit's PCells and writes
 `build/gds/integrator1.gds` (`make layout`, which also renders
-`doc/integrator1_layout.png`). OTA1 takes three device rows: the NMOS row with
-the fold and CMFB sinks interdigitated, the PMOS row with the tail and the
-interdigitated sources and cascodes, and the input pair in its own well on
-the tail, in common centroid (ABBA BAAB). The switches, the DAC switches with
-their drivers, and the four bootstrapped switches follow in three more rows.
-Each bootstrapped switch sits under its own capacitor, because wiring on its
-gate shares the boot charge. Ci1 and both Cs1 halves form one
-common-centroid array in a ring of dummies, and the small capacitors (boot,
-Cg pair, CMFB) form a row of their own.
+`doc/integrator1_layout.png`). The p half sits left of the differential
+axis and the n half is its mirror image, so every clock, reset, mode and
+DAC line meets both halves alike. From the bottom up come two OTA1 NMOS
+rows and two PMOS rows (the tail and the boosters' source bias split half a
+side), the input pair in common centroid across the axis inside a guard
+ring on the tail, with the top-plate, summing, reset and Cg switches beside
+it, then the DAC drivers and switches, the four bootstrapped switches, a row
+of the small capacitors and the capacitor array. The array holds 8 x 6 units
+of 0.375 pF in a ring of dummies: Ci1 takes eight units a side and each Cs1
+half two units a side, and all six groups share one centroid, p and n
+included. Matched transistor rows have dummies at both ends.
 
-Every terminal rises on metal 2 into the channel above its row, where each
-net has one metal 3 track, and nets that reach more than one channel run on
-metal 4 columns at the right edge. `signoff/integrator1.toml` checks DRC
-and LVS and runs the settling and OTA1 loop rows on Magic's extracted
-netlist at every corner. `make extracted` takes that netlist from `signoff
-extract` and writes each group of parallel fingers as one kit device with
-m (`inis_dual/fingers.py`), every capacitor kept; the modulator
-configuration names it as integrator1's extracted netlist, so every
-transistor row above runs on the drawn integrator1. In the CI run above
-the two netlists gave the same OTA1 loop figures at tt (62.09 dB, 87.61
-deg, 137.61 deg), and int1_settling within 0.0004 % of each other at
-every corner.
+Every terminal rises on metal 2 into the channel above its row, where its
+net has a metal 3 track. Sensitive nets (summing nodes, top plates, Cg top
+sides, bottom plates, Ci1 plates, CMFB plates) have tracks of their own
+between vss shields, nets that reach more than one channel take a mirrored
+metal 4 column over the rows with a vss column on each side of every
+sensitive one, and no column crosses the capacitor array. Each port-driven
+gate net carries an antenna diode, drawn as the drain of an off PMOS,
+because the kit's dantenna and dpantenna models stopped the operating point
+at slow_cold (design notes).
 
-The charge gain of each Cs1 half on the extracted netlist (bench
-cs1_halves, `signoff sim signoff/integrator1.toml cs1_halves --corner tt`,
-2026-12-21) is 0.24979 for half A and 0.24980 for half B, a ratio of
-0.99995 (0.99981 on the first drawing, 2026-12-20). The behavioural model
-takes that ratio as the mean of its half mismatch.
+`signoff/integrator1.toml` checks DRC and LVS and runs the settling, OTA1
+loop and offset rows on Magic's extracted netlist at the five corners of its
+limits, sf_hot among them. `make extracted` takes that netlist from `signoff
+extract`, writes each group of parallel fingers as one kit device with m
+(`inis_dual/fingers.py`), and prints the symmetry table
+(`inis_dual/symmetry.py`): each sensitive p/n pair's wiring capacitance and
+its coupling to every clock and DAC line (each DAC line against its crossed
+twin), held within 2 % or 1 fF, the summing nodes, top plates and Cg top
+sides within 0.2 fF, and each Cs1 half's coupling onto the summing nodes
+against the other half's within 0.2 fF. A pair outside fails the target.
+`make antenna` runs the kit's antenna deck (`run_drc.py --antenna_only`),
+which signoff's DRC leaves out, and fails on any violation; `make test`
+runs it.
+
+@LAYOUT_FIGURES@
 
 ## Logic back end
 
