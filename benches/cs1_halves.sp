@@ -74,8 +74,9 @@ xload_p x1p 0 cap_cmim w=5.6u l=5.6u
 xload_n x1n 0 cap_cmim w=5.6u l=5.6u
 cload_strobe strobe 0 20f
 
-* Tolerances well below the 25 uV that 0.01 % of the step needs
-.option method=trap reltol=1e-5 abstol=1e-13 vntol=1e-7 chgtol=1e-17
+* Tolerances well below the 25 uV that 0.01 % of the step needs. vntol is 1 uV, because at 0.1 uV
+* the operating point of the extracted integrator1 failed under every homotopy.
+.option method=trap reltol=1e-5 abstol=1e-13 vntol=1e-6 chgtol=1e-17
 .save v(x1p) v(x1n)
 .tran 20p {tstop} 0 100p
 

@@ -542,6 +542,38 @@ Offset of -0.82 mV from the Cs1 halves
    -0.09 mV. The estimate dC x (Vref/2) / Cs1 predicts the measured offset
    to about 10 %.
 
+Cs1 half A coupled more onto its own side
+   The p/n mirror leaves half A against half B unchecked, so the symmetry
+   table now also gives each bottom plate's coupling onto its own side's
+   summing group (sum, top, top_side) less the other side's. In the
+   mirrored drawing half A had both units of a side in the column beside
+   Ci1 and half B both in the column beside the axis. Half A's plates
+   faced Ci1's summing plates and half B's faced the other side's Cs1,
+   so bottom_ap took 0.281 fF from sum_p against 0.097 fF for bottom_bp,
+   and 0.182 fF from top_n against 0.351 fF. Half A came out 0.43 fF
+   (p) and 0.46 fF (n) above half B, and the bench cs1_halves gave a
+   charge-gain ratio A/B of 1.0007 (tt, extracted, 2026-12-21).
+
+   The upper Cs1 row now holds half A beside the axis and half B beside
+   Ci1, so each half has one unit in each column and the same neighbours.
+   Three routing changes took the rest. The bottom-plate tracks of both
+   halves of a side run equally far across the axis, so both pass the same
+   top-plate tabs. The channel above the Cs1 rows stacks its sum and out
+   tracks in the reverse order of the channel below, so the units above
+   and below meet them at the same distances. A sensitive column keeps
+   2 um from the bottom-plate risers, because top_side_p had run beside a
+   riser of bottom_bp from the DAC row. The difference is now -0.024 fF
+   (p) and -0.021 fF (n), and the ratio is 0.99998 (tt, extracted,
+   2026-12-21).
+
+   The bench's vntol went from 0.1 to 1 uV, because its operating point
+   failed on the new netlist under gmin stepping, source stepping and the
+   transient start alike. 1 uV is still well below the 25 uV that 0.01 %
+   of the step needs. Note that the units of one half no longer share a
+   column, so the x centroids of half A and half B sit 18 um apart on
+   either side of the axis. A linear capacitor gradient of 1 ppm/um would
+   part them by 18 ppm, far below the 700 ppm that the coupling gave.
+
 Antenna diodes stopped the operating point
    With the kit's dantenna, and then dpantenna, on the port-driven gate
    nets, the operating point of the extracted circuit failed (NaN under

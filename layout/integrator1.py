@@ -370,6 +370,7 @@ class Channel:
         # (x, y, net, kind), kind m1 (metal 2 riser), m5 or m5_up (bottom plate tab), tm1 or tm1_down (top plate tab)
         self.drops = []
         self.tracks = []
+        self.flip = False
 
     def assign(self):
         """Packs the tracks: nets with disjoint runs share a height, sensitive nets go between shields."""
@@ -391,6 +392,14 @@ class Channel:
             d.nearest[net] = min(d.nearest.get(net, (1e9, 0)), (min(abs(x) for x in values), self.index))
             d.xsum[net] = d.xsum.get(net, 0.0) + sum(values)
         span = (min(min(v) for v in xs.values()) - 0.6, max(max(v) for v in xs.values()) + 0.6)
+
+        # Cs1 halves of one side run equally far toward and across the axis, so that both bottom
+        # plates pass the same tabs and columns of the summing group.
+        for side, inner in (("p", max), ("n", min)):
+            halves = [f"bottom_a{side}", f"bottom_b{side}"]
+            if all(half in xs for half in halves):
+                end = inner(inner(xs[half]) for half in halves)
+                xs.update({half: xs[half] + [end] for half in halves})
 
         def multi(net):
             return plan is not None and len(plan["channels"].get(net, ())) > 1
@@ -458,8 +467,9 @@ class Channel:
         for number in range(len(free)):
             heights[(False, number)] = y + TRACK_PITCH / 2
             y += TRACK_PITCH
-        for number in range(len(shielded)):
-            if number == 0:
+        order = range(len(shielded))
+        for position, number in enumerate(reversed(order) if self.flip else order):
+            if position == 0:
                 self.tracks.append({"net": "vss", "y": y + TRACK_PITCH / 2, "x0": span[0], "x1": span[1],
                                     "width": TRACK_WIDTH, "shield": True})
                 y += TRACK_PITCH
@@ -619,15 +629,18 @@ def build(plan=None):
 
     # Main array: Ci1 and both Cs1 halves, p and n in common centroid inside a ring of dummies.
     # Rows from the bottom, columns from the axis out on the p half; the n half mirrors with p and n
-    # swapped, so every capacitor has units on both halves.
+    # swapped, so every capacitor has units on both halves. The two Cs1 rows swap halves A and B
+    # between columns, so each half has one unit beside the axis and one beside Ci1, and both halves
+    # of a side couple alike onto Ci1 and the other side's top plates.
     pattern = [
         ["dummy"] * 4,
         ["ci{o}", "ci{s}", "ci{o}", "dummy"],
         ["csb{s}", "csa{s}", "ci{s}", "dummy"],
-        ["csb{o}", "csa{o}", "ci{o}", "dummy"],
+        ["csa{o}", "csb{o}", "ci{o}", "dummy"],
         ["ci{s}", "ci{o}", "ci{s}", "dummy"],
         ["dummy"] * 4,
     ]
+    above_cs1 = max(number for number, line in enumerate(pattern) if "csa{s}" in line or "csa{o}" in line) + 1
     # plate directions of each row: (Ci1 and dummies, Cs1)
     directions = ["down", "up", ("down", "up"), ("up", "down"), "down", "down"]
     nets = {"ci{s}": ("sum_{s}", "out{s}"), "ci{o}": ("sum_{o}", "out{o}"),
@@ -636,7 +649,7 @@ def build(plan=None):
             "dummy": ("vss", "vss")}
     side = CAPS["unit"]
     pitch = side + 2.2
-    for line, direction in zip(pattern, directions):
+    for number, (line, direction) in enumerate(zip(pattern, directions)):
         caps = []
         for column, key in enumerate(line):
             if isinstance(direction, tuple):
@@ -646,6 +659,9 @@ def build(plan=None):
             caps.append((1.0 + column * pitch, side) + nets[key] + (way, way))
         if below not in channels:
             channels.append(below)
+        # The channel over the Cs1 rows stacks its tracks in the opposite order to the one under
+        # them, so half A's units above and half B's below meet the same nets at the same distances.
+        below.flip = number == above_cs1
         below = cap_row(d, below, caps)
     below.assign()
     channels.append(below)
@@ -828,10 +844,14 @@ def place_columns(first, side):
     is free, so the tracks need not run out to it. No column crosses a capacitor row, because a
     column under one unit couples its net to that unit's plates and to no other. A net of one half gets one column and its
     mirror the mirrored one; a common net gets a mirrored pair. Sensitive columns keep 2 um from
-    every other column, room for the vss column drawn on each side of them.
+    every other column, room for the vss column drawn on each side of them, and 2 um from the risers
+    of the Cs1 bottom plates, which would otherwise run up beside the column between its shields and
+    couple one half of Cs1 more than the other.
     """
     mirror = first.mirror
     taken = [(x, index, index, 0.8) for x, index in first.tabs]
+    risers = [(x, index, riser_net) for riser_net, by_channel in first.drop_xs.items()
+              if riser_net.startswith("bottom_") for index, xs in by_channel.items() for x in xs]
     columns = {}
     nets = [net for net, where in first.seen.items() if len(where) > 1 and net not in POWER]
     limit = max(abs(x) for values in first.drop_xs.values() for xs in values.values() for x in xs)
@@ -848,13 +868,17 @@ def place_columns(first, side):
             if us:
                 ranges.append((min(us), max(us)))
         clearance = 2.0 if net in SENSITIVE else 1.0
+        blocked = taken
+        if net in SENSITIVE:
+            blocked = taken + [(x, index, index, clearance) for x, index, riser_net in risers
+                               if riser_net not in (net, partner)]
         best = None
         for step in range(3, int(2 * (limit + 40))):
             u = step / 2
             cost = sum(max(0.0, low - u, u - high) for low, high in ranges)
             xs = [sign * u] + ([-sign * u] if partner == net else [])
             if any(abs(x - tx) < max(clearance, other) and not (last_channel < i0 or first_channel > i1)
-                   for x in xs for tx, i0, i1, other in taken):
+                   for x in xs for tx, i0, i1, other in blocked):
                 continue
             if any(x0 - clearance < x < x1 + clearance and first_channel <= below and last_channel >= above
                    for x in xs for x0, x1, below, above in first.plates):
