@@ -569,7 +569,8 @@ Cs1 half A coupled more onto its own side
    The bench's vntol went from 0.1 to 1 uV, because its operating point
    failed on the new netlist under gmin stepping, source stepping and the
    transient start alike. 1 uV is still well below the 25 uV that 0.01 %
-   of the step needs. Note that the units of one half no longer share a
+   of the step needs, and the previous drawing gives the same 1.0007 at
+   1 uV. Note that the units of one half no longer share a
    column, so the x centroids of half A and half B sit 18 um apart on
    either side of the axis. A linear capacitor gradient of 1 ppm/um would
    part them by 18 ppm, far below the 700 ppm that the coupling gave.
