@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget model datasheet layout extracted antenna sim cost offset test pytest signoff cpu-table review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
+.PHONY: all venv tables budget model datasheet layout extracted symmetry antenna sim cost offset test pytest signoff cpu-table review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -47,6 +47,10 @@ layout:
 extracted: layout
 	signoff extract signoff/integrator1.toml integrator1
 	$(PYTHON_HOST) -m inis_dual.fingers blocks/integrator1.spice integrator1 build/extracted/integrator1.spice build/pex/integrator1.spice
+	$(PYTHON_HOST) -m inis_dual.symmetry build/extracted/integrator1.spice
+
+# The same table as a check: any p/n pair or Cs1 half pair outside its limit fails
+symmetry:
 	$(PYTHON_HOST) -m inis_dual.symmetry --strict build/extracted/integrator1.spice
 
 # The kit's antenna deck on the integrator1 layout that make layout wrote, which signoff's DRC does not run
@@ -109,7 +113,7 @@ test: venv extracted
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; $(MAKE) --no-print-directory antenna || status=1; set -- $$pids; \
+	status=0; $(MAKE) --no-print-directory symmetry antenna || status=1; set -- $$pids; \
 	for name in pytest $(basename $(notdir $(CONFIGS))); do \
 	  wait $$1 || status=1; shift; \
 	  echo "== $$name"; cat build/logs/$$name.log; \

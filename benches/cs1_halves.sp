@@ -1,7 +1,7 @@
 inis-dual cs1_halves: charge gain of each Cs1 half, integrator1 held in phi2
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
 .param period=31.25n edge=100p
-.param reset_cycles=4
+.param reset_cycles=16
 .param stop_clock={reset_cycles * period}
 .param release={stop_clock + 5n}
 .param step_a={stop_clock + 40n}
@@ -32,7 +32,9 @@ iiref 0 iref 10u
 riref iref 0 1meg
 ciref iref 0 1p
 
-* The clock runs through reset and then stays low, so phi2 is held for both steps.
+* The clock runs through reset and then stays low, so phi2 is held for both steps. OTA1's output
+* common mode starts near vdd and takes about ten cycles of the switched-capacitor CMFB to settle,
+* and it no longer settles once the clock stops, so the clock runs 16 cycles first.
 vclk clk_s 0 pulse(0 {dvdd} 0 {edge} {edge} {period/2 - edge} {period} {reset_cycles})
 rclk clk_s clk 50
 vrst rst_s 0 pwl(0 {dvdd} {release} {dvdd} {release + edge} 0)
