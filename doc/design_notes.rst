@@ -584,6 +584,18 @@ Antenna diodes stopped the operating point
    PMOS (gate, source and bulk on vdd, 0.78 um wide), which is a p+ to
    n-well diode that the kit's antenna deck accepts.
 
+Cs1 charge gain read 0.228 with the resized OTA1
+   After the OTA1 resize the cs1_halves bench gave a charge gain of 0.228
+   for each half, against 0.2498 before. The bench clocked four cycles of
+   reset and then held phi2. OTA1's output common mode starts near vdd and
+   takes about ten cycles of the switched-capacitor CMFB to come down to
+   vcm (bench offset, tt), and once the clock stops the CMFB no longer
+   moves it, so the OTA sat at 1.05 to 1.16 V with its PMOS cascodes in
+   triode. The first OTA1 took as long to settle but stopped lower. The
+   bench now clocks 16 cycles before it holds phi2. The modulator decks
+   keep the clock running through and after reset, so their start was
+   not affected beyond the first cycles after release.
+
 Fault builds removed each other's kit file
    In the fresh-clone run of commit 9c07d33 the planted fault
    cs1_half_b_side failed to build: its copy's ``make extracted`` stopped

@@ -136,9 +136,11 @@ run that covers it now. A run named "pending" is on the list that CI prints
        integrator1 to 0.01 %, and that ratio becomes the mean of the
        model's half mismatch, with the random draw added on top.
      - Bench ``cs1_halves`` on the extracted integrator1 (``make review``).
-       The model bench takes its ratio, 0.99995 on the layout of
-       2026-12-21 (0.99981 on the first drawing), as the mean of the half
-       mismatch (``doc/model.rst``).
+       The model bench takes its ratio, 0.99998 on the mirrored layout
+       (0.99981 and 0.99995 on the first drawing), as the mean of the half
+       mismatch (``doc/model.rst``). The symmetry table of ``make
+       extracted`` holds each half's wiring coupling onto the summing
+       nodes to the other half's within 0.2 fF.
 
 Checked and found to hold: the loop equations give NTF = (1 - z^-1)^2 and
 STF = 1 with delaying integrators; the feedforward weights give 1 : 4 :

@@ -30,9 +30,11 @@ The half-ratio sigma agrees with 1 % x sqrt(2 / 497) = 634 ppm for two
 22.3 um squares. It moves the zero level by half the ratio error, about
 3e-4 of Vref at one sigma. The drawn halves add a fixed part: the bench
 ``cs1_halves`` on the extracted integrator1 measured a charge-gain ratio
-of 0.99981 (A/B) at tt on 2026-12-20 and 0.99995 on the layout of
-2026-12-21, and the behavioural model takes the later figure as the mean
-of its half mismatch with the random draw on top.
+of 0.99981 (A/B) at tt on 2026-12-20, 0.99995 on the layout of the
+morning of 2026-12-21, and 0.99998 on the mirrored layout of the evening
+(which, before its halves were matched, gave 1.0007). The behavioural
+model takes the latest figure as the mean of its half mismatch with the
+random draw on top.
 
 The means of the feedforward weights are exact because the sizes count
 the kit's perimeter term (40 aF per um). With sizes chosen by area alone

@@ -33,7 +33,7 @@ CLOCK_HZ = {"wide": 32e6, "narrow": 12.8e6}
 # Charge-gain ratio of Cs1 half A to half B on the extracted integrator1 (signoff/integrator1.toml,
 # bench cs1_halves, tt, 2026-12-21). The charge deck below measures each capacitor alone, so the part
 # of the half mismatch that the wiring adds comes from this figure, which is not rerun per corner or sample.
-CS1_HALF_RATIO_MEAN = 0.99995
+CS1_HALF_RATIO_MEAN = 0.99998
 
 # Frequency at which the feedback factor is read off the loop data, far below every switch
 # pole and far above the corner of the 1 nS holds
