@@ -27,6 +27,33 @@ slow_hot, slow_cold and fast_cold, and at the crossing of fast process
 with 1.08 V and 125 C (fast_cold with vdd, dvdd, temp, vcm, vrefp and
 vrefn overridden).
 
+Gain of the resized OTA1
+------------------------
+
+OTA1 was resized for the skew corner (wider NMOS cascodes, boosters at
+twice their current on a bias node of their own, input pair doubled, three
+quarters of the fold current under CMFB control; design notes). Schematic,
+``signoff sim signoff/integrator1.toml ota1_loop --schematic --at
+swing=-1,0,1`` at the five corners of integrator1's limits, wide mode,
+2026-12-21. The whole sweep of ``make ota-swing`` (both OTAs, both modes,
+the fast, 1.08 V, 125 C crossing) was not rerun after the resize, so the
+tables below it describe the first OTA1.
+
+=========== ======== ======== ===============
+Corner      OTA1     OTA1     CMFB loop gain
+            wide mid wide end at 10 kHz
+=========== ======== ======== ===============
+tt          64.5     63.2     24.5
+slow_hot    60.5     54.6     23.6
+slow_cold   64.0     62.8     22.2
+fast_cold   66.3     65.6     24.6
+sf_hot      59.6     53.9     24.9
+=========== ======== ======== ===============
+
+The ends at slow_hot and sf_hot lose about 6 dB for the reason given under
+"What limits the ends" below. No row is taken at the ends, and the model
+takes the gain at the ends from its own block runs.
+
 Gain after the vbpc rebias
 --------------------------
 

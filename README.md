@@ -250,19 +250,24 @@ Yosys with its built-in slang front end, OpenROAD and KLayout, and the
 OpenROAD flow scripts in `$FLOW_HOME` with the platform ihp-sg13g2. `signoff` runs every bench at the corners of
 `signoff/inis_dual.limits.toml` and judges each row. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure is on the pending list.
+failure is on the pending list. signoff's DRC runs no antenna rules, so the
+kit's own antenna deck (`run_drc.py --antenna_only`) stands in as `make
+antenna`, and `signoff/pending` keeps a row that says so.
 
 ## Commands
 
 ```
 make sim      # transistor-level modulator at tt: 512-cycle sine, then the DC tracking runs
-make test     # pytest and signoff run on every configuration in signoff/, side by side
+make test     # pytest and signoff run on every configuration in signoff/, side by side,
+              # with the symmetry table and the antenna check of the integrator1 layout
 make logic    # Icarus stream bench and reset test of dsm_digital
 make flow     # dsm_digital through the stock OpenROAD flow, slack and violations
 ```
 
 `make layout` runs the layout script with `$PYTHON_EXE` (a Python with the
-klayout module), and `make extracted` then extracts it and merges its fingers. Both create the Python environment in `.venv` (pinned numpy, scipy,
+klayout module), and `make extracted` then extracts it, merges its fingers and prints the
+symmetry table; `make symmetry` and `make antenna` are the two layout checks
+of the project's own that `make test` runs. Both create the Python environment in `.venv` (pinned numpy, scipy,
 matplotlib and pytest) on first use. Other targets: `make tables` rebuilds
 the gm/ID and gate-delay tables, `make budget` prints the noise and OTA
 budget with the ideal-loop figures, `make cost` runs the cost bench,
@@ -270,7 +275,8 @@ budget with the ideal-loop figures, `make cost` runs the cost bench,
 `make datasheet` runs the model and sine benches at tt and draws the
 datasheet plots, `make model` runs the model on the hand-set parameter
 files,
-`make logic-stream` regenerates the logic bench stream, and
+`make logic-stream` regenerates the logic bench stream, `make cpu-table`
+prints the CPU seconds of every bench run that the last `make test` left, and
 `make offset`, `make ota-swing`, `make crossings` and `make mismatch` run
 the longer sweeps that CI leaves out.
 
