@@ -107,54 +107,58 @@ Results
 -------
 
 Every figure below comes from one fresh-clone CI run (``.ci/run`` with an
-empty HOME, commit 35b2ee1, started at 10:22 on 2026-12-21), in which
+empty HOME, commit afc2921, 20:43 to 21:32 on 2026-12-21), in which
 ``signoff run`` ended SIGNOFF PASS for both configurations. The worst
 corner is given with its figure, and the margin is measured from the
 limit. Model figures come from the behavioural model with block parameters
 simulated at that corner or sample; extracted figures are transistor level
 with integrator1's capacitance-only extraction (its fingers merged,
-``make extracted``), the other blocks as schematics and estimated wire
-loads between blocks; schematic figures have no drawn block in them.
+``make extracted``, or Magic's own netlist in ``signoff/integrator1.toml``,
+whose corners add sf_hot), the other blocks as schematics and estimated
+wire loads between blocks; schematic figures have no drawn block in them.
 
 =============================== ============ ================ ============ ======================= ======================
 Row                             Limit        Worst figure     Margin       Corner                  Source
 =============================== ============ ================ ============ ======================= ======================
-wide_peak_sndr                  >= 48 dB     52.78 dB         4.78 dB      tt                      model
-narrow_sndr (-3 dBFS)           >= 72 dB     76.86 dB         4.86 dB      slow_hot                model
-wide_peak_sndr_stretch          >= 51 dB     52.78 dB         1.78 dB      tt                      model, printed only
-narrow_sndr_stretch             >= 76 dB     76.86 dB         0.86 dB      slow_hot                model, printed only
-wide_peak_sndr_mismatch         >= 48 dB     52.14 dB         4.14 dB      tt, sample 3 of 10      model
-narrow_sndr_mismatch            >= 72 dB     74.87 dB         2.87 dB      tt, sample 8 of 10      model
-model_agreement                 <= 2 %       1.56 %           0.44 %       fast_cold, dc 0, wide   model and extracted
-transistor_dc_tracking          <= 2 %       1.56 %           0.44 %       fast_cold, dc 0, wide   extracted
-transistor_sndr (-6 dBFS)       >= 40 dB     52.61 dB         12.6 dB      tt                      extracted
-int1_settling                   <= 0.5 %     0.294 %          0.206 %      slow_cold               extracted
-ota1_dc_gain                    >= 55 dB     56.82 dB         1.82 dB      slow_hot                extracted
-ota1_phase_margin               >= 60 deg    83.1 deg         23.1 deg     fast_cold               extracted
-ota1_cm_phase_margin            >= 45 deg    132.3 deg        87.3 deg     slow_cold               extracted
-ota2_phase_margin               >= 60 deg    87.6 deg         27.6 deg     fast_cold               extracted
-ota2_cm_phase_margin            >= 45 deg    100.7 deg        55.7 deg     slow_cold               extracted
-startup                         <= 50 mV     20.4 mV          29.6 mV      slow_cold               extracted
-wide_power                      <= 2.5 mW    2.05 mW          0.45 mW      tt                      extracted
-narrow_power                    <= 1.2 mW    0.87 mW          0.33 mW      tt                      extracted
+wide_peak_sndr                  >= 48 dB     52.71 dB         4.71 dB      slow_cold               model
+narrow_sndr (-3 dBFS)           >= 72 dB     77.09 dB         5.09 dB      slow_hot                model
+wide_peak_sndr_stretch          >= 51 dB     52.71 dB         1.71 dB      slow_cold               model, printed only
+narrow_sndr_stretch             >= 76 dB     77.09 dB         1.09 dB      slow_hot                model, printed only
+wide_peak_sndr_mismatch         >= 48 dB     51.99 dB         3.99 dB      tt, sample 3 of 10      model
+narrow_sndr_mismatch            >= 72 dB     75.42 dB         3.42 dB      tt, sample 3 of 10      model
+model_agreement                 <= 2 %       0.78 %           1.22 %       slow_hot, dc -0.25, wide model and extracted
+transistor_dc_tracking          <= 2 %       0.78 %           1.22 %       slow_hot, dc -0.25, wide extracted
+transistor_sndr (-6 dBFS)       >= 40 dB     57.53 dB         17.5 dB      tt                      extracted
+int1_settling                   <= 0.5 %     0.118 %          0.382 %      slow_hot                extracted
+int1_offset (both modes)        +/-0.5 mV    +0.014 mV        0.486 mV     slow_cold, wide         extracted
+ota1_dc_gain                    >= 55 dB     59.64 dB         4.64 dB      sf_hot                  extracted
+ota1_phase_margin               >= 60 deg    83.7 deg         23.7 deg     fast_cold               extracted
+ota1_cm_phase_margin            >= 45 deg    109.0 deg        64.0 deg     slow_cold               extracted
+ota2_phase_margin               >= 60 deg    87.2 deg         27.2 deg     fast_cold               extracted
+ota2_cm_phase_margin            >= 45 deg    102.2 deg        57.2 deg     slow_cold               extracted
+startup                         <= 50 mV     21.4 mV          28.6 mV      slow_hot                extracted
+wide_power                      <= 2.5 mW    2.14 mW          0.36 mW      tt                      extracted
+narrow_power                    <= 1.2 mW    0.91 mW          0.29 mW      tt                      extracted
 logic_bench                     0            0                            RTL                     Icarus
 logic_reset                     0            0                            RTL                     Icarus
 flow_violations                 0            0                            routed                  OpenROAD flow
 flow_setup_slack (5 % derate)   >= 0 ns      12.31 ns         12.31 ns     slow Liberty            routed
 flow_hold_slack (5 % derate)    >= 0 ns      0.118 ns         0.118 ns     fast Liberty            routed
-integrator1_area                reported     187,950 um2                   drawn                   extracted layout
+integrator1_area                reported     59,148 um2                    drawn                   extracted layout
 =============================== ============ ================ ============ ======================= ======================
 
 Project rows of the same run: the non-overlap gap of phi1 and phi2 lies
-between 0.33 ns (fast_cold) and 0.97 ns (slow_hot) against 0.3 to 1.0 ns,
+between 0.33 ns (fast_cold) and 0.92 ns (slow_hot) against 0.3 to 1.0 ns,
 and the comparator offset sigma at tt over 30 samples is 0.0222 (A) and
 0.0278 (B) of Vref at y against 0.028 (schematic quantizer). The README
 gives every row at every corner. The three planted faults of that run
-were caught: the OTA1 cascode bias (ota1_dc_gain 51.9 dB), the units of
-Cs1 half B drawn 2 um small in schematic and layout (narrow_sndr 34.0 dB)
-and the reset hold one cycle short (12 logic bench failures); the layout
-fault of ``signoff/integrator1.toml`` was caught by LVS, and that
-configuration's rows on Magic's own extraction match the table.
+were caught: the OTA1 cascode bias (ota1_dc_gain 54.1 dB at slow_hot), the
+units of Cs1 half B drawn 2 um small in schematic and layout (narrow_sndr
+30.5 dB) and the reset hold one cycle short (12 logic bench failures); the
+layout fault of ``signoff/integrator1.toml`` was caught by LVS. The
+project's own layout checks in the same run held: the symmetry table of
+the extraction (299 of 299 rows) and the kit's antenna deck (no
+violation).
 
 Plots
 -----
@@ -162,9 +166,11 @@ Plots
 The plots are generated by ``make datasheet`` (``inis_dual/datasheet.py``)
 from the model bench and sine bench run folders at tt. Those committed
 here were drawn by ``make datasheet`` started at 11:16 on 2026-12-21 on
-commit 35b2ee1, the netlist of the CI run above (integrator1 extracted);
-its model run gave the same 52.78 and 77.06 dB as CI and its sine run the
-same 52.61 dB.
+commit 35b2ee1, the first drawing of integrator1 with the first OTA1; its
+model run gave 52.78 and 77.06 dB and its sine run 52.61 dB. They were not
+redrawn after the OTA1 resize and the redraw, whose CI run gives 52.83
+and 77.32 dB (model) and 57.53 dB (sine) at tt. The layout picture is
+that of the present drawing (``make layout``).
 
 .. image:: sndr_vs_level.png
 
@@ -233,9 +239,11 @@ end is not included.
 Area
 ----
 
-integrator1 is drawn (``layout/integrator1.py``) and takes 187,950 um2
-(404 x 465 um), DRC and LVS clean in ``signoff/integrator1.toml`` (the CI
-run of the Results section). The other blocks are not drawn, and the
+integrator1 is drawn (``layout/integrator1.py``) and takes 59,148 um2
+(170.0 x 347.9 um), DRC and LVS clean in ``signoff/integrator1.toml`` and
+free of antenna violations by the kit's deck (the CI run of the Results
+section). It is mirror-symmetric about the differential axis; the first
+drawing took 187,950 um2 (404 x 465 um). The other blocks are not drawn, and the
 datasheet gives no area for them. The routed dsm_digital has 58 cells,
 15 of them flip-flops (``doc/dsm_digital.rst``).
 
@@ -253,8 +261,8 @@ Estimates and limits of the figures
 * The transistor-level figures use integrator1's extraction and
   estimated wire loads on the undrawn blocks and between blocks. The
   loads between blocks (10 to 30 fF a line in dsm_core) were estimated
-  for a 300 um core, before integrator1 was drawn at 404 x 465 um alone,
-  so they are likely low; they were not re-estimated. The
+  for a 300 um core, before integrator1 was drawn (now 170 x 348 um
+  alone), so they are likely low; they were not re-estimated. The
   schematics write multi-finger devices with ng, which carries less
   fringe capacitance than the drawn fingers (design notes, Extracted
   integrator1 too slow); the extraction is what is signed.

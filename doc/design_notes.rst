@@ -716,6 +716,16 @@ CI run of 77 minutes
    do not give. On 2 cores the same estimate is about 11,500 s for the
    rows alone, beyond the 120-minute limit of CI.
 
+   The fresh-clone run of commit afc2921 (the resized OTA1 and the
+   redrawn integrator1, with the offset bench at five corners in both
+   modes) took 49 minutes: 2,509 s of the modulator's rows, 399 s of its
+   faults, and 21,516 s of CPU in all (the README's table), which is about
+   45 minutes of 8 cores by itself. The sine run took 1,314 s. The run is
+   bound by CPU, so the 45-minute aim needs about a tenth less CPU, and
+   the 30-minute aim a third less; half of the CPU is the 24 agreement
+   runs, each of which repeats its mode's block-parameter runs because
+   signoff's benches share no results.
+
 Logic back end
 --------------
 

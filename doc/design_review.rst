@@ -250,9 +250,9 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
      - costs margin
      - integrator1 redrawn mirror-symmetric about the differential axis, so
        every clock and switching line meets both halves alike. The Cg top
-       sides run as top plates between shields. The offset is -0.13 to
-       -0.08 mV at the five corners in both modes (extracted, bench
-       ``offset``).
+       sides run as top plates between shields. The offset is +0.0001 to
+       +0.014 mV at the five corners in both modes (extracted, bench
+       ``offset``, fresh-clone CI run of afc2921).
      - Row ``int1_offset`` (extracted, both modes, five corners) and the
        symmetry table of ``make extracted``.
    * - 19
@@ -287,7 +287,7 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
      - 404 x 465 um, of which 80 % was wiring and empty space.
      - costs area
      - A new floorplan with the device rows under the capacitor array and
-       metal 4 columns over the rows.
+       metal 4 columns over the rows: 170.0 x 347.9 um, 59,148 um2.
      - Stretch row ``integrator1_area``.
    * - 23
      - At sf, 1.08 V, 125 C the boosters' drain-source voltage (a PMOS Vsg

@@ -44,84 +44,79 @@ applies the previous level.
 ## Results
 
 Every row below comes from one fresh-clone CI run (`.ci/run` with an empty
-HOME, commit 35b2ee1, started at 10:22 on 2026-12-21), which ran `signoff
-run` on both configurations. The transistor rows run on integrator1's
-extracted layout (capacitance only, its parallel fingers merged into
-devices with m by `make extracted`) with the other blocks as schematics
-and estimated wire loads between blocks; the rows of
-`signoff/integrator1.toml` run on Magic's extraction finger by finger. The
-SNDR rows come from the behavioural model, whose parameters the model
-bench simulates from the same cells at the same corner or mismatch sample
-(`doc/model.rst`). The logic and flow rows have no analog corner and stand
-in the tt column. `doc/datasheet.rst` gives the same rows with their
-margins.
+HOME and CI=true, commit afc2921, 20:43 to 21:32 on 2026-12-21), which ran
+`signoff run` on both configurations. The transistor rows of
+`signoff/inis_dual.toml` run on integrator1's extracted layout
+(capacitance only, its parallel fingers merged into devices with m by
+`make extracted`) with the other blocks as schematics and estimated wire
+loads between blocks. The rows of `signoff/integrator1.toml` (the sf_hot
+column and every int1_offset figure) run on Magic's extraction finger by
+finger, and where a row runs in both configurations the two netlists gave
+the same OTA1 figures to the printed digits. The SNDR rows come from the
+behavioural model, whose parameters the model bench simulates from the
+same cells at the same corner or mismatch sample (`doc/model.rst`). The
+logic and flow rows have no analog corner and stand in the tt column.
+`doc/datasheet.rst` gives the rows with their margins.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Source |
-|---|---|---|---|---|---|---|
-| wide_peak_sndr, 1 MHz, peak over -12 to -1 dBFS | >= 48 dB | 52.78 dB | 52.97 dB | 52.79 dB | 52.90 dB | model, bench model |
-| narrow_sndr, 100 kHz, -3 dBFS | >= 72 dB | 77.06 dB | 76.86 dB | 77.56 dB | 77.36 dB | model, bench model |
-| wide_peak_sndr_stretch, narrow_sndr_stretch (printed) | >= 51, >= 76 dB | met | met | met | met | model |
-| wide_peak_sndr_mismatch, 10 samples | >= 48 dB | 52.14 to 53.54 dB | | | | model, bench model |
-| narrow_sndr_mismatch, 10 samples | >= 72 dB | 74.87 to 77.28 dB | | | | model, bench model |
-| model_agreement, 128 cycles from reset, six points a corner | <= 2 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 1.56 % | model against extracted, bench agreement |
-| transistor_dc_tracking, six points a corner | <= 2 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 0.78 % | 0 to 1.56 % | extracted, bench agreement |
-| transistor_sndr, wide, 512 cycles at -6 dBFS | >= 40 dB | 52.61 dB | | | | extracted, bench sine |
-| int1_settling, 32 MHz, full-scale step | <= 0.5 % | 0.0030 % | 0.269 % | 0.294 % | 0.0016 % | extracted, bench settling |
-| ota1_dc_gain, mid swing | >= 55 dB | 62.1 dB | 56.8 dB | 61.2 dB | 63.8 dB | extracted, bench ota1_loop |
-| ota1_phase_margin | >= 60 deg | 87.6 | 92.1 | 90.6 | 83.1 | extracted |
-| ota1_cm_phase_margin | >= 45 deg | 137.6 | 142.7 | 132.3 | 138.0 | extracted |
-| ota2_phase_margin | >= 60 deg | 90.0 | 90.3 | 101.2 | 87.6 | extracted integrator1 with OTA2 schematic, bench ota2_loop |
-| ota2_cm_phase_margin | >= 45 deg | 103.9 | 109.7 | 100.7 | 102.9 | the same |
-| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 7.0 mV | 18.5 mV | 20.4 mV | 20.1 mV | extracted, bench startup |
-| wide_power | <= 2.5 mW | 2.05 mW | | | | extracted, bench power |
-| narrow_power | <= 1.2 mW | 0.87 mW | | | | extracted, bench power |
-| logic_bench, 2132-cycle stream from the model | 0 failures | 0 | | | | RTL in Icarus, bench logic |
-| logic_reset | 0 unknown outputs | 0 | | | | RTL in Icarus, bench logic |
-| flow_violations | 0 | 0 | | | | routed logic, bench flow |
-| flow_setup_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 12.31 ns | | | | routed logic, bench flow |
-| flow_hold_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.118 ns | | | | routed logic, bench flow |
-| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | 0.50 to 0.61 | 0.79 to 0.97 | 0.76 to 0.94 | 0.33 to 0.41 | extracted, bench clock_gap |
-| comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | 0.0222 / 0.0278 | | | | schematic, bench comparator_offset |
-| integrator1_area (reported) | | 187,950 um2 (404 x 465 um) | | | | extracted layout |
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | sf_hot | Source |
+|---|---|---|---|---|---|---|---|
+| wide_peak_sndr, 1 MHz, peak over -12 to -1 dBFS | >= 48 dB | 52.83 dB | 52.83 dB | 52.71 dB | 52.89 dB | | model, bench model |
+| narrow_sndr, 100 kHz, -3 dBFS | >= 72 dB | 77.32 dB | 77.09 dB | 77.83 dB | 77.61 dB | | model, bench model |
+| wide_peak_sndr_stretch, narrow_sndr_stretch (printed) | >= 51, >= 76 dB | met | met | met | met | | model |
+| wide_peak_sndr_mismatch, 10 samples | >= 48 dB | 51.99 to 53.43 dB | | | | | model, bench model |
+| narrow_sndr_mismatch, 10 samples | >= 72 dB | 75.42 to 77.49 dB | | | | | model, bench model |
+| model_agreement, 128 cycles from reset, six points a corner | <= 2 % | 0 % | 0 to 0.78 % | 0 % | 0 % | | model against extracted, bench agreement |
+| transistor_dc_tracking, six points a corner | <= 2 % | 0 % | 0 to 0.78 % | 0 % | 0 % | | extracted, bench agreement |
+| transistor_sndr, wide, 512 cycles at -6 dBFS | >= 40 dB | 57.53 dB | | | | | extracted, bench sine |
+| int1_settling, 32 MHz, full-scale step (merged / Magic's netlist) | <= 0.5 % | 0.0020 / 0.0026 % | 0.110 / 0.118 % | 0.102 / 0.116 % | 0.0016 / 0.0017 % | 0.022 % | extracted, bench settling |
+| int1_offset, wide / narrow | -0.5 to 0.5 mV | +0.010 / +0.002 mV | +0.011 / +0.003 | +0.014 / +0.006 | +0.008 / +0.0001 | +0.010 / +0.002 | extracted, bench offset |
+| ota1_dc_gain, mid swing | >= 55 dB | 64.5 dB | 60.4 dB | 64.0 dB | 66.3 dB | 59.6 dB | extracted, bench ota1_loop |
+| ota1_phase_margin | >= 60 deg | 86.9 | 90.3 | 89.5 | 83.7 | 88.8 | extracted |
+| ota1_cm_phase_margin | >= 45 deg | 115.0 | 114.7 | 109.0 | 116.3 | 114.8 | extracted |
+| ota2_phase_margin | >= 60 deg | 90.1 | 90.4 | 94.5 | 87.2 | | extracted integrator1 with OTA2 schematic, bench ota2_loop |
+| ota2_cm_phase_margin | >= 45 deg | 104.8 | 110.7 | 102.2 | 103.9 | | the same |
+| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 5.0 mV | 21.4 mV | 14.1 mV | 14.1 mV | | extracted, bench startup |
+| wide_power | <= 2.5 mW | 2.14 mW | | | | | extracted, bench power |
+| narrow_power | <= 1.2 mW | 0.91 mW | | | | | extracted, bench power |
+| logic_bench, 2132-cycle stream from the model | 0 failures | 0 | | | | | RTL in Icarus, bench logic |
+| logic_reset | 0 unknown outputs | 0 | | | | | RTL in Icarus, bench logic |
+| flow_violations | 0 | 0 | | | | | routed logic, bench flow |
+| flow_setup_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 12.31 ns | | | | | routed logic, bench flow |
+| flow_hold_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.118 ns | | | | | routed logic, bench flow |
+| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | 0.49 to 0.59 | 0.77 to 0.92 | 0.74 to 0.90 | 0.33 to 0.39 | | extracted, bench clock_gap |
+| comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | 0.0222 / 0.0278 | | | | | schematic, bench comparator_offset |
+| integrator1_area (reported) | | 59,148 um2 (170.0 x 347.9 um) | | | | | extracted layout |
 
-Supply power is taken from VDD alone; in the same run the 50 ohm reference
-sources delivered a further 11.5 uW (wide) and 4.6 uW (narrow), which the
-power bench prints as reference_uw. Power by block is in the
-datasheet. Rows still open are listed in `signoff/pending`, which CI
-prints, and `make test` leaves every row at every corner in
+The CMFB loop gain of OTA1, which no row holds, is 22 to 25 dB at the five
+corners (schematic, ota1_loop, 2026-12-21), against 5.7 to 9.6 dB before
+the resize. Supply power is taken from VDD alone; in the same run the 50
+ohm reference sources delivered a further 11.5 uW (wide) and 4.6 uW
+(narrow), which the power bench prints as reference_uw. Power by block is
+in the datasheet. Rows still open are listed in `signoff/pending`, which
+CI prints, and `make test` leaves every row at every corner in
 `build/signoff/*/report.json`.
 
-In that run pytest passed 204 cases, `signoff run signoff/inis_dual.toml`
-ended SIGNOFF PASS after 3841 s of spec checks and 425 s of faults on 8
-cores (every row met, and the three planted faults caught: the OTA1
-cascode bias by ota1_dc_gain at 51.9 dB, the units of Cs1 half B drawn
-2 um small in schematic and layout by narrow_sndr at 34.0 dB, and the
-hold one cycle short by logic_bench with 12 failures), and `signoff run
-signoff/integrator1.toml` ended SIGNOFF PASS (DRC, LVS, capacitance
-extraction, its five rows on Magic's extracted netlist, and the planted
-layout fault caught by LVS). On that netlist int1_settling is 0.0030,
-0.269, 0.294 and 0.0016 % and the OTA1 rows are those of the table.
-`.ci/run` took 77 minutes and exited 0. A second fresh-clone run, of
-commit 9c07d33 (docs only after 35b2ee1), met the same 25 rows but its
-faults check stopped: two fault builds ran the layout script at once and
-removed each other's temporary kit file. The layout script now takes a
-temp directory of its own (design notes, Fault builds removed each
-other's kit file), and `signoff run signoff/inis_dual.toml --only faults`
-in a fresh clone of that commit built both faults and caught all three
-(the same figures as above); its clean rerun of the rows, which the check
-makes as well, had not ended when this was written, so its verdict was
-not seen. One item of the project's own
-stays in `signoff/pending`: the comparator offset sigma misses its budget
-at slow_hot.
+In that run pytest passed 247 cases, the symmetry table held all 299 of
+its rows and the kit's antenna deck found no violation. `signoff run
+signoff/inis_dual.toml` ended SIGNOFF PASS after 2509 s of spec checks and
+399 s of faults on 8 cores, with every row met and the three planted
+faults caught: the OTA1 cascode bias by ota1_dc_gain at 54.1 dB (slow_hot,
+and at one more corner), the units of Cs1 half B drawn 2 um small in
+schematic and layout by narrow_sndr at 30.5 dB, and the hold one cycle
+short by logic_bench with 12 failures. `signoff run
+signoff/integrator1.toml` ended SIGNOFF PASS: DRC, LVS, capacitance
+extraction, its rows at five corners on Magic's extracted netlist, and
+the planted layout fault caught by LVS. In that clone, which had no
+`../shared` beside it, signoff's lock comparison had nothing to compare
+(N/A); `signoff lock` in the working tree passed. `.ci/run` took 49
+minutes and exited 0, against 77 minutes for the run of 35b2ee1.
 
-With integrator1 extracted, the wide-mode DC runs come out below the input
-at 11 of their 12 points, by one decision in 128 (two at fast_cold,
-dc_input 0; none at slow_cold, dc_input 0), and four narrow-mode runs one
-decision above it, where the schematic gave no error at any point; the
-model, which agrees with the input at every point, then differs from the
-transistors by the same amount. 128 cycles from reset cannot tell a small
-offset from the end state of the integrators, and this was not traced
-further.
+The DC runs now agree with the input at 23 of their 24 points (the
+exception is one decision in 128 at slow_hot, dc_input -0.25, wide, where
+the model agrees with the input and so differs from the transistors by the
+same 0.78 %). With the first drawing the wide-mode runs came
+out one decision low at 11 of 12 points, which the offset bench traced to
+the layout (design notes, Offset of -3.8 mV from one clock line).
 
 Other records, each with the runs that made it:
 - `doc/datasheet.rst`: pins, operating conditions, every row with its
@@ -131,10 +126,10 @@ Other records, each with the runs that made it:
   how each block parameter is simulated.
 - `doc/dsm_digital.rst`: the logic back end, its testbenches and its flow.
 - `doc/ota_gain.rst`: OTA1 and OTA2 gain at mid swing and at both ends of
-  the swing, in both modes, at the four corners and at ff, 1.08 V, 125 C
-  (`make ota-swing`, schematic).
+  the swing (`make ota-swing` on the first OTA1, and the resized OTA1 at
+  the five corners, schematic).
 - `doc/crossings.rst`: block benches at the crossings of the supply,
-  temperature and passive ranges (`make crossings`).
+  temperature, process skew and passive ranges (`make crossings`).
 - `doc/mismatch.rst`: capacitor ratios over 30 samples and the sine bench
   over three mismatch samples (`make mismatch`).
 - `doc/design_review.rst` and `doc/design_notes.rst`: the review findings
@@ -168,26 +163,48 @@ every corner. The shift is what is left of the large input at the sum.
 | slow_cold | 0.82 ns | 1.02 ns | 4.1 ns | 0.20 mV | 42.5 uA | 20.3 uA |
 | fast_cold | 0.33 ns | 0.40 ns | 2.2 ns | 0.01 mV | 59.4 uA | 27.5 uA |
 
-Simulation cost: in the CI run above the longest run was the sine bench
-at tt, 2003 s of ngspice analysis for 533 cycles (8 cores loaded). Each
-agreement run took up to 765 s for its transistor-level run and about
-160 s more for the block parameters of its mode, and each model run about
-310 s of block simulations and 40 s of model. The dsm_core decks use
-trapezoidal integration with reltol = 1e-3, abstol = 1e-10, vntol = 1e-5
-and rshunt = 1e12. That run used a 0.2 ns maximum step throughout. The
-decks now take a 64th of the clock period (0.49 ns wide, 1.22 ns narrow)
-and hold the step near 0.2 ns only over the quantizer's self-timed late
-phase, through a time-step guard in `benches/frontend_sources.spice`
-(design notes, CI run of 77 minutes). On the cost bench at tt with
-integrator1 extracted (`signoff sim signoff/inis_dual.toml cost --corner
-tt`, and with `--at narrow=1`, 2026-12-21 19:31, machine loaded) that
-gives 3.06 s of CPU a cycle in the wide mode and 3.87 s in the narrow
-mode, against 3.80 s and 6.17 s with the 0.2 ns step (the same commands
-at 18:38). From these and the other runs listed there, the design notes
-estimate .ci/run at about 61 minutes on 8 cores, against 77 for the CI
-run above. `make cpu-table` prints the CPU seconds of every bench run
-that the last `make test` left, with the sum and the longest run of each
-bench.
+Simulation cost. The dsm_core decks use trapezoidal integration with
+reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt = 1e12, a maximum
+step of a 64th of the clock period (0.49 ns wide, 1.22 ns narrow), and a
+time-step guard in `benches/frontend_sources.spice` that holds the step
+near 0.2 ns over the quantizer's self-timed late phase (design notes, CI
+run of 77 minutes). The run of 35b2ee1 used a 0.2 ns step throughout. On
+the cost bench at tt with integrator1 extracted (`signoff sim
+signoff/inis_dual.toml cost --corner tt`, and with `--at narrow=1`,
+2026-12-21 19:31, machine loaded) the new decks take 3.06 s of CPU a
+cycle in the wide mode and 3.87 s in the narrow mode, against 3.80 s and
+6.17 s with the 0.2 ns step. `make test` runs pytest and both
+configurations side by side.
+
+CPU seconds of ngspice analysis and block runs by bench in the CI run
+above (`make cpu-table` on its run folders; fault runs included, logic and
+flow untimed):
+
+| Bench | Runs | CPU sum (s) | Longest (s) | Longest at |
+|---|---:|---:|---:|---|
+| agreement | 24 | 10428 | 490 | slow_cold_dc_input_0.25_narrow_1 |
+| model | 18 | 3271 | 226 | slow_cold |
+| settling | 9 | 2812 | 419 | integrator1 slow_cold |
+| offset | 10 | 1805 | 219 | integrator1 slow_cold_narrow_0 |
+| sine | 1 | 1314 | 1314 | tt |
+| startup | 4 | 821 | 214 | fast_cold |
+| power | 2 | 670 | 347 | tt_narrow_1 |
+| ota1_loop | 13 | 180 | 34 | integrator1 slow_cold |
+| clock_gap | 4 | 104 | 31 | fast_cold |
+| comparator_offset | 30 | 101 | 4 | tt_sample_19 |
+| ota2_loop | 4 | 10 | 3 | tt |
+| all | 119 | 21516 | 1314 | |
+
+The sum, 21,516 s on 8 cores, is about 45 minutes of the 49 that
+`.ci/run` took, so the run is bound by CPU and not by its longest run. The
+35b2ee1 run spent about 25,500 s on the modulator's rows alone. The
+agreement runs take half of it, and their block-parameter runs (about 100 s
+a point) are repeated at every point, because signoff's benches
+share no results. Measured and not adopted (each would need its own round
+of checks): `trtol = 14` with the guard retuned (12 to 13 % fewer
+iterations), a maximum step of a 32nd of the period (about 9 % fewer) and
+`gminsteps = 0` in the comparator offset deck (39 to 35 s). On a 2-core
+machine the same CPU would take about three hours, beyond CI's two.
 
 ## integrator1 layout
 
@@ -229,7 +246,18 @@ against the other half's within 0.2 fF. A pair outside fails the target.
 which signoff's DRC leaves out, and fails on any violation; `make test`
 runs it.
 
-@LAYOUT_FIGURES@
+In the CI run above integrator1 measures 170.0 x 347.9 um (59,148 um2,
+against 404 x 465 um for the first drawing), and the table of `make
+extracted` holds all 299 of its rows: phi2b, which coupled 7.88 fF onto
+top_side_n and 0.002 fF onto top_side_p in the first drawing, now couples
+0.07 fF onto each, and each Cs1 half's coupling onto the summing nodes is
+within 0.03 fF of the other's. The charge gain of each Cs1 half on the
+extracted netlist (bench cs1_halves, `signoff sim signoff/integrator1.toml
+cs1_halves --corner tt`, 2026-12-21 20:40) is 0.24988 for half A and
+0.24989 for half B, a ratio of 0.99998 (0.99995 on the first drawing), and
+the behavioural model takes that ratio as the mean of its half mismatch.
+The offset bench on the first drawing gave -3.84 mV (wide) and +1.37 mV
+(narrow) at tt, and on this one +0.010 and +0.002 mV.
 
 ## Logic back end
 
