@@ -355,7 +355,8 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
      - costs margin
      - The booster sources moved from the input tail to a diode-biased node
        of their own, and three quarters of the fold current is under CMFB
-       control: 22 to 25 dB at the five corners (schematic).
+       control: 21.9 to 24.5 dB at the five corners (extracted, ota1_loop in
+       the fresh-clone CI run of afc2921).
      - ``ota1_loop`` prints ``cm_loop_gain_db`` at every corner.
    * - 32
      - In reset with the clock stopped low, 1.09 mA flows from VREFP to

@@ -87,9 +87,9 @@ logic and flow rows have no analog corner and stand in the tt column.
 | comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | 0.0222 / 0.0278 | | | | | schematic, bench comparator_offset |
 | integrator1_area (reported) | | 59,148 um2 (170.0 x 347.9 um) | | | | | extracted layout |
 
-The CMFB loop gain of OTA1, which no row holds, is 22 to 25 dB at the five
-corners (schematic, ota1_loop, 2026-12-21), against 5.7 to 9.6 dB before
-the resize. Supply power is taken from VDD alone; in the same run the 50
+The CMFB loop gain of OTA1, which no row holds, is 21.9 to 24.5 dB at the
+five corners (ota1_loop on Magic's netlist in the same run), against 5.7
+to 9.6 dB before the resize. Supply power is taken from VDD alone; in the same run the 50
 ohm reference sources delivered a further 11.5 uW (wide) and 4.6 uW
 (narrow), which the power bench prints as reference_uw. Power by block is
 in the datasheet. Rows still open are listed in `signoff/pending`, which
