@@ -210,26 +210,29 @@ Power by block
 
 Supply power from VDD at tt, -6 dBFS tone, averaged over 32 cycles after
 32 to settle (bench power_blocks, ``signoff sim signoff/inis_dual.toml
-power_blocks --corner tt --at narrow=0,1``, integrator1 extracted, the
-other blocks schematic, 2026-12-21 11:09). The bench is dsm_core with one
-supply meter a block.
+power_blocks --corner tt --at narrow=0,1``, the redrawn integrator1
+extracted with the resized OTA1, the other blocks schematic, 2026-12-21
+21:37, commit afc2921). The bench is dsm_core with one supply meter a
+block.
 
 ============== ============ ============
 Block          Wide, mW     Narrow, mW
 ============== ============ ============
-integrator1    1.455        0.615
-integrator2    0.299        0.127
-quantizer      0.160        0.072
-clock_gen      0.107        0.043
+integrator1    1.549        0.655
+integrator2    0.298        0.126
+quantizer      0.159        0.072
+clock_gen      0.103        0.041
 bias_gen       0.057        0.024
-Total          2.077        0.880
+Total          2.165        0.918
 ============== ============ ============
 
-clock_gen draws 0.025 mW more in the wide mode than with integrator1 as
-its schematic and its port wiring as grounded capacitors (0.082 mW in the
-same bench earlier on 2026-12-21); the stand-ins counted the coupling of
-each phase line to other nets as coupling to vss, and the difference was
-not traced further.
+The first OTA1 on the first drawing gave 1.455 and 0.615 mW for
+integrator1 (same bench, 2026-12-21 11:09); the resize added the boosters'
+bias leg and doubled their current. clock_gen draws 0.02 mW more in the
+wide mode than with integrator1 as its schematic and its port wiring as
+grounded capacitors (0.082 mW in the same bench earlier on 2026-12-21);
+the stand-ins counted the coupling of each phase line to other nets as
+coupling to vss, and the difference was not traced further.
 
 The 50 ohm reference sources deliver about 10 uW more in the wide mode
 and 4 uW in the narrow mode (bench power, reference_uw, in the CI run of
