@@ -316,7 +316,7 @@ the longer sweeps that CI leaves out.
 | `rtl/` | the logic back end, dsm_digital |
 | `flow/` | the flow script, its configuration and constraints, and the timing script |
 | `benches/` | ngspice decks, one a bench, the shared front end of the dsm_core decks, and the two Icarus testbenches of dsm_digital |
-| `inis_dual/` | budget, ideal loop, behavioural model, the finger merge of the extracted netlist, and the measurements that the benches' post scripts run |
+| `inis_dual/` | budget, ideal loop, behavioural model, the finger merge of the extracted netlist, the symmetry table and antenna check of the layout, the CPU table, and the measurements that the benches' post scripts run |
 | `tables/` | gm/ID and gate-delay tables with the decks and scripts that generate them |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing runs, outside CI |
