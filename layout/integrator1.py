@@ -326,6 +326,13 @@ class Row:
         for part in split(fingers, unit):
             self.unit(device, part)
 
+    def matched(self, device, unit):
+        """A matched set in units, with a dummy finger of the same size at each end."""
+        rail = "vss" if device["kind"] == "n" else "vdd"
+        self.unit(dummy(device["kind"], device["size"], rail))
+        self.units(device, unit)
+        self.unit(dummy(device["kind"], device["size"], rail))
+
     def diode(self, net):
         """Antenna protection on the net of each half: the drain of an off PMOS in the vdd well.
 
@@ -507,20 +514,14 @@ def build(plan=None):
     # matched set between dummies
     row = Row(d, y)
     row.group("n")
-    row.unit(dummy("n", "ctrl", "vss"))
-    row.units(ota["ctrl"], 9)
-    row.unit(dummy("n", "ctrl", "vss"))
+    row.matched(ota["ctrl"], 9)
     row.unit(ota["load"])
     close(row)
 
     row = Row(d, y)
     row.group("n")
-    row.unit(dummy("n", "sink", "vss"))
-    row.units(ota["sink"], 6)
-    row.unit(dummy("n", "sink", "vss"))
-    row.unit(dummy("n", "casn", "vss"))
-    row.units(ota["casn"], 10)
-    row.unit(dummy("n", "casn", "vss"))
+    row.matched(ota["sink"], 6)
+    row.matched(ota["casn"], 10)
     for key in ("s1n", "s2n", "s1b", "s2b"):
         row.unit(ota[key])
     close(row)
@@ -529,19 +530,13 @@ def build(plan=None):
     # CMFB switches, the antenna protection of the bias lines and the output reset
     row = Row(d, y)
     row.group("p", "vdd")
-    row.unit(dummy("p", "tail", "vdd"))
-    row.units(ota["tail"], 12)
-    row.unit(dummy("p", "tail", "vdd"))
-    row.unit(dummy("p", "src", "vdd"))
-    row.units(ota["src"], 4)
-    row.unit(dummy("p", "src", "vdd"))
+    row.matched(ota["tail"], 12)
+    row.matched(ota["src"], 4)
     close(row)
 
     row = Row(d, y)
     row.group("p", "vdd")
-    row.unit(dummy("p", "casp", "vdd"))
-    row.units(ota["casp"], 5)
-    row.unit(dummy("p", "casp", "vdd"))
+    row.matched(ota["casp"], 5)
     row.units(ota["boost"], 1)
     row.unit(ota["bsrc"])
     row.unit(ota["bdio"])
