@@ -596,6 +596,17 @@ Cs1 charge gain read 0.228 with the resized OTA1
    keep the clock running through and after reset, so their start was
    not affected beyond the first cycles after release.
 
+Symmetry check stopped a fault build
+   The symmetry table first ran with --strict inside ``make extracted``,
+   which is also the build of the planted fault cs1_half_b_side. That
+   fault draws half B's units 2 um small, which moves the half B couplings
+   onto the summing nodes by 0.26 fF, so its build stopped at the table
+   and the faults check would have ended with an error instead of a
+   caught fault (scratch copy of commit 6701608, 2026-12-21). ``make
+   extracted`` now prints the table, and ``make symmetry``, which ``make
+   test`` runs on the product's own extraction, fails on a row outside its
+   limit.
+
 Fault builds removed each other's kit file
    In the fresh-clone run of commit 9c07d33 the planted fault
    cs1_half_b_side failed to build: its copy's ``make extracted`` stopped
