@@ -1,6 +1,6 @@
 inis-dual agreement: 128 decisions from reset at a DC input, transistor-level core
 .include $ROOT/benches/frontend.spice
-.param narrow=0 dc_input=0
+.param narrow=0 wider=0 dc_input=0
 .param tstop={release + 129.5 * period}
 
 .csparam tstop={tstop}

@@ -1,6 +1,6 @@
 inis-dual clock gap: non-overlap of phi1 and phi2 in the running modulator
 .include $ROOT/benches/frontend.spice
-.param narrow=0 dc_input=0.25
+.param narrow=0 wider=0 dc_input=0.25
 .param tstop={release + 6 * period}
 
 .csparam tstop={tstop}

@@ -6,8 +6,8 @@ comparator decision delay at 1 mV and 0.1 mV on the sum nodes
 * The third quantizer sees u = -1 (y 1.5 below the threshold) up to the second strobe and the 1 mV level
 * at the third, so its third decision shows whether the second one is still remembered.
 
-.param narrow=0
-.param period=31.25n du1=0.03 du2=-0.03 du3=0.03
+.param narrow=0 wider=0
+.param period={wider > 0.5 ? 15.625n : 31.25n} du1=0.03 du2=-0.03 du3=0.03
 .param move_at={1n + 1.75 * period}
 
 vdd vdd 0 {vdd}
@@ -31,7 +31,9 @@ riref iref 0 1meg
 ciref iref 0 1p
 vnarrow narrow_src 0 {narrow * vdd}
 rnarrow narrow_src narrow 1k
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+vwider wider_src 0 {wider * vdd}
+rwider wider_src wider 1k
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 cvbp vbp 0 20f
 cvbpc vbpc 0 20f
 cvbn vbn 0 20f

@@ -7,8 +7,8 @@ comparator offsets of the quantizer, referred to y in units of Vref, by bisectio
 * phi2, while the plates are held. The first decision after the operating point is not used, because
 * its stored offset comes from the operating point and not from a phi2e window.
 
-.param narrow=0
-.param period={narrow > 0.5 ? 78.125n : 31.25n}
+.param narrow=0 wider=0
+.param period={wider > 0.5 ? 15.625n : narrow > 0.5 ? 78.125n : 31.25n}
 .param edge=100p
 .param clock_start=2n
 .param move_a={clock_start + 0.6 * period}
@@ -48,6 +48,8 @@ vclk clk_src 0 pulse(0 {vdd} {clock_start} {edge} {edge} {period/2 - edge} {peri
 rclk clk_src clk 50
 vnarrow narrow_src 0 {narrow * vdd}
 rnarrow narrow_src narrow 1k
+vwider wider_src 0 {wider * vdd}
+rwider wider_src wider 1k
 
 * integrator states held
 vx1p x1p_src 0 {vcm + 0.25 * x1}
@@ -68,7 +70,7 @@ vun un_src 0 pwl(0 {vcm} {move_a} {vcm} {move_a + edge} {vcm - 0.25 * ua} {move_
 run un_src un 50
 
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 xquant up un x1p x1n x2p x2n vrefp vrefn vcm vbn phi1 phi1b phi1e phi2 phi2b phi2e
 + da_p da_n db_p db_n qa qb vdd 0 quantizer
 

@@ -1,6 +1,6 @@
 inis-dual cost: CPU seconds per clock cycle of dsm_core, 16 wide-mode cycles
 .include $ROOT/benches/frontend.spice
-.param narrow=0 amplitude={10**(-6/20)} tone={7 / (512 * period)}
+.param narrow=0 wider=0 amplitude={10**(-6/20)} tone={7 / (512 * period)}
 .param tstop={clock_start + 16 * period}
 
 .csparam tstop={tstop}

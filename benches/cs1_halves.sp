@@ -1,5 +1,6 @@
 inis-dual cs1_halves: charge gain of each Cs1 half, integrator1 held in phi2
 .param vdd=1.2 vcm=0.6 vrefp=0.85 vrefn=0.35 dvdd=1.2
+.param wider=0
 .param period=31.25n edge=100p
 .param reset_cycles=16
 .param stop_clock={reset_cycles * period}
@@ -43,6 +44,8 @@ rrst rst_s rst 1k
 * Narrow mode keeps Cg off the top plates. The input sits at zero.
 vnarrow narrow_s 0 {dvdd}
 rnarrow narrow_s narrow 1k
+vwider wider_s 0 {wider * dvdd}
+rwider wider_s wider 1k
 vinp_source vinp_s 0 {vcm}
 rinp vinp_s vinp 50
 vinn_source vinn_s 0 {vcm}
@@ -67,7 +70,7 @@ rdb_n db_n_s db_n 1k
 .include $ROOT/blocks/clock_gen.spice
 .include $ROOT/blocks/bias_gen.spice
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
 

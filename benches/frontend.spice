@@ -3,7 +3,7 @@
 
 * the core and its output load
 .include $ROOT/blocks/dsm_core.spice
-xcore vinp vinn vrefp vrefn vcm iref clk narrow rst qa qb vdd 0 dsm_core
+xcore vinp vinn vrefp vrefn vcm iref clk narrow wider rst qa qb vdd 0 dsm_core
 cload_qa qa 0 20f
 cload_qb qb 0 20f
 

@@ -1,13 +1,15 @@
 * Sources of the dsm_core decks. Every input reaches the core through a source
 * impedance with real edges; the decks set the params below.
 
-.param narrow=0 dc_input=0 amplitude=0 tone=1 reset_cycles=4
+.param narrow=0 wider=0 dc_input=0 amplitude=0 tone=1 reset_cycles=4
 .param ramp=1n ramp_from=1
-.param period={narrow > 0.5 ? 78.125n : 31.25n}
+.param period={wider > 0.5 ? 15.625n : narrow > 0.5 ? 78.125n : 31.25n}
 .param edge=100p
 .param max_step={period / 64}
-.param guard_hz=700meg guard_width={narrow > 0.5 ? 11n : 7n}
+.param guard_hz=700meg guard_width={wider > 0.5 ? 6n : narrow > 0.5 ? 11n : 7n}
 .param clock_start={period}
+* level at which the clock rests before clock_start (0 low, 1 high)
+.param clock_rest=0
 .param release={clock_start + reset_cycles * period}
 
 * supply and references, flat unless a deck ramps them from ramp_from
@@ -25,10 +27,12 @@ riref iref 0 1meg
 ciref iref 0 1p
 
 * clock, mode and reset
-vclk clk_s 0 pulse(0 {vdd} {clock_start} {edge} {edge} {period/2 - edge} {period})
+vclk clk_s 0 pulse({clock_rest * vdd} {vdd} {clock_start} {edge} {edge} {period/2 - edge} {period})
 rclk clk_s clk 50
 vnarrow narrow_s 0 {narrow * vdd}
 rnarrow narrow_s narrow 1k
+vwider wider_s 0 {wider * vdd}
+rwider wider_s wider 1k
 vrst rst_s 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
 rrst rst_s rst 1k
 

@@ -1,6 +1,6 @@
 inis-dual offset: input-referred offset of the first integrator from the drift of x1 at zero input
-.param narrow=0
-.param period={narrow > 0.5 ? 78.125n : 31.25n}
+.param narrow=0 wider=0
+.param period={wider > 0.5 ? 15.625n : narrow > 0.5 ? 78.125n : 31.25n}
 .param edge=100p
 .param reset_cycles=4 cycles=24
 .param release={reset_cycles * period}
@@ -16,6 +16,8 @@ vclk clk_s 0 pulse(0 {dvdd} 0 {edge} {edge} {period/2 - edge} {period})
 rclk clk_s clk 50
 vnarrow narrow_s 0 {narrow * dvdd}
 rnarrow narrow_s narrow 1k
+vwider wider_s 0 {wider * dvdd}
+rwider wider_s wider 1k
 vrst rst_s 0 pwl(0 {dvdd} {release} {dvdd} {release + edge} 0)
 rrst rst_s rst 1k
 
@@ -39,7 +41,7 @@ rx2n vcm x2n 1k
 .include $ROOT/blocks/bias_gen.spice
 .include $ROOT/blocks/integrator2.spice
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
 xint2 x1p x1n x2_out_p x2_out_n vrefn vcm vbp vbpc vbn vbnc

@@ -1,6 +1,6 @@
 inis-dual ota2_loop: OTA2 differential and common-mode loop gains, integrator2 held in phi2
 
-.param narrow=0 swing=0
+.param narrow=0 wider=0 swing=0
 .include $ROOT/benches/supplies.spice
 
 * clocks held in the integration phase
@@ -28,6 +28,8 @@ vdb_n db_n_s 0 {dvdd}
 rdb_n db_n_s db_n 1k
 vnarrow narrow_s 0 {narrow * dvdd}
 rnarrow narrow_s narrow 1k
+vwider wider_s 0 {wider * dvdd}
+rwider wider_s wider 1k
 vrst rst_s 0 0
 rrst rst_s rst 1k
 
@@ -38,7 +40,7 @@ vinn_source vinn_s 0 {vcm}
 rinn vinn_s vinn 50
 
 * the integrators as in dsm_core
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
 xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc

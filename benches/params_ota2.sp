@@ -2,7 +2,7 @@ inis-dual params_ota2: OTA2 loop gain at three swings, held-phase noise and slew
 
 * The held circuit is the one of ota2_loop.sp. The cells come from the sign-off netlist, and
 * inis_dual.block_params adds the header, the netlist and the mode.
-.param narrow=0 swing=0
+.param narrow=0 wider=0 swing=0
 * charge step on each summing node, as the output step a side that it gives on Ci2 = 0.5 pF
 .param step_v=0.2 step_width=0.2n
 .include $ROOT/benches/supplies.spice
@@ -32,6 +32,8 @@ vdb_n db_n_s 0 {dvdd}
 rdb_n db_n_s db_n 1k
 vnarrow narrow_s 0 {narrow * dvdd}
 rnarrow narrow_s narrow 1k
+vwider wider_s 0 {wider * dvdd}
+rwider wider_s wider 1k
 vrst rst_s 0 0
 rrst rst_s rst 1k
 
@@ -41,7 +43,7 @@ rinp vinp_s vinp 50
 vinn_source vinn_s 0 {vcm}
 rinn vinn_s vinn 50
 
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
 xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc

@@ -1,7 +1,7 @@
 inis-dual params_sums: attenuation of u onto both feedforward sums, quantizer held in phi1
 * The sums float in phi1, so each gets a noiseless 1 nS to vrefp, its reset level. At 1 MHz
 * that is 0.03 % of the sum capacitance, and every plate switch is far faster.
-.param narrow=0
+.param narrow=0 wider=0
 .include $ROOT/benches/supplies.spice
 
 * clock held high, so phi1 and phi1e are high and the comparators are in reset
@@ -9,6 +9,8 @@ vclk clk_s 0 {dvdd}
 rclk clk_s clk 50
 vnarrow narrow_s 0 {narrow * dvdd}
 rnarrow narrow_s narrow 1k
+vwider wider_s 0 {wider * dvdd}
+rwider wider_s wider 1k
 
 * input u at zero with a differential AC drive, states x1 and x2 held at zero
 vup up_s 0 dc {vcm} ac 0.5
@@ -25,7 +27,7 @@ vx2n x2n_s 0 {vcm}
 rx2n x2n_s x2n 50
 
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 xquant up un x1p x1n x2p x2n vrefp vrefn vcm vbn phi1 phi1b phi1e phi2 phi2b phi2e
 + da_p da_n db_p db_n qa qb vdd 0 quantizer
 

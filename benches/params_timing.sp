@@ -2,7 +2,7 @@ inis-dual params_timing: DAC connection against the fall of phi2 in the running 
 * The integrators stay in reset, so y = u and every decision has the same margin. The
 * comparators, the decision lines and the DAC drivers run as in the modulator.
 .include $ROOT/benches/frontend.spice
-.param narrow=0 dc_input=0.25 cycles=2.5
+.param narrow=0 wider=0 dc_input=0.25 cycles=2.5
 .param reset_cycles=1000
 .param tstop={clock_start + (cycles + 0.75) * period}
 

@@ -1,6 +1,6 @@
 inis-dual power: supply power over 32 cycles after 32 to settle, -6 dBFS tone
 .include $ROOT/benches/frontend.spice
-.param narrow=0
+.param narrow=0 wider=0
 .param amplitude={10**(-6/20)} tone={7 / (512 * period)}
 .param settle_end={release + 32 * period}
 .param tstop={settle_end + 32 * period}

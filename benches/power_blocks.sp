@@ -1,6 +1,6 @@
 inis-dual power by block: the dsm_core netlist with one supply meter a block, 32 cycles after 32 to settle
 .include $ROOT/benches/frontend_sources.spice
-.param narrow=0
+.param narrow=0 wider=0
 .param amplitude={10**(-6/20)} tone={7 / (512 * period)}
 .param settle_end={release + 32 * period}
 .param tstop={settle_end + 32 * period}
@@ -23,7 +23,7 @@ rwire_vrefn vrefn vrefn_local 2
 rwire_vcm vcm vcm_local 2
 
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd_clock 0 clock_gen
-xbias iref narrow vbp vbpc vbn vbnc vdd_bias 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd_bias 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp_local vrefn_local vcm_local vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd_int1 0 integrator1
 xint2 x1p x1n x2p x2n vrefn_local vcm_local vbp vbpc vbn vbnc

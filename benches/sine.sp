@@ -1,6 +1,6 @@
 inis-dual sine: wide mode, -6 dBFS tone at bin 7 of 512, transistor-level core
 .include $ROOT/benches/frontend.spice
-.param narrow=0 warmup=16 record=512
+.param narrow=0 wider=0 warmup=16 record=512
 .param amplitude={10**(-6/20)}
 .param tone={7 / (512 * period)}
 .param tstop={release + (warmup + record + 1.5) * period}

@@ -1,6 +1,6 @@
 inis-dual startup: 1 us supply ramp with the clock running, 64 cycles after
 .include $ROOT/benches/frontend.spice
-.param narrow=0 ramp=1u ramp_from=0
+.param narrow=0 wider=0 ramp=1u ramp_from=0
 .param clock_start=0 reset_cycles={ramp / period}
 .param tstop={ramp + 64 * period}
 

@@ -1,5 +1,6 @@
 inis-dual reference current at v = 0: mean VREFP current into integrator1 during phi2
-.param period=31.25n edge=100p
+.param wider=0
+.param period={wider > 0.5 ? 15.625n : 31.25n} edge=100p
 .param reset_cycles=2 cycles=8
 .param release={reset_cycles * period}
 .param tstop={cycles * period}
@@ -14,6 +15,8 @@ vclk clk_s 0 pulse(0 {dvdd} {period/2} {edge} {edge} {period/2 - edge} {period})
 rclk clk_s clk 50
 vnarrow narrow_s 0 0
 rnarrow narrow_s narrow 1k
+vwider wider_s 0 {wider * dvdd}
+rwider wider_s wider 1k
 vrst rst_s 0 pwl(0 {dvdd} {release} {dvdd} {release + edge} 0)
 rrst rst_s rst 1k
 
@@ -30,7 +33,7 @@ rdb_n strobe db_n 1k
 
 * integrator1, its clock and bias, and its next stage
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd 0 clock_gen
-xbias iref narrow vbp vbpc vbn vbnc vdd 0 bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd 0 bias_gen
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp_int1 vrefn vcm vbp vbpc vbn vbnc
 + phi1 phi1b phi1e phi2 phi2b phi2e narrow rst vdd 0 integrator1
 xint2 x1p x1n x2p x2n vrefn vcm vbp vbpc vbn vbnc

@@ -1,7 +1,7 @@
 * Wide-swing cascode bias for OTA1 and OTA2
 * Multi-finger junctions: as = ad = W*0.34u*(ng+1)/(2*ng), ps = pd = (ng+1)*(W/ng+0.34u).
 
-.subckt bias_gen iref narrow vbp vbpc vbn vbnc vdd vss
+.subckt bias_gen iref narrow wider vbp vbpc vbn vbnc vdd vss
 
 * mode inverter
 xinvp narrowb narrow vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ static gate drive, minimum size
@@ -16,6 +16,12 @@ xlegon legsw narrowb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps
 xlegpcfix vbpc iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.02u pd=7.02u           $ 2 xref fingers, as xlegfix
 xlegpcsw vbpc iref legpcsw vss sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u        $ 3 xref fingers, off in narrow mode like xlegsw
 xlegpcon legpcsw narrowb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ as xlegon
+
+* wider mode, five more legs on each line for twice the wide mode's current
+xlegw vbp iref legw vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u           $ 5 xref fingers, on in the wider mode only
+xlegwon legw wider vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.34u pd=12.34u        $ twice xlegon for twice its current
+xlegpcw vbpc iref legpcw vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u        $ as xlegw
+xlegpcwon legpcw wider vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.34u pd=12.34u    $ as xlegwon
 
 * PMOS cascode gate
 xpctop pctop vbpc vdd vdd sg13_lv_pmos w=2.5u l=1.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u         $ weak top device, sets the drop across the OTA sources

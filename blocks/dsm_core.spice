@@ -1,6 +1,6 @@
 * inis-dual modulator core: two integrators, quantizer, bias and clock
 
-.subckt dsm_core vinp vinn vrefp vrefn vcm iref clk narrow rst qa qb vdd vss
+.subckt dsm_core vinp vinn vrefp vrefn vcm iref clk narrow wider rst qa qb vdd vss
 
 * reference decoupling, 10 pF on each line, placed beside the integrators
 xdecap_p1 vrefp_local vss cap_cmim w=58u l=58u    $ 5 pF, with its twin 10 pF, 50 ohm sources settle in 0.55 ns
@@ -18,7 +18,7 @@ rwire_vcm vcm vcm_local 2
 
 * clock and bias
 xclock clk phi1 phi1b phi1e phi2 phi2b phi2e strobe vdd vss clock_gen
-xbias iref narrow vbp vbpc vbn vbnc vdd vss bias_gen
+xbias iref narrow wider vbp vbpc vbn vbnc vdd vss bias_gen
 
 * loop filter
 xint1 vinp vinn x2p x2n da_p da_n db_p db_n x1p x1n vrefp_local vrefn_local vcm_local vbp vbpc vbn vbnc
