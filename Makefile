@@ -8,7 +8,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all venv tables budget model datasheet layout extracted symmetry antenna sim cost offset test pytest signoff cpu-table review crossings mismatch ota-swing logic flow logic-gates logic-stream clean
+.PHONY: all venv tables budget model datasheet layout extracted symmetry antenna sim cost offset test pytest signoff cpu-table review idle crossings mismatch ota-swing logic flow logic-gates logic-stream clean
 
 all: test
 
@@ -124,11 +124,16 @@ cpu-table:
 	$(PYTHON_HOST) -m inis_dual.cpu_table --untimed logic,flow $(addprefix build/signoff/,$(basename $(notdir $(CONFIGS))))
 
 # Design-review runs outside the rows
+REVIEW_CORNERS = --corner tt,slow_hot,slow_cold,fast_cold -j $(JOBS)
 review: venv extracted
-	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_cold
-	signoff sim signoff/inis_dual.toml comparator_delay --corner slow_hot
+	signoff sim signoff/inis_dual.toml comparator_delay $(REVIEW_CORNERS) --at narrow=0,1 --out build/review/delay
+	signoff sim signoff/inis_dual.toml comparator_delay $(REVIEW_CORNERS) --at wider=1 --out build/review/delay_wider
 	signoff sim signoff/inis_dual.toml vref_current --corner tt
 	signoff sim signoff/integrator1.toml cs1_halves --corner tt
+
+# Idle tones: 1024 decisions at zero input and at +0.45 of full scale, fast_cold, outside CI
+idle: venv extracted
+	signoff sim signoff/inis_dual.toml idle --corner fast_cold --at dc_input=0,0.45 -j 2 --out build/idle
 
 # Crossings of the supply, temperature and passive ranges, outside CI
 crossings: venv extracted

@@ -11,6 +11,8 @@
 * level at which the clock rests before clock_start (0 low, 1 high)
 .param clock_rest=0
 .param release={clock_start + reset_cycles * period}
+.param overload=0 overload_cycles=32
+.param overload_end={release + overload_cycles * period}
 
 * supply and references, flat unless a deck ramps them from ramp_from
 vsupply vdd 0 pwl(0 {ramp_from * vdd} {ramp} {vdd})
@@ -36,10 +38,13 @@ rwider wider_s wider 1k
 vrst rst_s 0 pwl(0 {vdd} {release} {vdd} {release + edge} 0)
 rrst rst_s rst 1k
 
-* differential input around vcm, dc_input and amplitude in units of full scale
-vinp_source vinp_s 0 sin({vcm + 0.25 * dc_input} {0.25 * amplitude} {tone} {release})
+* differential input around vcm, dc_input, amplitude and overload in units of full scale
+* The overload step adds to the input from release for overload_cycles, through the same 50 ohm.
+vinp_source vinp_t 0 sin({vcm + 0.25 * dc_input} {0.25 * amplitude} {tone} {release})
+vinp_overload vinp_s vinp_t pwl(0 0 {release} 0 {release + edge} {0.25 * overload} {overload_end} {0.25 * overload} {overload_end + edge} 0)
 rinp vinp_s vinp 50
-vinn_source vinn_s 0 sin({vcm - 0.25 * dc_input} {-0.25 * amplitude} {tone} {release})
+vinn_source vinn_t 0 sin({vcm - 0.25 * dc_input} {-0.25 * amplitude} {tone} {release})
+vinn_overload vinn_s vinn_t pwl(0 0 {release} 0 {release + edge} {-0.25 * overload} {overload_end} {-0.25 * overload} {overload_end + edge} 0)
 rinn vinn_s vinn 50
 
 * Time-step guard, on a node of its own. The quantizer times its late comparator phase itself, so no

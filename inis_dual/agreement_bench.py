@@ -1,7 +1,7 @@
 """Agreement bench: transistor-level modulator and model, 128 decisions from reset at one DC input.
 
 Runs benches/agreement.sp on the cells of $SIGNOFF_NETLIST at the point that signoff sets
-(SIGNOFF_DC_INPUT, SIGNOFF_NARROW), then the block parameters of that mode and the model from
+(SIGNOFF_DC_INPUT, SIGNOFF_NARROW and, for the wider mode, SIGNOFF_WIDER), then the block parameters of that mode and the model from
 reset at the same input. Prints transistor_error_pct and model_error_pct, both in % of full scale.
 """
 
@@ -18,11 +18,16 @@ MODEL_SEED = 1
 
 
 def operating_point(environ=os.environ):
-    """(dc_input, narrow) of the run; a missing or odd value raises."""
-    values = {}
-    for name in ("SIGNOFF_DC_INPUT", "SIGNOFF_NARROW"):
+    """(dc_input, mode) of the run; a missing or odd value raises.
+
+    The rows of the wide and narrow modes give no wider, which the deck then holds at 0, its default.
+    """
+    values = {"SIGNOFF_WIDER": 0.0}
+    for name in ("SIGNOFF_DC_INPUT", "SIGNOFF_NARROW", "SIGNOFF_WIDER"):
         text = environ.get(name)
         if text is None:
+            if name == "SIGNOFF_WIDER":
+                continue
             raise block_params.SimulationError(f"{name} is not set; the rows give dc_input and narrow")
         try:
             values[name] = float(text)
@@ -30,12 +35,15 @@ def operating_point(environ=os.environ):
             raise block_params.SimulationError(f"{name} = {text!r} is not a number") from error
         if not math.isfinite(values[name]):
             raise block_params.SimulationError(f"{name} is not finite")
-    dc_input, narrow = values["SIGNOFF_DC_INPUT"], values["SIGNOFF_NARROW"]
-    if narrow not in (0.0, 1.0):
-        raise block_params.SimulationError(f"narrow must be 0 or 1, not {narrow:g}")
+    dc_input, narrow, wider = values["SIGNOFF_DC_INPUT"], values["SIGNOFF_NARROW"], values["SIGNOFF_WIDER"]
+    for name, value in (("narrow", narrow), ("wider", wider)):
+        if value not in (0.0, 1.0):
+            raise block_params.SimulationError(f"{name} must be 0 or 1, not {value:g}")
+    if narrow and wider:
+        raise block_params.SimulationError("narrow and wider are both 1, which is no mode")
     if not -1.0 <= dc_input <= 1.0:
         raise block_params.SimulationError(f"dc_input {dc_input:g} lies outside full scale")
-    return dc_input, int(narrow)
+    return dc_input, "narrow" if narrow else "wider" if wider else "wide"
 
 
 def model_error_pct(model_mean, transistor_mean):
@@ -45,9 +53,9 @@ def model_error_pct(model_mean, transistor_mean):
     return 100.0 * abs(model_mean - transistor_mean)
 
 
-def run_transistors(setup, dc_input, narrow):
+def run_transistors(setup, dc_input, mode):
     with open(os.path.join(block_params.ROOT, "benches", "agreement.sp")) as handle:
-        deck = block_params.compose_deck(handle.read(), setup, {"narrow": narrow, "dc_input": dc_input})
+        deck = block_params.compose_deck(handle.read(), setup, {**block_params.MODES[mode], "dc_input": dc_input})
     folder = os.path.join(setup.folder, "transistor")
     block_params.run_ngspice(deck, folder)
     v, meta = decisions.load(folder)
@@ -59,9 +67,8 @@ def run_transistors(setup, dc_input, narrow):
 def main():
     try:
         setup = block_params.Setup.from_environment()
-        dc_input, narrow = operating_point()
-        mode = "narrow" if narrow else "wide"
-        v = run_transistors(setup, dc_input, narrow)
+        dc_input, mode = operating_point()
+        v = run_transistors(setup, dc_input, mode)
         transistor_error = tracking_error_pct(v, dc_input)
         transistor_mean = float(np.mean(v[:CYCLES]))
         # the transistor figures and the parameters first, so a failure of the model leaves them in the log

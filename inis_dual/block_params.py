@@ -27,8 +27,9 @@ from .decisions import RecordError, read_table
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 CELLS = ("integrator1", "integrator2", "quantizer", "bias_gen", "clock_gen")
-MODES = {"wide": 0, "narrow": 1}
-CLOCK_HZ = {"wide": 32e6, "narrow": 12.8e6}
+# Mode pins of each mode, as bench parameters
+MODES = {"wide": {"narrow": 0, "wider": 0}, "narrow": {"narrow": 1, "wider": 0}, "wider": {"narrow": 0, "wider": 1}}
+CLOCK_HZ = {"wide": 32e6, "narrow": 12.8e6, "wider": 64e6}
 
 # Charge-gain ratio of Cs1 half A to half B on the extracted integrator1 (signoff/integrator1.toml,
 # bench cs1_halves, tt, 2026-12-21). The charge deck below measures each capacitor alone, so the part
@@ -375,7 +376,7 @@ def capacitor_values(charges):
     return values
 
 
-def measure_capacitors(setup, mode):
+def measure_capacitors(setup, label="shared"):
     with open(setup.netlist) as handle:
         sizes = netlist_capacitors(handle.read(), setup.cells)
     wanted = {(cell, instance) for cell, side_p, side_n in CAPACITORS.values() for instance in side_p + side_n}
@@ -387,7 +388,7 @@ def measure_capacitors(setup, mode):
         header_text = handle.read()
     deck = capacitor_deck(sizes)
     deck = deck.replace("\n", "\n" + header_text.rstrip("\n") + "\n", 1)
-    folder = os.path.join(setup.folder, mode, "capacitors")
+    folder = os.path.join(setup.folder, label, "capacitors")
     text = run_ngspice(deck, folder)
     names = [f"cap_{cell}_{instance}" for cell, instance in sorted(sizes)]
     return capacitor_values(read_figures(text, names))
@@ -537,7 +538,7 @@ def worst_gain(*gains):
 
 def measure_ota(setup, mode, number, capacitors):
     deck = os.path.join(ROOT, "benches", f"params_ota{number}.sp")
-    folder, _ = run_bench(setup, mode, f"ota{number}", deck, {"narrow": MODES[mode]})
+    folder, _ = run_bench(setup, mode, f"ota{number}", deck, MODES[mode])
     freq, mid = read_loop(os.path.join(folder, "loop_mid.txt"), 10)
     _, low = read_loop(os.path.join(folder, "loop_low.txt"), 1)
     _, high = read_loop(os.path.join(folder, "loop_high.txt"), 1)
@@ -546,7 +547,7 @@ def measure_ota(setup, mode, number, capacitors):
     if number == 1:
         feedback = capacitors["ci1"]
         sampling = capacitors["cs1_a"] + capacitors["cs1_b"]
-        top_plate = sampling + (capacitors["cg"] if mode == "wide" else 0.0)
+        top_plate = sampling + (capacitors["cg"] if mode != "narrow" else 0.0)
     else:
         feedback = capacitors["ci2"]
         sampling = capacitors["cs2"]
@@ -578,10 +579,10 @@ def sum_load(gain, cu, c1, c2, cth):
 def measure_comparators(setup, mode, capacitors):
     deck = os.path.join(ROOT, "benches", "comparator_offset.sp")
     _, text = run_bench(setup, mode, "comparator_offset", deck,
-                        {"narrow": MODES[mode], "halvings": OFFSET_HALVINGS})
+                        {**MODES[mode], "halvings": OFFSET_HALVINGS})
     offsets = read_figures(text, ("offset_a", "offset_b"))
     deck = os.path.join(ROOT, "benches", "params_sums.sp")
-    _, text = run_bench(setup, mode, "sums", deck, {"narrow": MODES[mode]})
+    _, text = run_bench(setup, mode, "sums", deck, MODES[mode])
     gains = read_figures(text, ("sum_gain_a", "sum_gain_b"))
     result = dict(offsets)
     for side in ("a", "b"):
@@ -644,7 +645,7 @@ def measure_dead_time(setup, mode):
     deck = os.path.join(ROOT, "benches", "params_timing.sp")
     period = 1.0 / CLOCK_HZ[mode]
     folder, text = run_bench(setup, mode, "timing", deck,
-                          {"narrow": MODES[mode], "dc_input": TIMING_DC_INPUT, "cycles": TIMING_CYCLES})
+                          {**MODES[mode], "dc_input": TIMING_DC_INPUT, "cycles": TIMING_CYCLES})
     data = read_table(os.path.join(folder, "timing.txt"), 10, min_rows=10)
     vdd = read_figures(text, ("supply_v",))["supply_v"]
     # phi2 pulses from the second clock cycle on, away from the start-up of the operating point
@@ -654,10 +655,13 @@ def measure_dead_time(setup, mode):
 
 # The whole set
 
-def measure(setup, mode):
+def measure(setup, mode, capacitors=None):
+    """The parameter set of one mode. The capacitor run is the same in every mode, so a caller
+    that measures several modes passes the values of one run."""
     if mode not in MODES:
         raise SimulationError(f"unknown mode {mode!r}")
-    capacitors = measure_capacitors(setup, mode)
+    if capacitors is None:
+        capacitors = measure_capacitors(setup)
     params = {
         "mode": mode,
         "clock_hz": CLOCK_HZ[mode],

@@ -65,6 +65,24 @@ def integrator_gain_db(osr, beta, margin):
     return 20.0 * math.log10(margin * osr / beta)
 
 
+def mode_power_mw(wide_mw, narrow_mw, scale, narrow_scale=0.4):
+    """Power at a bias and clock scale of the wide mode's, from the two measured modes.
+
+    Every block splits into a part that scales with the bias current and the clock (both 2/5 of
+    the wide mode's in the narrow mode) and a fixed part:
+        P(s) = P_fixed + s P_scaled,  P_scaled = (P_wide - P_narrow) / (1 - narrow_scale)
+    """
+    _check_positive(wide_mw=wide_mw, narrow_mw=narrow_mw, scale=scale, narrow_scale=narrow_scale)
+    if narrow_scale >= 1.0:
+        raise ValueError("the narrow mode must run below the wide mode's scale")
+    scaled = (wide_mw - narrow_mw) / (1.0 - narrow_scale)
+    fixed = wide_mw - scaled
+    # a fixed part a little below zero is the rounding of two printed figures
+    if fixed < -0.01 * wide_mw or scaled < 0:
+        raise ValueError(f"{wide_mw} and {narrow_mw} mW do not split into fixed and scaled parts")
+    return fixed + scale * scaled
+
+
 def _check_positive(**values):
     for name, value in values.items():
         if not isinstance(value, (int, float)) or isinstance(value, bool):
@@ -77,6 +95,8 @@ def _check_positive(**values):
 VREF = 0.5                  # V, differential full scale
 CLOCK_WIDE = 32e6
 CLOCK_NARROW = 12.8e6
+CLOCK_WIDER = 64e6
+WIDER_SCALE = 2.0           # bias and clock of the wider mode against the wide mode's
 OSR_WIDE = 16
 OSR_NARROW = 64
 TEMP_HOT = 125.0
@@ -101,6 +121,17 @@ SLEW_SHARE = 0.25           # share of the window given to slewing
 X1_STEP = 0.25              # V a side, x1' from -0.5 to +0.5
 DAC_STEP = 0.5              # V a side, input at +FS and DAC at -1
 LEAK_MARGIN = 10.0          # integrator leak an order below 1/OSR
+WIDER_POWER_LIMIT_MW = 4.5
+
+# Supply power by block at tt, wide and narrow mode, mW (bench power_blocks, redrawn integrator1
+# extracted, other blocks schematic, 2026-12-21, commit afc2921)
+POWER_BY_BLOCK_MW = {
+    "integrator1": (1.549, 0.655),
+    "integrator2": (0.298, 0.126),
+    "quantizer": (0.159, 0.072),
+    "clock_gen": (0.103, 0.041),
+    "bias_gen": (0.057, 0.024),
+}
 
 
 def narrow_signal_power(dbfs=-3.0):
@@ -143,6 +174,28 @@ def derive():
     result["ota2_gbw_mhz"] = math.log(1.0 / 0.01) / (2.0 * math.pi * BETA2 * window) \
         * CAP_WCS / 1e6
     result["ota2_gain_db"] = integrator_gain_db(OSR_NARROW, BETA2, 1.0)
+
+    # Wider mode: the same travel in 0.4 Ts at 64 MHz, with the decision delay unchanged
+    window = 0.4 / CLOCK_WIDER - DECISION_DELAY
+    slew = travel / (SLEW_SHARE * window)
+    result["wider_window_ns"] = window / 1e-9
+    result["wider_ota1_slew_v_per_us"] = slew / 1e6
+    result["wider_ota1_gbw_mhz"] = gbw_for_settling(window, SETTLING_ERROR, BETA1, travel, slew) \
+        * CAP_WCS / 1e6
+    result["wider_ota1_tail_ua"] = 2.0 * slew * (LOAD1 + CI1 * (1.0 - BETA1)) * CAP_WCS / 1e-6
+    result["wider_ota1_scale"] = result["wider_ota1_gbw_mhz"] / result["ota1_gbw_mhz"]
+    result["wider_ota2_gbw_mhz"] = math.log(1.0 / 0.01) / (2.0 * math.pi * BETA2 * window) \
+        * CAP_WCS / 1e6
+
+    # Wider-mode power from the measured power by block
+    total = 0.0
+    for block, (wide_mw, narrow_mw) in POWER_BY_BLOCK_MW.items():
+        power = mode_power_mw(wide_mw, narrow_mw, WIDER_SCALE)
+        result[f"wider_{block}_mw"] = power
+        total += power
+    result["wider_power_mw"] = total
+    result["wider_power_margin_mw"] = WIDER_POWER_LIMIT_MW - total
+    result["wider_integrator1_ratio"] = result["wider_integrator1_mw"] / POWER_BY_BLOCK_MW["integrator1"][0]
     return result
 
 

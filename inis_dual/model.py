@@ -42,7 +42,12 @@ MODES = {
              "levels_dbfs": tuple(-12.0 + 0.5 * step for step in range(23))},
     "narrow": {"clock_hz": 12.8e6, "band_hz": 100e3, "osr": 64, "g": loop.G_NARROW, "cycles": 262144,
                "levels_dbfs": (-3.0,)},
+    "wider": {"clock_hz": 64e6, "band_hz": 2e6, "osr": 16, "g": loop.G_WIDE, "cycles": 131072,
+              "levels_dbfs": tuple(-12.0 + 0.5 * step for step in range(23))},
 }
+
+# Modes in which Cg closes the resonator
+RESONATOR_MODES = ("wide", "wider")
 
 # Scatter between noise seeds. Part of it is the loop's own quantization pattern, which does not
 # fall as 1/sqrt(cycles). With every term on (parameter files in tests/cases), seeds 1 to 8 spread
@@ -174,7 +179,7 @@ class Coefficients:
 
 def coefficients(params):
     p, terms = params, params.terms
-    wide = p.mode == "wide"
+    wide = p.mode in RESONATOR_MODES
     vref = p.vref_v
     a1, b2 = loop.A1, loop.B2
     kt = BOLTZMANN * (p.temp_c + 273.15)
@@ -412,6 +417,11 @@ def wide_peak_sndr_db(params, seeds=DEFAULT_SEEDS, cycles=None):
     return _worst(params, "wide", seeds, cycles)
 
 
+def wider_peak_sndr_db(params, seeds=DEFAULT_SEEDS, cycles=None):
+    """As wide_peak_sndr_db, for the wider mode (2 MHz band at 64 MHz)."""
+    return _worst(params, "wider", seeds, cycles)
+
+
 def narrow_sndr_db(params, seeds=DEFAULT_SEEDS, cycles=None):
     """Worst over the seeds of the SNDR at -3 dBFS; returns (dB, -3.0)."""
     return _worst(params, "narrow", seeds, cycles)
@@ -445,7 +455,7 @@ def main(argv=None):
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    name = "wide_peak_sndr_db" if params.mode == "wide" else "narrow_sndr_db"
+    name = "narrow_sndr_db" if params.mode == "narrow" else f"{params.mode}_peak_sndr_db"
     print(f"{name} = {worst:.3f}")
     print(f"{params.mode}_level_dbfs = {levels[seeds.index(seed)]:.1f}")
     print(f"worst_seed = {seed}")

@@ -1,7 +1,8 @@
-"""Model bench: block parameters of both modes at the corner and sample that signoff sets, then the model.
+"""Model bench: block parameters of the three modes at the corner and sample that signoff sets, then the model.
 
-Writes params_wide.json and params_narrow.json into $SIGNOFF_DIR and prints
-wide_peak_sndr_db and narrow_sndr_db with every parameter that the model used.
+Writes params_wide.json, params_narrow.json and params_wider.json into $SIGNOFF_DIR and prints
+wide_peak_sndr_db, narrow_sndr_db and wider_peak_sndr_db with every parameter that the model used.
+The capacitor run is shared by the modes; every other block run depends on the bias or the clock.
 """
 
 import math
@@ -13,39 +14,52 @@ from . import block_params
 # noise seeds of the model, worst over all
 SEEDS = (1, 2, 3, 4)
 
+MODES = ("wide", "narrow", "wider")
+
+# figure name, model function and name of the level line of each mode
+FIGURES = {
+    "wide": ("wide_peak_sndr_db", "wide_peak_sndr_db", "wide_peak_level_dbfs"),
+    "narrow": ("narrow_sndr_db", "narrow_sndr_db", "narrow_level_dbfs"),
+    "wider": ("wider_peak_sndr_db", "wider_peak_sndr_db", "wider_peak_level_dbfs"),
+}
+
 
 def model_figures(model, sets, seeds=SEEDS):
-    """(wide peak SNDR, its level, narrow SNDR, its level) from the model's own functions."""
-    wide_db, wide_level = model.wide_peak_sndr_db(model.load_params(sets["wide"]), seeds)
-    narrow_db, narrow_level = model.narrow_sndr_db(model.load_params(sets["narrow"]), seeds)
-    figures = (wide_db, wide_level, narrow_db, narrow_level)
-    for value in figures:
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise ValueError(f"the model returned {value!r}")
-    return tuple(float(value) for value in figures)
+    """{mode: (SNDR, its level)} from the model's own functions."""
+    figures = {}
+    for mode in MODES:
+        _, function, _ = FIGURES[mode]
+        sndr, level = getattr(model, function)(model.load_params(sets[mode]), seeds)
+        for value in (sndr, level):
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise ValueError(f"the model returned {value!r} in the {mode} mode")
+        figures[mode] = (float(sndr), float(level))
+    return figures
 
 
 def parameter_lines(sets):
     lines = []
-    for mode in ("wide", "narrow"):
+    for mode in MODES:
         lines += block_params.format_params(sets[mode], prefix=f"{mode}_")
     return lines + [f"note: {note}" for note in block_params.NOTES]
 
 
 def figure_lines(figures):
-    wide_db, wide_level, narrow_db, narrow_level = figures
-    return [f"wide_peak_sndr_db = {wide_db:.4f}",
-            f"wide_peak_level_dbfs = {wide_level:.2f}",
-            f"narrow_sndr_db = {narrow_db:.4f}",
-            f"narrow_level_dbfs = {narrow_level:.2f}"]
+    lines = []
+    for mode in MODES:
+        name, _, level_name = FIGURES[mode]
+        sndr, level = figures[mode]
+        lines += [f"{name} = {sndr:.4f}", f"{level_name} = {level:.2f}"]
+    return lines
 
 
 def main():
     try:
         setup = block_params.Setup.from_environment()
+        capacitors = block_params.measure_capacitors(setup)
         sets = {}
-        for mode in ("wide", "narrow"):
-            sets[mode] = block_params.measure(setup, mode)
+        for mode in MODES:
+            sets[mode] = block_params.measure(setup, mode, capacitors)
             block_params.write_params(sets[mode], os.path.join(setup.folder, f"params_{mode}.json"))
         # the parameters first, so that a failure of the model still leaves them in the log
         for line in parameter_lines(sets) + block_params.cpu_lines(setup.folder):

@@ -67,3 +67,30 @@ def test_missing_capacitor_fails():
         budget.thermal_noise_v2([], 64, 27.0)
     with pytest.raises(ValueError):
         budget.settling_time(1e-9, 1.5, 0.3, 150e6)
+
+
+def test_mode_power_known_answers():
+    # all of it scaled: the narrow mode at 2/5, the wider mode twice the wide mode
+    assert budget.mode_power_mw(1.0, 0.4, 2.0) == pytest.approx(2.0)
+    # 0.1 mW fixed and 0.9 scaled
+    assert budget.mode_power_mw(1.0, 0.46, 2.0) == pytest.approx(1.9)
+    assert budget.mode_power_mw(1.0, 0.46, 0.4) == pytest.approx(0.46)
+
+
+def test_mode_power_bad_input_fails():
+    with pytest.raises(ValueError):
+        budget.mode_power_mw(0.4, 1.0, 2.0)   # modes swapped
+    with pytest.raises(ValueError):
+        budget.mode_power_mw(1.0, 0.2, 2.0)   # narrow below its scaled share
+    with pytest.raises((TypeError, ValueError)):
+        budget.mode_power_mw(1.0, None, 2.0)
+
+
+def test_wider_design_point():
+    figures = budget.derive()
+    # 0.4 Ts at 64 MHz less the 1 ns decision delay, and the GBW and slew 2.19 times the wide mode's
+    assert figures["wider_window_ns"] == pytest.approx(5.25)
+    assert figures["wider_ota1_scale"] == pytest.approx(11.5 / 5.25, rel=1e-6)
+    assert figures["wider_ota1_slew_v_per_us"] / figures["ota1_slew_v_per_us"] == pytest.approx(11.5 / 5.25)
+    assert 4.0 < figures["wider_power_mw"] < budget.WIDER_POWER_LIMIT_MW
+    assert figures["wider_integrator1_ratio"] < 2.24

@@ -323,3 +323,42 @@ def test_command_line(capsys, tmp_path):
     garbled = tmp_path / "params.json"
     garbled.write_text("mode = wide")
     assert model.main([str(garbled)]) == 1
+
+
+# wider mode
+
+def wider(**changes):
+    """The wide case moved to the wider mode's clock."""
+    values = nominal("wide", clock_hz=64e6, **changes)
+    values["mode"] = "wider"
+    return values
+
+
+def test_ideal_wider_equals_the_wide_loop():
+    u, _ = loop.coherent_tone(SHORT, 400e3, 64e6, -2.5)
+    v = model.simulate(model.load_params(wider()).only(), u, seed=5)
+    assert np.array_equal(v, loop.run(u, g=loop.G_WIDE))
+    figure, _ = model.wider_peak_sndr_db(model.load_params(wider()).only(), seeds=[1], cycles=SHORT)
+    wide, _ = model.wide_peak_sndr_db(ideal("wide"), seeds=[1], cycles=SHORT)
+    assert figure == pytest.approx(wide, abs=1e-9)
+
+
+def test_wider_keeps_the_resonator():
+    with_cg, _ = model.wider_peak_sndr_db(model.load_params(wider()).only("ratios"), seeds=[1], cycles=SHORT)
+    without, _ = model.wider_peak_sndr_db(model.load_params(wider(cg=0.0)).only("ratios"), seeds=[1], cycles=SHORT)
+    assert with_cg - without > 3.0
+
+
+def test_wider_settling_window_is_half_the_wide_one():
+    window, _, _ = model.coefficients(model.load_params(wider()).only("settling")).settle1
+    tau = 1 / (2 * math.pi * 120e6)
+    assert window == pytest.approx((7.8125e-9 - 2e-9) / tau, rel=1e-9)
+
+
+def test_wider_needs_its_own_clock_and_parameters():
+    with pytest.raises(ValueError):
+        model.load_params({**nominal("wide"), "mode": "wider"})
+    with pytest.raises(ValueError):
+        model.wider_peak_sndr_db(model.load_params(case("wide")), seeds=[1], cycles=4096)
+    with pytest.raises(ValueError):
+        model.wide_peak_sndr_db(model.load_params(wider()), seeds=[1], cycles=4096)
