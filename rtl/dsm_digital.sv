@@ -2,7 +2,8 @@
 // signed three-level code, holds the integrators in reset while a new mode
 // settles, and flags codes that the quantizer cannot produce. The hold lasts
 // until 16 cycles after the later of reset release and the last change of
-// the registered narrow, and valid follows two cycles after it ends.
+// the registered mode, and valid follows two cycles after it ends. Both mode
+// pins high is no mode: it sets the error flag and the last mode stays.
 
 `timescale 1ns / 1ps
 
@@ -10,10 +11,12 @@ module dsm_digital (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              narrow_pin,
+  input  logic              wider_pin,
   input  logic              qa,
   input  logic              qb,
   output logic              rst,
   output logic              narrow,
+  output logic              wider,
   output logic signed [1:0] code,
   output logic              valid,
   output logic              error
@@ -23,8 +26,9 @@ module dsm_digital (
 
   logic [1:0] reset_sync;
   logic       local_rst_n;
-  logic [1:0] pin_sync;
-  logic       pin;
+  logic [1:0] narrow_sync;
+  logic [1:0] wider_sync;
+  logic       both_pins;
   logic [3:0] hold_count;
   logic [1:0] settle;
   logic       hold_next;
@@ -39,13 +43,18 @@ module dsm_digital (
 
   assign local_rst_n = reset_sync[1];
 
-  // mode pin synchroniser, two flops
+  // mode pin synchronisers, two flops each
   always_ff @(posedge clk or negedge local_rst_n)
-    if (!local_rst_n) pin_sync <= 2'b00;
-    else              pin_sync <= {pin_sync[0], narrow_pin};
+    if (!local_rst_n) begin
+      narrow_sync <= 2'b00;
+      wider_sync  <= 2'b00;
+    end else begin
+      narrow_sync <= {narrow_sync[0], narrow_pin};
+      wider_sync  <= {wider_sync[0], wider_pin};
+    end
 
-  assign pin = pin_sync[1];
-  assign mode_differs = pin != narrow;
+  assign both_pins = narrow_sync[1] && wider_sync[1];
+  assign mode_differs = !both_pins && {narrow_sync[1], wider_sync[1]} != {narrow, wider};
 
   // We take the new mode one cycle after rst rises, so the bias never
   // switches on the same edge as the integrator reset.
@@ -55,12 +64,13 @@ module dsm_digital (
     if (!local_rst_n) begin
       rst        <= 1'b1;
       narrow     <= 1'b0;
+      wider      <= 1'b0;
       hold_count <= '0;
     end else begin
       rst <= hold_next;
       if (mode_differs) begin
         hold_count <= '0;
-        if (rst) narrow <= pin;
+        if (rst) {narrow, wider} <= {narrow_sync[1], wider_sync[1]};
       end else if (rst) begin
         hold_count <= hold_count + 4'd1;
       end
@@ -84,7 +94,7 @@ module dsm_digital (
       error <= 1'b0;
     end else begin
       code <= $signed({1'b0, qa}) + $signed({1'b0, qb}) - 2'sd1;
-      if (qa && !qb) error <= 1'b1;
+      if ((qa && !qb) || both_pins) error <= 1'b1;
     end
 
 endmodule

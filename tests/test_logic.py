@@ -35,26 +35,31 @@ def test_latch_levels_of_each_code():
         generator.latches(2)
 
 
-def test_decisions_track_dc_in_both_modes():
+def test_decisions_track_dc_in_every_mode():
     generator = load_generator()
-    for narrow in (False, True):
+    for mode in ("wide", "narrow", "wider"):
         for value in (-0.25, 0.25):
-            v = generator.decisions(np.full(256, value), narrow)
+            v = generator.decisions(np.full(256, value), mode)
             assert v.mean() == pytest.approx(value, abs=0.01)
+    with pytest.raises(ValueError):
+        generator.decisions(np.zeros(16), "widest")
 
 
 def test_stream_cases():
     generator = load_generator()
     rows = generator.build().rows
     periods = [row[0] for row in rows]
-    assert set(periods) == {generator.WIDE_PERIOD_PS, generator.NARROW_PERIOD_PS}
-    assert sum(1 for row in rows if row[3:] == [1, 0]) == 2
+    assert set(periods) == {15625, 31250, 78125}
+    assert sum(1 for row in rows if row[4:] == [1, 0]) == 2
+    assert any(row[1] == 1 and row[2:4] == [1, 1] for row in rows)
     changes = [n for n in range(1, len(rows)) if periods[n] != periods[n - 1]]
-    pin_changes = [n for n in range(1, len(rows)) if rows[n][2] != rows[n - 1][2]]
-    assert len(changes) >= 4
+    pin_changes = [n for n in range(1, len(rows)) if rows[n][2:4] != rows[n - 1][2:4]]
+    assert len(changes) >= 6
     # one clock change follows its pin change, and one comes ahead of it
     assert any(0 < clock - pin < 16 for clock in changes for pin in pin_changes)
     assert any(0 < pin - clock < 16 for clock in changes for pin in pin_changes)
+    # the stream ends in the narrow mode at its own clock
+    assert periods[-1] == 78125 and rows[-1][2:4] == [1, 0]
 
 
 # Figures of the Icarus runs
@@ -105,6 +110,31 @@ def test_bench_catches_a_short_hold(tmp_path, monkeypatch):
     (tmp_path / "short.sv").write_text(short)
     monkeypatch.setattr(logic_bench, "RTL", tmp_path / "short.sv")
     log = logic_bench.simulate("stream", tmp_path, [f"+stream={logic_bench.STREAM}"])
+    assert logic_bench.read_count(log, "failures") > 0
+
+
+@pytest.mark.parametrize("before, after", [
+    ("!both_pins && {narrow_sync[1]", "{narrow_sync[1]"),
+    ("|| both_pins) error", ") error"),
+    ("{narrow, wider} <= {narrow_sync[1], wider_sync[1]}", "{narrow, wider} <= {wider_sync[1], narrow_sync[1]}"),
+    ("      wider      <= 1'b0;\n", ""),
+])
+def test_bench_catches_a_wrong_mode_rule(tmp_path, monkeypatch, before, after):
+    design = (ROOT / "rtl" / "dsm_digital.sv").read_text()
+    wrong = design.replace(before, after)
+    assert wrong != design
+    (tmp_path / "wrong.sv").write_text(wrong)
+    monkeypatch.setattr(logic_bench, "RTL", tmp_path / "wrong.sv")
+    log = logic_bench.simulate("stream", tmp_path, [f"+stream={logic_bench.STREAM}"])
+    assert logic_bench.read_count(log, "failures") > 0
+
+
+def test_bench_fails_a_stream_that_misses_a_change(tmp_path):
+    lines = logic_bench.STREAM.read_text().splitlines(keepends=True)
+    (tmp_path / "short.txt").write_text("".join(lines[:1500]))
+    log = logic_bench.simulate("stream", tmp_path, [f"+stream={tmp_path / 'short.txt'}"])
+    assert "the stream misses a case:" in log
+    assert "wider to wide" in log
     assert logic_bench.read_count(log, "failures") > 0
 
 

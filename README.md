@@ -28,8 +28,8 @@ supply range is 1.08 to 1.32 V and the temperature range -40 to 125 C.
  IREF, NARROW --> bias_gen --> vbp, vbpc, vbn, vbnc               | da_p/da_n            | db_p/db_n
                                                                   +--> SR latch --> QA   +--> SR latch --> QB
                                                                   |                      |
- CLK, RST_N, NARROW_PIN ---------------------------------> dsm_digital <---------------------+
-                                           rst, narrow (to the core), code[1:0], valid, error
+ CLK, RST_N, NARROW_PIN, WIDER_PIN ----------------------> dsm_digital <---------------------+
+                                    rst, narrow, wider (to the core), code[1:0], valid, error
 ```
 
 The output code is v = QA + QB - 1. Each sum drives an always-on
@@ -263,9 +263,11 @@ The offset bench on the first drawing gave -3.84 mV (wide) and +1.37 mV
 
 `rtl/dsm_digital.sv` samples the quantizer latches on the rising edge of
 CLK into a signed code, holds the integrators in reset for 16 cycles after
-reset release and after every mode change, registers the mode inside that
-hold, and flags the impossible code (qa, qb) = (1, 0). CLK may change
-frequency only while `rst_n` is low or `rst` is asserted. `doc/dsm_digital.rst`
+reset release and after every change among the three modes, registers the
+mode inside that hold, and flags the impossible code (qa, qb) = (1, 0) and
+both mode pins high, which keeps the last mode. CLK may change frequency
+only while `rst_n` is low or `rst` is asserted, and the flow times the block
+at 64 MHz. `doc/dsm_digital.rst`
 describes the ports, the sequences, the Icarus testbenches and the OpenROAD
 flow with its constraints.
 
