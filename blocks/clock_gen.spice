@@ -4,7 +4,8 @@
 
 * Each phase waits for the other one's last driver to fall. The gap is the sum of the late inverter, the gate
 * and the three drivers, 0.33 ns at fast_cold and 0.93 ns at slow_hot in the modulator with integrator1 extracted
-* (bench clock_gap). The phase loads below include the extracted wiring of integrator1.
+* (bench clock_gap), and it does not change with the mode. At 64 MHz that leaves each phase 6.9 ns at the slow
+* corners. The phase loads below include the extracted wiring of integrator1.
 * Delay figures are from tables/delay_<corner>.csv.
 
 * clock complement

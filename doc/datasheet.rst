@@ -74,12 +74,15 @@ Pin            Direction Function
 ============== ========= ======================================================================
 clk            in        the same clock as the core
 rst_n          in        asynchronous reset, active low
-narrow_pin     in        requested mode, asynchronous
+narrow_pin     in        narrow mode requested, asynchronous
+wider_pin      in        wider mode requested, asynchronous (both pins low for wide)
 qa, qb         in        from the core
-rst, narrow    out       to the core
+rst            out       to the core
+narrow, wider  out       registered mode, to the core
 code[1:0]      out       signed code v = qa + qb - 1
 valid          out       code comes from a settled loop in the current mode
-error          out       sticky flag for (qa, qb) = (1, 0), cleared by rst_n
+error          out       sticky flag for (qa, qb) = (1, 0) or both mode pins high, cleared
+                         by rst_n
 ============== ========= ======================================================================
 
 Operating conditions
@@ -94,8 +97,9 @@ VCM, VREFP, VREFN          VDD/2, VCM + 0.25 V, VCM - 0.25 V, from 50 ohm source
 IREF                       10 uA, source of 1 Mohm and 1 pF
 Clock                      32 MHz or 12.8 MHz, 100 ps edges, 50 ohm source
 Input source               50 ohm a side
-Mode change                narrow_pin may change at any time; the clock may change only
-                           while rst_n is low or rst is asserted
+Mode change                narrow_pin and wider_pin may change at any time, never both
+                           high; the clock may change only while rst_n is low or rst is
+                           asserted
 ========================== ============================================================
 
 The corners of the sign-off are tt (1.2 V, 27 C), slow_hot (ss, 1.08 V,
@@ -200,10 +204,13 @@ Using the IP
 Hold ``rst_n`` low while the supply, references, IREF and the clock come
 up. After release, dsm_digital keeps the integrators in reset for 16
 cycles and raises ``valid`` two cycles later. To change the mode, change
-``narrow_pin`` and, if the clock must change, do so while ``rst`` is
-asserted (the hold lasts 17 cycles after the pin change is seen) or while
-``rst_n`` is low. Codes with ``valid`` low are to be discarded. A decimation
-filter, which is not part of this IP, follows the code at the clock rate.
+``narrow_pin`` or ``wider_pin`` and then the clock while ``rst`` is asserted
+(the hold lasts 17 cycles after the pin change is seen), or change both
+while ``rst_n`` is low. Both pins high is not a mode: the block keeps the
+mode it has and sets ``error``, so between narrow and wider one pin should
+fall before the other rises. Codes with ``valid`` low are to be discarded.
+A decimation filter, which is not part of this IP, follows the code at the
+clock rate.
 
 Power by block
 --------------

@@ -77,8 +77,8 @@ def main():
         print(f"logic_bench: {error}", file=sys.stderr)
         return 1
 
-    for line in stream_log.splitlines()[:25]:
-        if line.startswith("cycle ") or line.startswith("the stream") or line.startswith("valid cycles"):
+    for line in stream_log.splitlines()[:26]:
+        if line.startswith(("cycle ", "the stream", "valid cycles", "mode changes")):
             print(line)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"Icarus CPU time {usage.ru_utime + usage.ru_stime:.2f} s for {cycles} stream cycles and the reset test")
