@@ -157,9 +157,9 @@ sees the pins as they were two edges earlier.
 The hold restarts on reset release, on the edge at which the synchronised
 pins first ask for a mode other than the registered one, and on the edge
 after that, where ``narrow`` and ``wider`` take the new mode. Every change
-among the three modes runs through the same hold. ``rst`` falls 16 edges after the last
-restart, and ``valid`` rises two edges after ``rst`` falls. ``valid`` falls
-on the same edge as ``rst`` rises. The new mode thus reaches dsm_core one
+among the three modes runs through the same hold. ``rst`` falls 16 edges
+after the last restart, and ``valid`` rises two edges after ``rst`` falls.
+``valid`` falls on the same edge as ``rst`` rises. The new mode thus reaches dsm_core one
 cycle after the integrators are shorted and 16 cycles before they are
 released, and a second pin change inside a hold starts the count again.
 
@@ -190,8 +190,8 @@ is taken three edges into that hold and ``rst`` falls 16 edges later.
 Both pins high is not a mode. The block then keeps the mode it has (wide
 after a reset), starts no hold and sets ``error``. If the pins come high
 inside a hold, the hold runs on in the mode already registered and is not
-restarted. When only one pin falls again, its partner's mode is taken
-through a normal hold. Note that two pins changing on the same edge may be
+restarted. When one pin falls again, the mode of the other is taken
+through a normal hold, unless it is the registered mode already. Note that two pins changing on the same edge may be
 seen one edge apart, so a direct change between narrow and wider can pass
 through both high (setting ``error``) or through wide (restarting the hold
 once). To avoid the flag, lower one pin before raising the other.
