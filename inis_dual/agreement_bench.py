@@ -74,9 +74,11 @@ def main():
         # the transistor figures and the parameters first, so a failure of the model leaves them in the log
         print(f"mean_code = {transistor_mean:.5f}")
         print(f"transistor_error_pct = {transistor_error:.4f}", flush=True)
-        params = block_params.measure(setup, mode)
+        params, measured_in = block_params.measure_shared(setup, mode)
         block_params.write_params(params, os.path.join(setup.folder, f"params_{mode}.json"))
         lines = block_params.format_params(params) + [f"note: {note}" for note in block_params.NOTES]
+        if measured_in != setup.folder:
+            lines.append(f"note: the parameters are those measured in {measured_in}")
         for line in lines + block_params.cpu_lines(setup.folder):
             print(line, flush=True)
         from . import model

@@ -11,6 +11,8 @@ Run as `python3 -m inis_dual.block_params --mode wide|narrow` inside a sign-off 
 """
 
 import argparse
+import fcntl
+import hashlib
 import json
 import math
 import os
@@ -675,6 +677,65 @@ def measure(setup, mode, capacitors=None):
     params.update(measure_comparators(setup, mode, capacitors))
     params["dead_time_s"] = measure_dead_time(setup, mode)
     return check_params(params)
+
+
+# Sharing between the benches of one tree
+
+# Parameters of the rows that no block run reads: the mode pins are set from the mode, and the
+# timing run sets its own dc_input
+ROW_PARAMETERS = ("narrow", "wider", "dc_input")
+SHARED_FOLDER = os.path.join(ROOT, "build", "block_params")
+# everything that a block run is made of, besides the header and the netlist
+SOURCES = ("benches", "blocks", "inis_dual")
+
+
+def share_key(setup, mode):
+    """Digest of all that decides a mode's parameter set: the mode, the header less the row
+    parameters, the netlist, and every file of the benches, blocks and this package."""
+    digest = hashlib.sha256(f"{mode}\n{setup.vrefp!r} {setup.vrefn!r} {setup.temp!r} {setup.cells!r}\n".encode())
+    with open(setup.header) as handle:
+        for line in handle:
+            words = line.strip().lower().split()
+            if len(words) >= 2 and words[0] == ".param" and words[1].split("=")[0] in ROW_PARAMETERS:
+                continue
+            digest.update(line.encode())
+    with open(setup.netlist, "rb") as handle:
+        digest.update(handle.read())
+    for folder in SOURCES:
+        base = os.path.join(ROOT, folder)
+        for name in sorted(os.listdir(base)):
+            path = os.path.join(base, name)
+            if os.path.isfile(path) and not name.endswith(".pyc"):
+                digest.update(f"\n{folder}/{name}\n".encode())
+                with open(path, "rb") as handle:
+                    digest.update(handle.read())
+    return digest.hexdigest()
+
+
+def measure_shared(setup, mode, capacitors=None, folder=SHARED_FOLDER):
+    """measure(), or the set that another bench of this tree measured from the same inputs.
+
+    The agreement bench runs the same block runs at each of its DC points, and the model bench
+    at the same corner. The first to ask measures under a lock while the others wait. Returns
+    (params, the run folder that measured them).
+    """
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, f"{share_key(setup, mode)}.json")
+    with open(path + ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        try:
+            with open(path) as handle:
+                stored = json.load(handle)
+            params = check_params(stored["params"])
+            if params["mode"] == mode and isinstance(stored["measured_in"], str):
+                return params, stored["measured_in"]
+        except (OSError, ValueError, KeyError, TypeError, SimulationError):
+            pass
+        params = measure(setup, mode, capacitors)
+        with open(path + ".part", "w") as handle:
+            json.dump({"params": params, "measured_in": setup.folder}, handle)
+        os.replace(path + ".part", path)
+        return params, setup.folder
 
 
 def check_params(params):

@@ -3,6 +3,7 @@
 Writes params_wide.json, params_narrow.json and params_wider.json into $SIGNOFF_DIR and prints
 wide_peak_sndr_db, narrow_sndr_db and wider_peak_sndr_db with every parameter that the model used.
 The capacitor run is shared by the modes; every other block run depends on the bias or the clock.
+A parameter set that the agreement bench measured from the same inputs is taken as it is.
 """
 
 import math
@@ -57,12 +58,14 @@ def main():
     try:
         setup = block_params.Setup.from_environment()
         capacitors = block_params.measure_capacitors(setup)
-        sets = {}
+        sets, sources = {}, []
         for mode in MODES:
-            sets[mode] = block_params.measure(setup, mode, capacitors)
+            sets[mode], measured_in = block_params.measure_shared(setup, mode, capacitors)
             block_params.write_params(sets[mode], os.path.join(setup.folder, f"params_{mode}.json"))
+            if measured_in != setup.folder:
+                sources.append(f"note: the {mode} parameters are those measured in {measured_in}")
         # the parameters first, so that a failure of the model still leaves them in the log
-        for line in parameter_lines(sets) + block_params.cpu_lines(setup.folder):
+        for line in parameter_lines(sets) + sources + block_params.cpu_lines(setup.folder):
             print(line, flush=True)
         from . import model
         figures = model_figures(model, sets)

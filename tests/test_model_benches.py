@@ -105,6 +105,8 @@ def measured(monkeypatch, tmp_path):
     monkeypatch.setattr(block_params.Setup, "from_environment", classmethod(lambda cls: setup))
     monkeypatch.setattr(block_params, "measure", lambda setup, mode, capacitors=None: full_set(mode))
     monkeypatch.setattr(block_params, "measure_capacitors", lambda setup: {})
+    monkeypatch.setattr(block_params, "measure_shared",
+                        lambda setup, mode, capacitors=None: (block_params.measure(setup, mode), setup.folder))
     return tmp_path
 
 
