@@ -1,18 +1,20 @@
 # inis-dual
 
-inis-dual is a dual-mode baseband delta-sigma modulator for a multi-standard
+inis-dual is a three-mode baseband delta-sigma modulator for a multi-standard
 radio receiver on IHP SG13G2. It is a second-order, single-loop, fully
 differential switched-capacitor modulator with a three-level quantizer, built
 as a low-distortion feedforward (CIFF) loop with unity signal transfer. The
 feedforward sum is formed passively on capacitors at the quantizer input, so
-there is no summing amplifier. One circuit serves both modes: the mode pin
-scales the bias currents and switches a small resonator capacitor, and the
-clock changes with the mode.
+there is no summing amplifier. One circuit serves all three modes: the mode
+pins scale the bias currents and switch a small resonator capacitor, and the
+clock changes with the mode. The wider mode runs the wide mode's loop at
+twice its clock.
 
 | Mode | Band | Clock | OSR | Target |
 |---|---|---|---|---|
 | Narrow | 100 kHz | 12.8 MHz | 64 | SNDR at -3 dBFS at least 72 dB |
 | Wide | 1 MHz | 32 MHz | 16 | peak SNDR at least 48 dB |
+| Wider | 2 MHz | 64 MHz | 16 | peak SNDR at least 48 dB, supply power at most 4.5 mW |
 
 Full scale is +/-0.5 V differential (Vref = VREFP - VREFN = 0.5 V). The
 supply range is 1.08 to 1.32 V and the temperature range -40 to 125 C.
@@ -21,11 +23,11 @@ supply range is 1.08 to 1.32 V and the temperature range -40 to 125 C.
 
 ```
  VINP/VINN --4 boot switches--> Cs1 half A, half B --> OTA1 (Ci1) --x1--> Cs2 --> OTA2 (Ci2) --x2--+
-               |                  ^ da, db (RZ)           ^ Cg (wide only) <-------------------------+
+               |                  ^ da, db (RZ)           ^ Cg (not narrow) <------------------------+
                +--TG--> Cu ------------------- C1 (x1) ----------------------- C2 (x2) --+--> two passive sums (+Cth, -Cth)
                                                                                          v
  CLK --> clock_gen --> phi1, phi1e, phi2, phi2e, strobe    preamp, comparator A (+0.5)  preamp, comparator B (-0.5)
- IREF, NARROW --> bias_gen --> vbp, vbpc, vbn, vbnc               | da_p/da_n            | db_p/db_n
+ IREF, NARROW, WIDER --> bias_gen --> vbp, vbpc, vbn, vbnc        | da_p/da_n            | db_p/db_n
                                                                   +--> SR latch --> QA   +--> SR latch --> QB
                                                                   |                      |
  CLK, RST_N, NARROW_PIN, WIDER_PIN ----------------------> dsm_digital <---------------------+
