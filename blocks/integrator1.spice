@@ -46,56 +46,66 @@ xbootbp vinp bottom_bp phi1 phi1b vdd vss boot_switch
 xbootbn vinn bottom_bn phi1 phi1b vdd vss boot_switch
 
 * top plates to vrefn in phi1e, to the summing nodes in phi2
-xtopp top_p phi1e vrefn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 325 ohm at 0.29 V (slow_cold), tau 0.5 ns on both halves
-xtopn top_n phi1e vrefn vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to xtopp
-xsump top_p phi2 sum_p vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 325 ohm at 0.29 V (slow_cold), low next to 1/gm of OTA1
-xsumn top_n phi2 sum_n vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to xsump
+xtopp top_p phi1e vrefn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ 150 ohm at 0.29 V (ss, 1.08 V, -40 C), tau 0.23 ns on both halves
+xtopn top_n phi1e vrefn vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ matched to xtopp
+xsump top_p phi2 sum_p vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ 150 ohm at 0.29 V (ss, 1.08 V, -40 C), in series with the DAC switch on each Cs1 half
+xsumn top_n phi2 sum_n vss sg13_lv_nmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ matched to xsump
 
 * DAC switches, PMOS to vrefp and NMOS to vrefn only
-xrefp_ap bottom_ap connect_a_straight_b vrefp vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 0.62 kohm at 0.79 V (slow_cold), tau 0.47 ns on a half
-xrefp_an bottom_an connect_a_crossed_b vrefp vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to xrefp_ap
-xrefn_ap bottom_ap connect_a_crossed vrefn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 0.54 kohm at 0.29 V (slow_cold), tau 0.4 ns on a half
-xrefn_an bottom_an connect_a_straight vrefn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matched to xrefn_ap
-xrefp_bp bottom_bp connect_b_straight_b vrefp vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to xrefp_ap
-xrefp_bn bottom_bn connect_b_crossed_b vrefp vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matched to xrefp_ap
-xrefn_bp bottom_bp connect_b_crossed vrefn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matched to xrefn_ap
-xrefn_bn bottom_bn connect_b_straight vrefn vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matched to xrefn_ap
+xrefp_ap bottom_ap connect_a_straight_b vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ 0.33 kohm at 0.79 V (ss, 1.08 V, -40 C), tau 0.25 ns on a half
+xrefp_an bottom_an connect_a_crossed_b vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ matched to xrefp_ap
+xrefn_ap bottom_ap connect_a_crossed vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ 0.25 kohm at 0.29 V (ss, 1.08 V, -40 C), tau 0.19 ns on a half
+xrefn_an bottom_an connect_a_straight vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ matched to xrefn_ap
+xrefp_bp bottom_bp connect_b_straight_b vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ matched to xrefp_ap
+xrefp_bn bottom_bn connect_b_crossed_b vrefp vdd sg13_lv_pmos w=20u l=0.13u ng=2 as=5.1p ad=5.1p ps=31.02u pd=31.02u $ matched to xrefp_ap
+xrefn_bp bottom_bp connect_b_crossed vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ matched to xrefn_ap
+xrefn_bn bottom_bn connect_b_straight vrefn vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ matched to xrefn_ap
 
-* DAC drivers, decision AND phi2
-xnand_a_straight_top connect_a_straight_b da_p nand_a_straight vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 2u in the stack to shorten the decision-to-switch delay
-xnand_a_straight_bottom nand_a_straight phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
-xnand_a_straight_dec connect_a_straight_b da_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ single pull-up of the NAND, as wide as the stack
-xnand_a_straight_clk connect_a_straight_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
-xinv_a_straight_n connect_a_straight connect_a_straight_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives a 6u switch gate, 2u for a short edge
-xinv_a_straight_p connect_a_straight connect_a_straight_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS for a balanced edge
-xnand_a_crossed_top connect_a_crossed_b da_n nand_a_crossed vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
-xnand_a_crossed_bottom nand_a_crossed phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
-xnand_a_crossed_dec connect_a_crossed_b da_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
-xnand_a_crossed_clk connect_a_crossed_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
-xinv_a_crossed_n connect_a_crossed connect_a_crossed_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_n
-xinv_a_crossed_p connect_a_crossed connect_a_crossed_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_p
-xnand_b_straight_top connect_b_straight_b db_p nand_b_straight vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
-xnand_b_straight_bottom nand_b_straight phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
-xnand_b_straight_dec connect_b_straight_b db_p vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
-xnand_b_straight_clk connect_b_straight_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
-xinv_b_straight_n connect_b_straight connect_b_straight_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_n
-xinv_b_straight_p connect_b_straight connect_b_straight_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_p
-xnand_b_crossed_top connect_b_crossed_b db_n nand_b_crossed vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
-xnand_b_crossed_bottom nand_b_crossed phi2 vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_top
-xnand_b_crossed_dec connect_b_crossed_b db_n vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
-xnand_b_crossed_clk connect_b_crossed_b phi2 vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xnand_a_straight_dec
-xinv_b_crossed_n connect_b_crossed connect_b_crossed_b vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xinv_a_straight_n
-xinv_b_crossed_p connect_b_crossed connect_b_crossed_b vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_p
+* DAC drivers, decision AND phi2 AND NOT rst
+* With the clock stopped low in reset the quantizer's latches can hold both decision lines of a half
+* high, which closed the vrefp and the vrefn switch of one plate together (1.09 mA between the references).
+xnand_a_straight_top connect_a_straight_b da_p nand_a_straight vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 4u in the stack for the 20u and 12u switch gates
+xnand_a_straight_bottom nand_a_straight phi2 nand_a_straight_rst vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_top
+xnand_a_straight_dec connect_a_straight_b da_p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ single pull-up of the NAND, as wide as the stack
+xnand_a_straight_clk connect_a_straight_b phi2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_dec
+xnand_a_straight_rst nand_a_straight_rst rst_b vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ holds every DAC switch open in reset, static and three times the stack width so the decision delay barely grows
+xnand_a_straight_rst_p connect_a_straight_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ static pull-up in reset, minimum size
+xinv_a_straight_n connect_a_straight connect_a_straight_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ drives a 12u switch gate
+xinv_a_straight_p connect_a_straight connect_a_straight_b vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the NMOS for a balanced edge
+xnand_a_crossed_top connect_a_crossed_b da_n nand_a_crossed vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_top
+xnand_a_crossed_bottom nand_a_crossed phi2 nand_a_crossed_rst vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_top
+xnand_a_crossed_dec connect_a_crossed_b da_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_dec
+xnand_a_crossed_clk connect_a_crossed_b phi2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_dec
+xnand_a_crossed_rst nand_a_crossed_rst rst_b vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ as xnand_a_straight_rst
+xnand_a_crossed_rst_p connect_a_crossed_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_rst_p
+xinv_a_crossed_n connect_a_crossed connect_a_crossed_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_n
+xinv_a_crossed_p connect_a_crossed connect_a_crossed_b vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xinv_a_straight_p
+xnand_b_straight_top connect_b_straight_b db_p nand_b_straight vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_top
+xnand_b_straight_bottom nand_b_straight phi2 nand_b_straight_rst vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_top
+xnand_b_straight_dec connect_b_straight_b db_p vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_dec
+xnand_b_straight_clk connect_b_straight_b phi2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_dec
+xnand_b_straight_rst nand_b_straight_rst rst_b vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ as xnand_a_straight_rst
+xnand_b_straight_rst_p connect_b_straight_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_rst_p
+xinv_b_straight_n connect_b_straight connect_b_straight_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_n
+xinv_b_straight_p connect_b_straight connect_b_straight_b vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xinv_a_straight_p
+xnand_b_crossed_top connect_b_crossed_b db_n nand_b_crossed vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_top
+xnand_b_crossed_bottom nand_b_crossed phi2 nand_b_crossed_rst vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_top
+xnand_b_crossed_dec connect_b_crossed_b db_n vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_dec
+xnand_b_crossed_clk connect_b_crossed_b phi2 vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xnand_a_straight_dec
+xnand_b_crossed_rst nand_b_crossed_rst rst_b vss vss sg13_lv_nmos w=12u l=0.13u ng=2 as=3.06p ad=3.06p ps=19.02u pd=19.02u $ as xnand_a_straight_rst
+xnand_b_crossed_rst_p connect_b_crossed_b rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xnand_a_straight_rst_p
+xinv_b_crossed_n connect_b_crossed connect_b_crossed_b vss vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xinv_a_straight_n
+xinv_b_crossed_p connect_b_crossed connect_b_crossed_b vdd vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xinv_a_straight_p
 
 * resonator, x2 sampled crossed in phi1 and dumped through the top plates in phi2
 xcgp top_side_p x2_side_p cap_cmim w=6.48u l=6.48u $ 64 fF, Cg/Ci1 = g/b2 = 0.0213
 xcgn top_side_n x2_side_n cap_cmim w=6.48u l=6.48u $ matched to xcgp
-xcg_x2_pn x2_side_p phi1 x2n vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate pair worst 31 kohm near 0.55 V (slow_cold), tau 2 ns on 64 fF
-xcg_x2_pp x2_side_p phi1b x2n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the NMOS for a flat on-resistance
-xcg_x2_nn x2_side_n phi1 x2p vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matched to xcg_x2_pn
-xcg_x2_np x2_side_n phi1b x2p vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matched to xcg_x2_pp
-xcg_short_n x2_side_p phi2 x2_side_n vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ gate pair worst 31 kohm (slow_cold), tau 1 ns on the two Cg in series
-xcg_short_p x2_side_p phi2b x2_side_n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ twice the NMOS for a flat on-resistance
+xcg_x2_pn x2_side_p phi1 x2n vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gate pair worst 15 kohm near 0.54 V (ss, 1.08 V, -40 C), tau 1.3 ns on 64 fF and the switch junctions
+xcg_x2_pp x2_side_p phi1b x2n vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ twice the NMOS for a flat on-resistance
+xcg_x2_nn x2_side_n phi1 x2p vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matched to xcg_x2_pn
+xcg_x2_np x2_side_n phi1b x2p vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ matched to xcg_x2_pp
+xcg_short_n x2_side_p phi2 x2_side_n vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gate pair worst 15 kohm (ss, 1.08 V, -40 C), tau 0.7 ns on the two Cg in series and the junctions
+xcg_short_p x2_side_p phi2b x2_side_n vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ twice the NMOS for a flat on-resistance
 * Cg stays on the top plates in the wide mode and floats in the narrow mode. In the narrow mode it only loads x2 in phi1.
 xcg_wide_p top_side_p wide top_p vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ 1.6 kohm at 0.29 V (slow_cold), tau 0.1 ns on 64 fF
 xcg_wide_n top_side_n wide top_n vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ matched to xcg_wide_p

@@ -14,14 +14,14 @@ xcsp top_p bottom_p cap_cmim w=14.09u l=14.09u $ 0.3 pF, b2 = Cs2/Ci2 = 0.6
 xcsn top_n bottom_n cap_cmim w=14.09u l=14.09u $ matched to xcsp
 
 * x1 onto the bottom plates in phi1
-xsample_pn bottom_p phi1 x1p vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ gate pair worst 7.7 kohm near 0.55 V (slow_cold), 5.5 tau in phi1 on 0.33 pF
-xsample_pp bottom_p phi1b x1p vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ twice the NMOS for a flat on-resistance
-xsample_nn bottom_n phi1 x1n vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ matched to xsample_pn
-xsample_np bottom_n phi1b x1n vdd sg13_lv_pmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u $ matched to xsample_pp
+xsample_pn bottom_p phi1 x1p vss sg13_lv_nmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p ps=49.02u pd=49.02u $ gate pair worst 3.9 kohm near 0.55 V (ss, 1.08 V, -40 C), tau 1.3 ns on 0.33 pF, 5.3 tau in a 64 MHz phase
+xsample_pp bottom_p phi1b x1p vdd sg13_lv_pmos w=64u l=0.13u ng=4 as=13.6p ad=13.6p ps=81.7u pd=81.7u $ twice the NMOS for a flat on-resistance
+xsample_nn bottom_n phi1 x1n vss sg13_lv_nmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p ps=49.02u pd=49.02u $ matched to xsample_pn
+xsample_np bottom_n phi1b x1n vdd sg13_lv_pmos w=64u l=0.13u ng=4 as=13.6p ad=13.6p ps=81.7u pd=81.7u $ matched to xsample_pp
 
 * bottom plates shorted in phi2
-xshort_n bottom_p phi2 bottom_n vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ gate pair worst 15 kohm (slow_cold), 5.6 tau in phi2 on the two Cs2 in series
-xshort_p bottom_p phi2b bottom_n vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ twice the NMOS for a flat on-resistance
+xshort_n bottom_p phi2 bottom_n vss sg13_lv_nmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u $ gate pair worst 7.7 kohm (ss, 1.08 V, -40 C), tau 1.3 ns on the two Cs2 in series with the plate parasitics
+xshort_p bottom_p phi2b bottom_n vdd sg13_lv_pmos w=32u l=0.13u ng=2 as=8.16p ad=8.16p ps=49.02u pd=49.02u $ twice the NMOS for a flat on-resistance
 
 * top plates to vrefn in phi1e, to the summing nodes in phi2
 xtopp top_p phi1e vrefn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 0.81 kohm at 0.29 V (slow_cold), tau 0.27 ns on Cs2

@@ -18,8 +18,8 @@ xctrln foldn cmfb vss vss sg13_lv_nmos w=180u l=1u ng=36 as=31.45p ad=31.45p ps=
 * cascodes
 xcasnp outp boostp foldp vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ weak inversion, gm/ID 16.6, so its low Vgs leaves the booster 0.24 V of drain-source voltage at sf_hot
 xcasnn outn boostn foldn vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ matched to xcasnp
-xcaspp outp vbpc srcp vdd sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u     $ 1.9 uA/um, its Vsg takes part of the source's spare headroom, which grows with the current
-xcaspn outn vbpc srcn vdd sg13_lv_pmos w=150u l=0.5u ng=15 as=27.2p ad=27.2p ps=165.4u pd=165.4u     $ matched to xcaspp
+xcaspp outp vbpc srcp vdd sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u     $ 1.9 uA/um, its Vsg takes part of the source's spare headroom, which grows with the current
+xcaspn outn vbpc srcn vdd sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u     $ matched to xcaspp
 xsrcp srcp vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ 24 units, above the half pair current that slewing takes
 xsrcn srcn vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ matched to xsrcp
 
@@ -40,17 +40,17 @@ xcswp topp botp cap_cmim w=6u l=6u                                         $ 54 
 xcswn topn botn cap_cmim w=6u l=6u                                         $ matched to xcswp
 
 * CMFB switches
-xs1pn topp phi1 vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u               $ gate pair, worst 18 kohm at 0.54 V (slow_cold), tau 1 ns on 54 fF
-xs1pp topp phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u              $ PMOS half of the gate pair
-xs1nn topn phi1 vcm vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u               $ as xs1pn
-xs1np topn phi1b vcm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u              $ as xs1pp
-xs1bp botp phi1 vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ NMOS alone, 7 kohm at 0.45 V (slow_cold), vbn stays lower at every corner
-xs1bn botn phi1 vbn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u               $ as xs1bp
-xs2pn topp phi2 outp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ as xs1pn
-xs2pp topp phi2b outp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ as xs1pp
-xs2nn topn phi2 outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ as xs1pn
-xs2np topn phi2b outn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u             $ as xs1pp
-xs2bp botp phi2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ as xs1bp, cmfb sits near vbn
-xs2bn botn phi2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u              $ as xs1bp
+xs1pn topp phi1 vcm vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u               $ gate pair, worst 15 kohm at 0.54 V (ss, 1.08 V, -40 C), tau 1.0 ns on 54 fF with the bias-side switch
+xs1pp topp phi1b vcm vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u              $ PMOS half of the gate pair
+xs1nn topn phi1 vcm vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u               $ as xs1pn
+xs1np topn phi1b vcm vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u              $ as xs1pp
+xs1bp botp phi1 vbn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u               $ NMOS alone, 3.5 kohm at 0.45 V (ss, 1.08 V, -40 C), vbn stays lower at every corner
+xs1bn botn phi1 vbn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u               $ as xs1bp
+xs2pn topp phi2 outp vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u              $ as xs1pn
+xs2pp topp phi2b outp vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u             $ as xs1pp
+xs2nn topn phi2 outn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u              $ as xs1pn
+xs2np topn phi2b outn vdd sg13_lv_pmos w=16u l=0.13u ng=2 as=4.08p ad=4.08p ps=25.02u pd=25.02u             $ as xs1pp
+xs2bp botp phi2 cmfb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ as xs1bp, cmfb sits near vbn
+xs2bn botn phi2 cmfb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u              $ as xs1bp
 
 .ends ota1

@@ -13,27 +13,28 @@ SIZES = {
     "sink": (60, 1.0, 12),
     "ctrl": (180, 1.0, 36),
     "casn": (300, 0.5, 30),
-    "casp": (150, 0.5, 15),
+    "casp": (300, 0.5, 30),
     "src": (240, 0.5, 24),
     "boost": (20, 1.0, 2),
     "boost_src": (60, 0.5, 6),
     "boost_diode": (6, 1.0, 1),
     "load": (8, 1.0, 2),
-    "cmfb_n": (4, 0.13, 1),
-    "cmfb_p": (8, 0.13, 1),
-    "cmfb_bias": (2, 0.13, 1),
+    "cmfb_n": (8, 0.13, 1),
+    "cmfb_p": (16, 0.13, 2),
+    "cmfb_bias": (4, 0.13, 1),
     "boot_main": (5, 0.13, 1),
     "boot_small": (1, 0.13, 1),
     "boot_lift": (2, 0.13, 1),
     "boot_pass": (0.5, 0.13, 1),
-    "top": (10, 0.13, 1),
-    "refp": (10, 0.13, 1),
-    "refn": (6, 0.13, 1),
-    "logic_n": (2, 0.13, 1),
-    "logic_p": (2, 0.13, 1),
-    "inv_p": (4, 0.13, 1),
-    "cg_n": (4, 0.13, 1),
-    "cg_p": (8, 0.13, 1),
+    "top": (20, 0.13, 2),
+    "refp": (20, 0.13, 2),
+    "refn": (12, 0.13, 2),
+    "logic_n": (4, 0.13, 1),
+    "logic_p": (4, 0.13, 1),
+    "logic_rst": (12, 0.13, 2),
+    "inv_p": (8, 0.13, 1),
+    "cg_n": (8, 0.13, 1),
+    "cg_p": (16, 0.13, 2),
     "cg_wide": (2, 0.13, 1),
     "static_n": (0.6, 0.13, 1),
     "static_p": (1, 0.13, 1),
@@ -178,10 +179,12 @@ def dac_devices(half):
     nand = f"nand_{half}_{own}"
     return {
         "nand_top": mos("nand_top", "n", node + "_b", decision, nand, "vss", "logic_n"),
-        "nand_bottom": mos("nand_bottom", "n", nand, "phi2", "vss", "vss", "logic_n"),
+        "nand_bottom": mos("nand_bottom", "n", nand, "phi2", nand + "_rst", "vss", "logic_n"),
+        "nand_rst": mos("nand_rst", "n", nand + "_rst", "rst_b", "vss", "vss", "logic_rst"),
         "inv_n": mos("inv_n", "n", node, node + "_b", "vss", "vss", "logic_n"),
         "nand_dec": mos("nand_dec", "p", node + "_b", decision, "vdd", "vdd", "logic_p"),
         "nand_clk": mos("nand_clk", "p", node + "_b", "phi2", "vdd", "vdd", "logic_p"),
+        "nand_rst_p": mos("nand_rst_p", "p", node + "_b", "rst_b", "vdd", "vdd", "static_p"),
         "inv_p": mos("inv_p", "p", node, node + "_b", "vdd", "vdd", "inv_p"),
         "refp": mos("refp", "p", f"bottom_{half}{{s}}", f"connect_{half}_{own}_b", "vrefp", "vdd", "refp"),
         "refn": mos("refn", "n", f"bottom_{half}{{s}}", f"connect_{half}_{{other}}", "vrefn", "vss", "refn"),
@@ -584,12 +587,12 @@ def build(plan=None):
     row.group("n")
     for half in "ab":
         dac = dac_devices(half)
-        for key in ("nand_top", "nand_bottom", "inv_n", "refn"):
+        for key in ("nand_top", "nand_bottom", "nand_rst", "inv_n", "refn"):
             row.unit(dac[key])
     row.group("p", "vdd")
     for half in "ab":
         dac = dac_devices(half)
-        for key in ("nand_dec", "nand_clk", "inv_p", "refp"):
+        for key in ("nand_dec", "nand_clk", "nand_rst_p", "inv_p", "refp"):
             row.unit(dac[key])
     for net in ANTENNA:
         row.diode(net)

@@ -8,12 +8,12 @@ PERIOD = 31.25e-9
 VDD = 1.2
 
 
-def waves(tau, step_edge=3, start=-0.25, final=0.25):
+def waves(tau, step_edge=3, start=-0.25, final=0.25, period=PERIOD):
     """phi2 rising at the middle of every period, x1 settling exponentially after the last rise."""
-    time = np.linspace(0, (step_edge + 3.5) * PERIOD, 40001)
-    phase = (time % PERIOD) / PERIOD
+    time = np.linspace(0, (step_edge - 0.5) * period + 90e-9, 40001)
+    phase = (time % period) / period
     phi2 = np.where(phase >= 0.5, VDD, 0.0)
-    rise = (step_edge - 1) * PERIOD + 0.5 * PERIOD
+    rise = (step_edge - 1) * period + 0.5 * period
     x1 = np.where(time < rise, start, final + (start - final) * np.exp(-(time - rise) / tau))
     high = np.full_like(time, VDD)
     return time, x1, phi2, {"da_n": high, "db_n": high}
@@ -24,6 +24,18 @@ def test_known_exponential():
     time, x1, phi2, dac = waves(tau)
     error, _ = settling_post.settling_error_pct(time, x1, phi2, dac, PERIOD, 3, VDD)
     assert error == pytest.approx(1.0, rel=0.02)
+
+
+def test_wider_mode_samples_at_its_own_period():
+    # at 64 MHz 0.4 Ts is 6.25 ns: a tau that settles to 1 % there reads 1 %, and read with the
+    # 32 MHz period it would read 0.01 %
+    period = PERIOD / 2
+    tau = period * 0.4 / np.log(100.0)
+    time, x1, phi2, dac = waves(tau, period=period)
+    error, _ = settling_post.settling_error_pct(time, x1, phi2, dac, period, 3, VDD)
+    assert error == pytest.approx(1.0, rel=0.02)
+    error, _ = settling_post.settling_error_pct(time, x1, phi2, dac, PERIOD, 3, VDD)
+    assert error == pytest.approx(0.01, rel=0.05)
 
 
 def test_catches_factor_of_two_in_tau():
