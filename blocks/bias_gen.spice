@@ -17,15 +17,17 @@ xlegpcfix vbpc iref vss vss sg13_lv_nmos w=4u l=1u ng=2 as=1.02p ad=1.02p ps=7.0
 xlegpcsw vbpc iref legpcsw vss sg13_lv_nmos w=6u l=1u ng=3 as=1.36p ad=1.36p ps=9.36u pd=9.36u        $ 3 xref fingers, off in narrow mode like xlegsw
 xlegpcon legpcsw narrowb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u    $ as xlegon
 
-* wider mode, five more legs on each line for twice the wide mode's current
+* wider mode, five more legs on vbp for twice the wide mode's current, one more on vbpc
+* xpctop runs in triode, so its drop grows with the current rather than with its square root. Five
+* more vbpc legs put vbpc 60 mV too low and the OTA1 PMOS cascodes into triode at slow_hot and sf_hot.
 xlegw vbp iref legw vss sg13_lv_nmos w=10u l=1u ng=5 as=2.04p ad=2.04p ps=14.04u pd=14.04u           $ 5 xref fingers, on in the wider mode only
 xlegwon legw wider vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.34u pd=12.34u        $ twice xlegon for twice its current
-xlegpcw vbpc iref legpcw vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ as xlegw
+xlegpcw vbpc iref legpcw vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ one xref finger, so the vbpc leg rises only 1.2 times
 xlegpcwon legpcw wider vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.04p ad=2.04p ps=12.34u pd=12.34u    $ as xlegwon
 
 * PMOS cascode gate
 xpctop pctop vbpc vdd vdd sg13_lv_pmos w=2.5u l=1.5u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u         $ weak top device, sets the drop across the OTA sources
-xpcdio vbpc vbpc pctop vdd sg13_lv_pmos w=17.5u l=0.5u ng=2 as=4.46p ad=4.46p ps=27.27u pd=27.27u      $ 1.4 uA/um like the OTA cascodes in both modes, gm/ID 15 at L=0.5u (tables/gmid tt)
+xpcdio vbpc vbpc pctop vdd sg13_lv_pmos w=17.5u l=0.5u ng=2 as=4.46p ad=4.46p ps=27.27u pd=27.27u      $ the density of the OTA1 cascodes in the wide mode, so vbpc follows their Vsg
 
 * PMOS source gate
 xpsrc pmid vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u              $ PMOS bias unit, 1.2 uA/um, gm/ID 16 at L=0.5u (tables/gmid tt)

@@ -18,7 +18,7 @@ xctrln foldn cmfb vss vss sg13_lv_nmos w=180u l=1u ng=36 as=31.45p ad=31.45p ps=
 * cascodes
 xcasnp outp boostp foldp vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ weak inversion, gm/ID 16.6, so its low Vgs leaves the booster 0.24 V of drain-source voltage at sf_hot
 xcasnn outn boostn foldn vss sg13_lv_nmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u   $ matched to xcasnp
-xcaspp outp vbpc srcp vdd sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u     $ 1.9 uA/um, its Vsg takes part of the source's spare headroom, which grows with the current
+xcaspp outp vbpc srcp vdd sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u     $ 1.8 uA/um in the wider mode, twice the width for a lower saturation voltage at twice the current
 xcaspn outn vbpc srcn vdd sg13_lv_pmos w=300u l=0.5u ng=30 as=52.7p ad=52.7p ps=320.5u pd=320.5u     $ matched to xcaspp
 xsrcp srcp vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ 24 units, above the half pair current that slewing takes
 xsrcn srcn vbp vdd vdd sg13_lv_pmos w=240u l=0.5u ng=24 as=42.5p ad=42.5p ps=258.5u pd=258.5u        $ matched to xsrcp

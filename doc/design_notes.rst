@@ -118,26 +118,54 @@ Slow settling tail from the boosters
    error is now 0.027 % at slow_hot and 0.006 % at sf_hot (schematic,
    settling, 2026-12-21).
 
-OTA1 at twice the bias current (still open for the wider mode)
+OTA1 at twice the bias current
    The input pair was doubled to 320 um, so at twice the current its gm/ID
    stays near 13 and the GBW at beta (0.59 with the larger input
    capacitance) reaches 508 to 989 MHz against the 393 MHz that the 64 MHz
    budget asks (schematic, ota1_loop with ``iref_scale = 2``, five
-   corners). The gain at twice IREF misses 55 dB at slow_hot (52.5 dB) and
-   sf_hot (51.2 dB): the PMOS cascodes go into triode there because
-   bias_gen's vbpc leg does not follow the doubled current (0.228 V against
-   0.258 V at sf_hot), and a scratch copy with vbpc 80 mV higher gave
-   54.1 dB. Twice IREF also gives only about 1.8 times the tail current,
-   290 and 307 V/us a side at slow_cold and slow_hot against 338 V/us; 2.4
-   times IREF gives 339 and 359 V/us. The third current level of bias_gen,
-   with its own vbpc leg, belongs to the wider mode and must close both.
-   OTA1's static current rises 1.81 times at tt, inside the 2.24 times
-   that the wider mode's power allows integrator1.
+   corners). With the first third level of bias_gen (five more legs on vbp
+   and on vbpc) the gain missed 55 dB at slow_hot (51.8 dB) and sf_hot
+   (50.5 dB) because the PMOS cascodes were in triode (extracted,
+   ``signoff/integrator1.toml``, ota1_loop, wider = 1, 2026-12-21).
+
+   xpctop runs in triode, so the drop across it grows with the current,
+   while the saturation voltages of the OTA source and cascode grow only
+   with its square root. vbpc came out at 0.19 V against about 0.25 V
+   that a balanced split needs at sf_hot. The wider mode now adds one leg
+   to vbpc (five to vbp), which gave 53.2 and 52.2 dB. The 150 um cascodes
+   still needed 0.26 V at 3.7 uA/um, so together with the source they left
+   no margin at 1.08 V. They are now 300 um, and the vbpc diode is 17.5 um
+   so that it keeps their density and vbpc follows their lower Vsg in
+   every mode. The extracted gain in the wider mode is now 55.4 dB at
+   sf_hot and 56.9 dB at slow_hot (table in the OTA gain notes).
+
+   Wider or longer boosters were tried for sf_hot, where the booster is
+   still 15 mV into triode. At 40 um its lower Vsg lifted the fold nodes
+   and squeezed the NMOS cascodes (49.8 dB). At L = 2 um the fold nodes
+   fell below the sinks, and with a longer xbdio to lift them again the
+   gain reached 55.7 dB but the booster gm fell by a quarter, which the
+   64 MHz settling cannot afford. Both were dropped.
+
+   The wider mode keeps exactly twice the wide-mode IREF. At 2.4 times
+   (seven legs) the settling error at slow_hot fell from 0.94 to 0.63 %,
+   but the gain at sf_hot fell to 53.0 dB (schematic) and the integrator1
+   power would pass the 2.24 times that the wider mode allows it.
+
+Narrow-mode gain after the cascode resize
+   With the 300 um cascodes and the 17.5 um vbpc diode, the narrow mode
+   leaves 170 mV of margin on the cascodes and only 41 mV on the sources at
+   sf_hot, so vbpc sits about 65 mV high there. OTA1 gives 60.1 dB at tt
+   and 55.8 dB at sf_hot in the narrow mode at mid swing (extracted,
+   ota1_loop, narrow = 1, 2026-12-21), against 66.6 dB at tt before. No
+   row is taken on the narrow gain, and the model takes it from its own
+   block runs. A narrow-mode vbpc leg of its own would restore it.
 
 CMFB switches too slow
    1/2 um gate pairs measured about 160 kohm at 0.54 V at slow_cold. They are
    now 4/8 um pairs (18 kohm) with 2 um NMOS on the bias side (7 kohm at
-   0.45 V).
+   0.45 V). In OTA1 that was about 2 ns on the 54 fF switched capacitor,
+   too slow for a 64 MHz phase, so OTA1 now has 8/16 um pairs with 4 um on
+   the bias side (1.0 ns). OTA2 keeps its switches (1.4 ns on 38 fF).
 
 False 12 kHz crossover in the OTA2 loop bench
    The 1 kH inductor that sets the CMFB node's operating point still loaded
@@ -158,6 +186,61 @@ Reset left 0.1 V on x1 at slow_cold
    and OTA1 amplified the drop that each Cs1 dump put across the summing
    ties. The ties are now 20 um (160 ohm) and the output gate 20/40 um
    (6.2 kohm worst). About 20 mV differential is left at release.
+
+Switches sized for 32 MHz phases
+   At 64 MHz a phase is about 6.9 ns at slow_cold. The integrator2
+   sampling switch (2.54 ns), its bottom-plate short (about 2.6 ns) and the
+   integrator1 Cg path (2 ns) left 3 to 6.6 % where 1 % is the rule. Each
+   was doubled, and every switch now has its worst on-resistance and time
+   constant beside it in the netlist. "Switch settling at 64 MHz" gives the
+   table.
+
+DAC switches closed together in reset
+   With reset held and the clock stopped low, the dsm_core testbench drew
+   1087 uA from VREFP into VREFN, and 0.001 uA with the clock stopped high
+   (reset_current, tt). With the clock low there is no phi1e, and the
+   quantizer's decision latches can hold da_p and da_n (and db_p and db_n)
+   high together, so the DAC drivers closed the vrefp and the vrefn switch
+   of one bottom plate. Every DAC NAND now takes rst_b as a third input,
+   with a 12 um NMOS at the bottom of the stack and a 1 um pull-up, so no
+   DAC switch closes in reset. The stack devices were doubled with the
+   switches, and the decision reaches the vrefp switch gate in 77 ps and
+   the vrefn switch gate in 143 ps, against 82 and 157 ps before (ss,
+   1.08 V, -40 C, driver schematic with 5 fF of wire and a 50 ps decision
+   edge, plain ngspice, 2026-12-21).
+
+Settling bench read the common-mode start-up
+   The operating point of the settling testbench leaves both OTA outputs
+   near vdd, and the switched-capacitor CMFB brings them down in about 16
+   cycles at slow_cold. With 10 reset cycles the wider-mode step started
+   with the outputs 0.3 V high and the OTA1 PMOS side in triode, and read
+   2.9 % at slow_cold. A .nodeset on the outputs did not change the
+   operating point. The deck now holds reset for 24 cycles in the wider
+   mode, and the same extracted netlist reads 0.58 % (hand runs of the
+   settling deck, slow_cold, 2026-12-21, before the OTA1 CMFB switches were
+   doubled). The wide mode keeps 10 cycles,
+   because its step at 0.4 Ts is far inside the limit either way.
+
+First-integrator settling at 64 MHz (still open)
+   int1_settling_wider misses 0.5 % at three corners: 0.084 % at tt,
+   0.94 % at slow_hot, 0.51 % at slow_cold, 0.015 % at fast_cold and
+   0.77 % at sf_hot (extracted, ``signoff run signoff/integrator1.toml``,
+   2026-12-22). With the same
+   extracted netlist and references of 0.1 ohm in place of 50 ohm, the
+   error at slow_hot falls from 0.94 to 0.40 % (hand runs, 2026-12-21).
+   The DAC charge drops vrefp by about 30 mV and lifts vrefn by as much,
+   and they recover with about 1.3 ns, so a few mV are still left on the
+   bottom plates at 0.4 Ts. A further 6 pF between vrefp and vrefn made it
+   worse (1.33 %), because it lengthens the recovery through the 50 ohm
+   sources. The reference is disturbed twice: once by the DAC charge and
+   again while OTA1 slews, because the summing nodes then swing by up to
+   250 mV apart and move the Cs1 top plates against the DAC-held bottom
+   plates. A faster OTA1 shortens both. 2.4 times IREF gave 0.63 % at
+   slow_hot and 0.59 % at sf_hot (extracted, settling), with the costs
+   given under "OTA1 at twice the bias current". The DAC cannot connect in
+   the non-overlap gap instead of at phi2, because the Cs1 top plates then
+   float and would be pushed 0.5 V below vrefn, past the junctions of the
+   top-plate switches.
 
 Clock generator
 ---------------

@@ -54,6 +54,26 @@ The ends at slow_hot and sf_hot lose about 6 dB for the reason given under
 "What limits the ends" below. No row is taken at the ends, and the model
 takes the gain at the ends from its own block runs.
 
+Gain with the wider mode
+------------------------
+
+The wider mode runs OTA1 at twice the wide-mode current, with one more
+vbpc leg and the 300 um PMOS cascodes (design notes). Extracted layout,
+``signoff sim signoff/integrator1.toml ota1_loop --at wider=1`` (and
+``wider=0``, ``narrow=1``) at the five corners, mid swing, 2026-12-21.
+Figures in dB, phase margin in degrees.
+
+=========== ===== ====== ====== ============
+Corner      Wide  Wider  Narrow Wider phase
+                                margin
+=========== ===== ====== ====== ============
+tt          66.2  61.8   60.1   83.2
+slow_hot    62.3  56.9   57.0   86.5
+slow_cold   65.9  61.2   59.3   88.5
+fast_cold   67.9  63.7   61.7   80.5
+sf_hot      61.3  55.4   55.8   85.2
+=========== ===== ====== ====== ============
+
 Gain after the vbpc rebias
 --------------------------
 
