@@ -38,6 +38,8 @@ switches were doubled as well, with their drivers, because the charge of
 Cs1 passes through two of them in series at the start of every phi2. The
 CMFB figures only slow the common-mode loop and never reach the signal.
 
-The bootstrap capacitors recharge through 1 um devices in well under 1 ns
-(the comments in the boot switch netlist), so they are full within a
-64 MHz phase.
+The bootstrap capacitors recharge through 1 um devices. At slow_cold in
+the wider mode the boot capacitor of half A is back within 1 mV of vdd
+3 ns after phi1 falls, and it starts every phi1 at 1.082 V, so the
+switch gate sits 0.97 V above the input (schematic, settling deck at
+slow_cold, plain ngspice, 2026-12-22).
