@@ -147,16 +147,20 @@ OTA1 at twice the bias current
    64 MHz settling cannot afford. Both were dropped.
 
    The wider mode keeps exactly twice the wide-mode IREF. At 2.4 times
-   (seven legs) the settling error at slow_hot fell from 0.94 to 0.63 %,
-   but the gain at sf_hot fell to 53.0 dB (schematic) and the integrator1
-   power would pass the 2.24 times that the wider mode allows it.
+   (seven legs) the settling error at slow_hot fell from 0.90 to 0.63 %
+   (extracted, settling, before the CMFB switch resize), but the gain at
+   sf_hot fell to 53.0 dB (schematic). integrator1 takes 1.95 times its
+   wide-mode power at twice IREF (power_blocks, tt), and at 2.4 times it
+   would come to about 2.3 times (estimate), past the 2.24 times that the
+   wider mode allows it.
 
 Narrow-mode gain after the cascode resize
    With the 300 um cascodes and the 17.5 um vbpc diode, the narrow mode
    leaves 170 mV of margin on the cascodes and only 41 mV on the sources at
    sf_hot, so vbpc sits about 65 mV high there. OTA1 gives 60.1 dB at tt
    and 55.8 dB at sf_hot in the narrow mode at mid swing (extracted,
-   ota1_loop, narrow = 1, 2026-12-21), against 66.6 dB at tt before. No
+   ota1_loop, narrow = 1, 2026-12-21), where the OTA gain notes give
+   66.6 dB at tt for the first OTA1 (schematic, 2026-12-20). No
    row is taken on the narrow gain, and the model takes it from its own
    block runs. A narrow-mode vbpc leg of its own would restore it.
 
