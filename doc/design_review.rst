@@ -309,8 +309,14 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
    * - 25
      - No case overloads the loop, and no long idle record exists.
      - untested
-     - An overload bench and a long zero-input run, with the wider mode.
-     - Pending (``wider_mode``).
+     - Bench ``overload``: 1.2 of full scale for 32 cycles from reset, then
+       zero, counting the decisions until both integrators stay inside the
+       swing of a -1 dBFS tone. The loop recovers by itself, so no overload
+       detector was added to dsm_digital. ``make idle`` runs 1024 decisions at
+       zero and at +0.45 of full scale at fast_cold (``doc/overload.rst``).
+     - The project's rows ``overload_recovery`` (16 cycles or fewer) and
+       ``overload_mean_code`` (within 1/16 of zero) in the wide and the wider
+       mode at every corner.
    * - 26
      - A third-order CIC and a half-band cannot meet the ripple or the
        alias-rejection row.
@@ -328,20 +334,27 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
        IREF still misses 55 dB at slow_hot and sf_hot, because bias_gen's
        vbpc leg does not follow the current; the wider mode's bias level
        must rebias it (design notes).
-     - The wider-bias runs of ``ota1_loop`` and ``settling`` (deck parameter
-       ``iref_scale = 2``, design notes), then the wider mode's rows
-       (pending, ``wider_mode``).
+     - The wider mode's rows ``ota1_dc_gain_wider`` and
+       ``int1_settling_wider`` in both configurations. bias_gen's third
+       level adds five legs to vbp and one to vbpc, and the OTA1 PMOS
+       cascodes are 300 um, so the gain holds 55.4 dB at sf_hot. The
+       settling row misses 0.5 % at slow_hot, slow_cold and sf_hot and is
+       pending with three attempts (design notes).
    * - 28
      - The wider mode's OTA1 rows would never meet sf_hot.
      - hides a row's worst case
-     - ``signoff/integrator1_wider.limits.toml`` holds them at all five
-       corners of integrator1 once the wider mode is built.
-     - Pending (``wider_mode``).
+     - ``signoff/integrator1_wider.limits.toml``, included by
+       ``signoff/integrator1.toml``.
+     - The wider rows at all five corners of integrator1, sf_hot among
+       them.
    * - 29
      - Plain switches sized for 32 MHz phases miss the 1 % rule at 64 MHz.
      - costs margin
-     - Resized with the wider mode.
-     - Pending (``wider_mode``).
+     - The integrator2 sampling switch and bottom-plate short, the Cg path
+       and the OTA1 CMFB switches doubled, the quantizer's plate and
+       auto-zero switches resized. Each switch carries its worst
+       on-resistance and time constant in the netlist.
+     - The slow_cold table in ``doc/switches.rst``.
    * - 30
      - The wider rows add about 25 minutes of CI.
      - blocks the CI aim
@@ -362,5 +375,8 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
      - In reset with the clock stopped low, 1.09 mA flows from VREFP to
        VREFN.
      - costs margin at every clock change
-     - Broken with the wider mode, which adds a bench ``reset_current``.
-     - Pending (``wider_mode``).
+     - Every DAC NAND in integrator1 takes rst_b as a third input, so no DAC
+       switch closes in reset. 0.007 uA or less at every corner, mode and
+       clock level (``signoff sim``, 2026-12-22).
+     - The project's rows ``reset_current`` and ``reset_current_wider``
+       (10 uA or less) at every corner, clock stopped low and high.
