@@ -1,6 +1,6 @@
 """Recovery of the transistor-level modulator from an overload, from the overload bench's records.
 
-The integrator outputs are read at every decision instant. The modulator has recovered once
+The integrator outputs are read with every decision, as the states that it was made from. The modulator has recovered once
 both stay, to the end of the record, within the largest swing that a -1 dBFS tone gives them
 in the ideal loop. recover_cycles counts the decisions from the end of the overload to that
 point, and mean_code is the mean of the 16 decisions that follow it.
@@ -59,12 +59,16 @@ def recovery(v, x1, x2, overload_cycles, limit1, limit2, mean_cycles=MEAN_CYCLES
 
 
 def read_states(folder, meta):
-    """x1 and x2, differential volts, at every decision instant."""
+    """x1 and x2, differential volts, that decision n was made from.
+
+    Decision n is read a quarter into the phase after its strobe, where the integrators already
+    hold the states that it produced, so the states before it are read one period earlier.
+    """
     data = decisions.read_table(os.path.join(folder, "states.txt"), 4)
     time = data[:, 0]
     cycles = int(round(meta["cycles"]))
-    instants = meta["first_sample"] + meta["period"] * np.arange(cycles)
-    if instants[-1] > time[-1]:
+    instants = meta["first_sample"] + meta["period"] * (np.arange(cycles) - 1)
+    if instants[0] < time[0] or instants[-1] > time[-1]:
         raise decisions.RecordError(f"the states end at {time[-1]:.4g} s, before decision {cycles - 1}")
     return np.interp(instants, time, data[:, 1]), np.interp(instants, time, data[:, 3])
 

@@ -80,7 +80,10 @@ def test_missing_states_fail(tmp_path):
         overload_post.read_states(str(tmp_path), meta)
 
 
-def test_states_at_the_decision_instants(tmp_path):
+def test_states_one_period_before_each_decision(tmp_path):
     (tmp_path / "states.txt").write_text("0 0 0 1\n10e-9 1 10e-9 -1\n")
-    x1, x2 = overload_post.read_states(str(tmp_path), {"cycles": 3, "first_sample": 2.5e-9, "period": 2.5e-9})
+    x1, x2 = overload_post.read_states(str(tmp_path), {"cycles": 3, "first_sample": 5e-9, "period": 2.5e-9})
     assert np.allclose(x1, [0.25, 0.5, 0.75]) and np.allclose(x2, [0.5, 0.0, -0.5])
+    # the first decision needs the states a period before it
+    with pytest.raises(decisions.RecordError):
+        overload_post.read_states(str(tmp_path), {"cycles": 3, "first_sample": 1e-9, "period": 2.5e-9})
