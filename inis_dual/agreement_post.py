@@ -19,9 +19,7 @@ def tracking_error_pct(v, dc_input):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        v, meta = decisions.load(folder)
-        if "dc_input" not in meta:
-            raise decisions.RecordError("record.txt has no dc_input")
+        v, meta = decisions.load(folder, needs=("dc_input",))
         error = tracking_error_pct(v, meta["dc_input"])
     except ValueError as error_text:
         print(f"agreement_post: {error_text}", file=sys.stderr)

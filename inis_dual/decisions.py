@@ -95,9 +95,9 @@ def codes_to_output(code_a, code_b):
     return code_a + code_b - 1
 
 
-def load(folder):
-    """Read a bench's record and return (v, meta)."""
-    meta = read_meta(os.path.join(folder, "record.txt"))
+def load(folder, needs=()):
+    """Read a bench's record and return (v, meta); needs names keys that record.txt must hold too."""
+    meta = read_meta(os.path.join(folder, "record.txt"), REQUIRED_KEYS + tuple(needs))
     time, qa, qb = read_waves(os.path.join(folder, "decisions.txt"))
     code_a, code_b = sample_codes(time, qa, qb, meta)
     return codes_to_output(code_a, code_b), meta

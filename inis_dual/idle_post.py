@@ -48,9 +48,7 @@ def largest_tone_dbfs(v, band_fraction):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        v, meta = decisions.load(folder)
-        if "dc_input" not in meta:
-            raise decisions.RecordError("record.txt has no dc_input")
+        v, meta = decisions.load(folder, needs=("dc_input",))
         if v.size <= 2 * SKIP:
             raise decisions.RecordError(f"only {v.size} decisions")
         settled = v[SKIP:]

@@ -76,10 +76,7 @@ def read_states(folder, meta):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        v, meta = decisions.load(folder)
-        for key in ("vref", "overload_cycles"):
-            if key not in meta:
-                raise decisions.RecordError(f"record.txt has no {key}")
+        v, meta = decisions.load(folder, needs=("vref", "overload_cycles"))
         x1, x2 = read_states(folder, meta)
         peak1, peak2 = swing_limits()
         limit1, limit2 = peak1 * meta["vref"], peak2 * meta["vref"]

@@ -1,3 +1,4 @@
+import json
 import math
 
 import numpy as np
@@ -438,3 +439,81 @@ def test_flatten_paths_through_a_block_of_the_deck():
     lines = bp.flatten_paths(deck, FLAT_NETLIST)
     assert lines[5] == "rprobe xdsm.xi1.xota_x_n 0 1g"
     assert lines[6] == "rkeep xdsm.xi2.xota.n 0 1g"
+
+
+# sharing between benches
+
+def shared_full_set(mode, offset=0.0):
+    params = {name: 1e-13 for name in bp.KEYS}
+    params.update(mode=mode, offset_a=offset)
+    return params
+
+
+def test_key_ignores_the_row_parameters_only(setup, tmp_path):
+    key = bp.share_key(setup, "wide")
+    header = tmp_path / "header.spice"
+    text = header.read_text()
+    header.write_text(text + ".param dc_input=0.25\n.param narrow=0\n.param WIDER=1\n")
+    assert bp.share_key(setup, "wide") == key
+    assert bp.share_key(setup, "wider") != key
+    header.write_text(text.replace("seed=3", "seed=4"))
+    assert bp.share_key(setup, "wide") != key
+    header.write_text(text + ".param vdd=1.08\n")
+    assert bp.share_key(setup, "wide") != key
+
+
+def test_key_follows_the_netlist(setup, tmp_path):
+    key = bp.share_key(setup, "wide")
+    (tmp_path / "cells.spice").write_text(".subckt quantizer a b c\n.ends\n")
+    assert bp.share_key(setup, "wide") != key
+
+
+def test_one_measurement_for_two_asks(setup, tmp_path, monkeypatch):
+    calls = []
+
+    def measure(setup, mode, capacitors=None):
+        calls.append(mode)
+        return shared_full_set(mode, offset=0.5 * len(calls))
+
+    monkeypatch.setattr(bp, "measure", measure)
+    folder = str(tmp_path / "shared")
+    first, where_first = bp.measure_shared(setup, "wide", folder=folder)
+    second, where_second = bp.measure_shared(setup, "wide", folder=folder)
+    assert calls == ["wide"]
+    assert first == second and first["offset_a"] == 0.5
+    assert where_first == where_second == setup.folder
+    bp.measure_shared(setup, "narrow", folder=folder)
+    assert calls == ["wide", "narrow"]
+
+
+def test_garbled_or_wrong_store_is_measured_again(setup, tmp_path, monkeypatch):
+    calls = []
+
+    def measure(setup, mode, capacitors=None):
+        calls.append(mode)
+        return shared_full_set(mode)
+
+    monkeypatch.setattr(bp, "measure", measure)
+    folder = tmp_path / "shared"
+    folder.mkdir()
+    path = folder / f"{bp.share_key(setup, 'wide')}.json"
+    path.write_text("{not json")
+    bp.measure_shared(setup, "wide", folder=str(folder))
+    broken = shared_full_set("wide")
+    broken["ota1_gain"] = None
+    path.write_text(json.dumps({"params": broken, "measured_in": "elsewhere"}))
+    bp.measure_shared(setup, "wide", folder=str(folder))
+    path.write_text(json.dumps({"params": shared_full_set("narrow"), "measured_in": "elsewhere"}))
+    params, _ = bp.measure_shared(setup, "wide", folder=str(folder))
+    assert calls == ["wide", "wide", "wide"] and params["mode"] == "wide"
+
+
+def test_a_failed_measurement_stores_nothing(setup, tmp_path, monkeypatch):
+    def broken(setup, mode, capacitors=None):
+        raise bp.SimulationError("ngspice exited with 1")
+
+    monkeypatch.setattr(bp, "measure", broken)
+    folder = tmp_path / "shared"
+    with pytest.raises(bp.SimulationError):
+        bp.measure_shared(setup, "wide", folder=str(folder))
+    assert not list(folder.glob("*.json"))
