@@ -7,8 +7,12 @@ comparator decision delay at 1 mV and 0.1 mV on the sum nodes
 * at the third, so its third decision shows whether the second one is still remembered.
 
 .param narrow=0 wider=0
-.param period={wider > 0.5 ? 15.625n : 31.25n} du1=0.03 du2=-0.03 du3=0.03
+.param period={wider > 0.5 ? 15.625n : narrow > 0.5 ? 78.125n : 31.25n} du1=0.03 du2=-0.03 du3=0.03
 .param move_at={1n + 1.75 * period}
+.param settle={max(70n, 1n + 2.25 * period)}
+.param tstop={settle + 0.9 * period}
+.csparam settle={settle}
+.csparam tstop={tstop}
 
 vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p {period/2-100p} {period})
@@ -92,16 +96,17 @@ set num_threads=1
 save vdd strobe1 strobe2 strobe3 da1_p da1_n da2_p da2_n da3_p da3_n xq1.sa_clk
 save @n.xq1.xpre_a_tail.nsg13_lv_nmos[ids] xq1.sum_a_p xq1.sum_a_n xq2.cmp_a_p xq2.cmp_a_n
 save xq1.cmp_a_p xq1.cmp_a_n xq3.cmp_a_p xq3.cmp_a_n xq2.sum_a_p xq2.sum_a_n xq3.sum_a_p xq3.sum_a_n
+save clk xq1.phi2e_late xq1.pre_a_p xq1.pre_a_n xq2.pre_a_p xq2.pre_a_n
 
 * calibration run, third strobe
-tran 5p 98n 0 50p
-meas tran tail_current find @n.xq1.xpre_a_tail.nsg13_lv_nmos[ids] at=60n
+tran 5p $&tstop 0 50p
+meas tran tail_current find @n.xq1.xpre_a_tail.nsg13_lv_nmos[ids] at=$&settle
 set preamp_current = "$&tail_current"
 let half = v(vdd)[0] / 2
 let sum_a1 = v(xq1.sum_a_p) - v(xq1.sum_a_n)
 let sum_a2 = v(xq2.sum_a_p) - v(xq2.sum_a_n)
-meas tran cal_at1 when v(strobe1)=half rise=1 td=70n
-meas tran cal_at2 when v(strobe2)=half rise=1 td=70n
+meas tran cal_at1 when v(strobe1)=half rise=1 td=$&settle
+meas tran cal_at2 when v(strobe2)=half rise=1 td=$&settle
 let cal_t1 = cal_at1 - 50p
 let cal_t2 = cal_at2 - 50p
 meas tran cal_sum1 find sum_a1 at=$&cal_t1
@@ -116,12 +121,12 @@ alterparam du3 = $&d1
 reset
 
 * measured run
-tran 5p 98n 0 50p
+tran 5p $&tstop 0 50p
 let half = v(vdd)[0] / 2
 let sum_a1 = v(xq1.sum_a_p) - v(xq1.sum_a_n)
 let sum_a2 = v(xq2.sum_a_p) - v(xq2.sum_a_n)
-meas tran strobe1_at when v(strobe1)=half rise=1 td=70n
-meas tran strobe2_at when v(strobe2)=half rise=1 td=70n
+meas tran strobe1_at when v(strobe1)=half rise=1 td=$&settle
+meas tran strobe2_at when v(strobe2)=half rise=1 td=$&settle
 let t1 = strobe1_at - 50p
 let t2 = strobe2_at - 50p
 meas tran sum1 find sum_a1 at=$&t1
@@ -129,13 +134,29 @@ meas tran sum2 find sum_a2 at=$&t2
 let latch_in2 = v(xq2.cmp_a_p) - v(xq2.cmp_a_n)
 meas tran latch2 find latch_in2 at=$&t2
 let sum_a3 = v(xq3.sum_a_p) - v(xq3.sum_a_n)
-meas tran strobe3_at when v(strobe3)=half rise=1 td=70n
+meas tran strobe3_at when v(strobe3)=half rise=1 td=$&settle
 let t3 = strobe3_at - 50p
 meas tran sum3 find sum_a3 at=$&t3
 let latch_in1 = v(xq1.cmp_a_p) - v(xq1.cmp_a_n)
 let latch_in3 = v(xq3.cmp_a_p) - v(xq3.cmp_a_n)
 meas tran latch1 find latch_in1 at=$&t1
 meas tran latch3 find latch_in3 at=$&t3
+
+* gains at the strobe from the 1 mV and 0.1 mV cases, so the residual offset drops out
+let pre_out1 = v(xq1.pre_a_p) - v(xq1.pre_a_n)
+let pre_out2 = v(xq2.pre_a_p) - v(xq2.pre_a_n)
+meas tran pre1 find pre_out1 at=$&t1
+meas tran pre2 find pre_out2 at=$&t2
+let preamp_gain = (pre1 - pre2) / (sum1 - sum2)
+let latch_gain = (latch1 - latch2) / (sum1 - sum2)
+echo "preamp_gain = $&preamp_gain"
+echo "latch_gain = $&latch_gain"
+
+* end of the late comparator phase after the clock fall
+meas tran clock_fall when v(clk)=half fall=1 td=$&settle
+meas tran late_at when v(xq1.phi2e_late)=half rise=1 td=$&clock_fall
+let late_edge = (late_at - clock_fall) * 1e9
+echo "late_edge_ns = $&late_edge"
 
 * Either line may rise at 0.1 mV, and the first one counts. Both are low until the latch resolves.
 let lines1 = v(da1_p) + v(da1_n)

@@ -3,13 +3,13 @@
 .subckt comparator inp inn strobe outp outn vdd vss
 
 * tail and input pair
-xtail tail strobe vss vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ strong tail for speed, 0.8 ns at 1 mV on the sum nodes (slow_cold, behind the preamplifier)
-xin_p stage_p inp tail vss sg13_lv_nmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 3.2 um2, its offset is divided by the preamplifier gain of about 6
-xin_n stage_n inn tail vss sg13_lv_nmos w=8u l=0.4u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xin_p
+xtail tail strobe vss vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ strong tail for speed, decides 1 mV on the sum nodes inside the 64 MHz window at slow_hot
+xin_p stage_p inp tail vss sg13_lv_nmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ 4 um2, its offset is divided by the preamplifier gain of 5 to 8
+xin_n stage_n inn tail vss sg13_lv_nmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ matches xin_p
 
 * latch
-xlatch_np latch_n latch_p stage_p vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ 1.5 um2, second offset term, also divided by the preamplifier gain
-xlatch_nn latch_p latch_n stage_n vss sg13_lv_nmos w=3u l=0.5u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ matches xlatch_np
+xlatch_np latch_n latch_p stage_p vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2, second offset term, also divided by the preamplifier gain
+xlatch_nn latch_p latch_n stage_n vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xlatch_np
 xlatch_pp latch_n latch_p vdd vdd sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong enough that both latch nodes never sag to the output threshold
 xlatch_pn latch_p latch_n vdd vdd sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xlatch_pp
 

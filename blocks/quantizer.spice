@@ -9,24 +9,25 @@
 * The bottom plates follow u, x1 and x2 until phi2 rises, not only during phi1. The sums float from phi2e onwards,
 * so a plate switch opening before the comparators resolve would put its charge injection straight into the decision.
 * Worst on-resistance figures are ss, 1.08 V, -40 C. A 10/10 um transmission gate measured 6 kohm at 0.6 V there.
+* Every switch settles to 1 % in a 64 MHz phase, about 6.9 ns at slow_cold, so each tau is at most 1.5 ns.
 
 * input u while phi2 is low
-xu_pn bot_u_p phi2b vinp vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ tg 3/3 um, worst 20 kohm, tau 1.8 ns on two Cu in series with their sums
-xu_pp bot_u_p phi2 vinp vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ pmos half of the same tg
-xu_nn bot_u_n phi2b vinn vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xu_pn
-xu_np bot_u_n phi2 vinn vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u $ as xu_pp
+xu_pn bot_u_p phi2b vinp vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ tg 4/4 um, worst 15 kohm, tau 1.35 ns on two Cu in series with their sums, 1 % in a 64 MHz phase
+xu_pp bot_u_p phi2 vinp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ pmos half of the same tg
+xu_nn bot_u_n phi2b vinn vss sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xu_pn
+xu_np bot_u_n phi2 vinn vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ as xu_pp
 
 * state x1 while phi2 is low
-xx1_pn bot_x1_p phi2b x1p vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ tg 8/8 um, worst 7.5 kohm, tau 1.9 ns on about 250 fF
-xx1_pp bot_x1_p phi2 x1p vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ pmos half of the same tg
-xx1_nn bot_x1_n phi2b x1n vss sg13_lv_nmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xx1_pn
-xx1_np bot_x1_n phi2 x1n vdd sg13_lv_pmos w=8u l=0.13u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xx1_pp
+xx1_pn bot_x1_p phi2b x1p vss sg13_lv_nmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u $ tg 11/11 um, worst 5.5 kohm, tau 1.4 ns on about 250 fF
+xx1_pp bot_x1_p phi2 x1p vdd sg13_lv_pmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u $ pmos half of the same tg
+xx1_nn bot_x1_n phi2b x1n vss sg13_lv_nmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u $ as xx1_pn
+xx1_np bot_x1_n phi2 x1n vdd sg13_lv_pmos w=11u l=0.13u as=3.74p ad=3.74p ps=22.68u pd=22.68u $ as xx1_pp
 
 * state x2 while phi2 is low
-xx2_pn bot_x2_p phi2b x2p vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ tg 6/6 um, worst 10 kohm, tau 2.3 ns on about 230 fF
-xx2_pp bot_x2_p phi2 x2p vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ pmos half of the same tg
-xx2_nn bot_x2_n phi2b x2n vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xx2_pn
-xx2_np bot_x2_n phi2 x2n vdd sg13_lv_pmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xx2_pp
+xx2_pn bot_x2_p phi2b x2p vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ tg 10/10 um, worst 6 kohm, tau 1.4 ns on about 230 fF
+xx2_pp bot_x2_p phi2 x2p vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ pmos half of the same tg
+xx2_nn bot_x2_n phi2b x2n vss sg13_lv_nmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as xx2_pn
+xx2_np bot_x2_n phi2 x2n vdd sg13_lv_pmos w=10u l=0.13u as=3.4p ad=3.4p ps=20.68u pd=20.68u $ as xx2_pp
 
 * reset window, phi2 and phi2e both high
 * The vrefp resets and the signal switches share a node, and the signal switches open on phi2 and close on
@@ -96,20 +97,20 @@ xsum_b_rn sum_b_n phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p p
 * The preamplifier offset is cancelled on the coupling capacitors below, so its devices are small and its
 * gate load on the sums stays low.
 xpre_a_tail pre_a_tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u $ four vbn bias units, about 48 uA at tt in the wide mode and 2/5 of it in the narrow mode
-xpre_a_inp pre_a_n sum_a_p pre_a_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ its offset is stored, so it is sized for gate load and headroom, near weak inversion
-xpre_a_inn pre_a_p sum_a_n pre_a_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ matches xpre_a_inp
-xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ diode load, short and wide for a low vsg, so the input pair stays saturated with its gates at vrefp
-xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ matches xpre_a_loadp
-xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ 0.85 of the diode, gain 5 to 7 with no hysteresis
-xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ matches xpre_a_crossp
+xpre_a_inp pre_a_n sum_a_p pre_a_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2 for gm near weak inversion, its offset is stored
+xpre_a_inn pre_a_p sum_a_n pre_a_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches xpre_a_inp
+xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ diode load, short and wide for a low vsg, so the input pair stays saturated with its gates at vrefp
+xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xpre_a_loadp
+xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ 0.93 of the diode, gain 5 to 8 with the recovery inside a 64 MHz window
+xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ matches xpre_a_crossp
 
 xpre_b_tail pre_b_tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u $ as xpre_a_tail
-xpre_b_inp pre_b_n sum_b_p pre_b_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xpre_a_inp
-xpre_b_inn pre_b_p sum_b_n pre_b_tail vss sg13_lv_nmos w=8u l=0.5u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ as xpre_a_inp
-xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xpre_a_loadp
-xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=5u l=0.2u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ as xpre_a_loadp
-xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ as xpre_a_crossp
-xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.45p ps=9.18u pd=9.18u $ as xpre_a_crossp
+xpre_b_inp pre_b_n sum_b_p pre_b_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as xpre_a_inp
+xpre_b_inn pre_b_p sum_b_n pre_b_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as xpre_a_inp
+xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xpre_a_loadp
+xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xpre_a_loadp
+xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ as xpre_a_crossp
+xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ as xpre_a_crossp
 
 * output offset storage
 * While phi2e holds both sums at vrefp, the comparator side of each coupling capacitor is tied to vrefp, so the
@@ -117,12 +118,12 @@ xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=4.25u l=0.2u as=1.45p ad=1.
 * resets, and the plates keep their reset levels until phi2 falls, so the sums do not move before the ties open.
 xaz_a_cp pre_a_p cmp_a_p cap_cmim w=8u l=8u $ 96 fF, several times the StrongARM input
 xaz_a_cn pre_a_n cmp_a_n cap_cmim w=8u l=8u $ matches xaz_a_cp
-xaz_a_rp cmp_a_p phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ worst about 10 kohm at vrefp, tau near 1.5 ns in a 14 ns window
-xaz_a_rn cmp_a_n phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xaz_a_rp
+xaz_a_rp cmp_a_p phi2eb vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ worst about 5 kohm at vrefp, tau near 0.75 ns, settles the latch reset in the 4 ns left of a 64 MHz window
+xaz_a_rn cmp_a_n phi2eb vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xaz_a_rp
 xaz_b_cp pre_b_p cmp_b_p cap_cmim w=8u l=8u $ as xaz_a_cp
 xaz_b_cn pre_b_n cmp_b_n cap_cmim w=8u l=8u $ as xaz_a_cp
-xaz_b_rp cmp_b_p phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xaz_a_rp
-xaz_b_rn cmp_b_n phi2eb vrefp vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ as xaz_a_rp
+xaz_b_rp cmp_b_p phi2eb vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xaz_a_rp
+xaz_b_rn cmp_b_n phi2eb vrefp vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ as xaz_a_rp
 
 * comparator clock
 * The StrongARMs are reset inside the offset-storage window, so no latch reset disturbs the floating coupling
