@@ -51,6 +51,15 @@ rnarrow narrow_src narrow 1k
 vwider wider_src 0 {wider * vdd}
 rwider wider_src wider 1k
 
+* Time-step guard over the late comparator phase, as in the dsm_core decks. Without it a 0.5 ns step
+* could jump the self-timed edge, and some runs stopped there with "timestep too small".
+.param guard_hz=700meg guard_width={wider > 0.5 ? 6n : narrow > 0.5 ? 11n : 7n}
+vguard_window guard_window 0 pulse(0 1 {clock_start + period / 2} {edge} {edge} {guard_width} {period})
+bguard_sin guard_sin 0 v = v(guard_window) * sin({2 * pi * guard_hz} * time)
+bguard_cos guard_cos 0 v = v(guard_window) * cos({2 * pi * guard_hz} * time)
+cguard_sin guard_sin 0 1p
+cguard_cos guard_cos 0 1p
+
 * integrator states held
 vx1p x1p_src 0 {vcm + 0.25 * x1}
 rx1p x1p_src x1p 50

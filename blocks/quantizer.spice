@@ -96,21 +96,30 @@ xsum_b_rn sum_b_n phi2eb vrefp vdd sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p p
 * the gate of a preamplifier that is on all the time, and the latch kicks the preamplifier output instead.
 * The preamplifier offset is cancelled on the coupling capacitors below, so its devices are small and its
 * gate load on the sums stays low.
-xpre_a_tail pre_a_tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u $ four vbn bias units, about 48 uA at tt in the wide mode and 2/5 of it in the narrow mode
+* The strobe pulls both preamplifier outputs down through the coupling capacitors. That pushes the input pair
+* towards triode and cuts its gain for the length of the decision, which leaves that fraction of the stored
+* offset uncancelled (about 30 % with bare outputs). The 50 fF on each output brings it to about 10 %.
+xpre_a_tail pre_a_tail vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 as=5.95p ad=5.95p ps=38.7u pd=38.7u $ six vbn bias units, about 72 uA at tt in the wide mode, 2/5 of it narrow and twice it wider
 xpre_a_inp pre_a_n sum_a_p pre_a_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ 6 um2 for gm near weak inversion, its offset is stored
 xpre_a_inn pre_a_p sum_a_n pre_a_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches xpre_a_inp
-xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ diode load, short and wide for a low vsg, so the input pair stays saturated with its gates at vrefp
-xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xpre_a_loadp
-xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ 0.93 of the diode, gain 5 to 8 with the recovery inside a 64 MHz window
-xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ matches xpre_a_crossp
+xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ diode load, short and wide for a low vsg, so the input pair stays saturated with its gates at vrefp
+xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ matches xpre_a_loadp
+xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ 0.93 of the diode, gain 5 to 8 with the recovery inside a 64 MHz window
+xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ matches xpre_a_crossp
 
-xpre_b_tail pre_b_tail vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=4.25p ad=4.25p ps=26.7u pd=26.7u $ as xpre_a_tail
+xpre_a_cmp pre_a_p vss cap_cmim w=5.72u l=5.72u $ 50 fF, holds the preamplifier outputs against the strobe kick
+xpre_a_cmn pre_a_n vss cap_cmim w=5.72u l=5.72u $ matches xpre_a_cmp
+
+xpre_b_tail pre_b_tail vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 as=5.95p ad=5.95p ps=38.7u pd=38.7u $ as xpre_a_tail
 xpre_b_inp pre_b_n sum_b_p pre_b_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as xpre_a_inp
 xpre_b_inn pre_b_p sum_b_n pre_b_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as xpre_a_inp
-xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xpre_a_loadp
-xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=6u l=0.15u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ as xpre_a_loadp
-xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ as xpre_a_crossp
-xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=5.6u l=0.15u as=1.9p ad=1.9p ps=11.88u pd=11.88u $ as xpre_a_crossp
+xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ as xpre_a_loadp
+xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ as xpre_a_loadp
+xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ as xpre_a_crossp
+xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ as xpre_a_crossp
+
+xpre_b_cmp pre_b_p vss cap_cmim w=5.72u l=5.72u $ as xpre_a_cmp
+xpre_b_cmn pre_b_n vss cap_cmim w=5.72u l=5.72u $ as xpre_a_cmp
 
 * output offset storage
 * While phi2e holds both sums at vrefp, the comparator side of each coupling capacitor is tied to vrefp, so the
