@@ -10,8 +10,8 @@ xin_n stage_n inn tail vss sg13_lv_nmos w=10u l=0.4u as=3.4p ad=3.4p ps=20.68u p
 * latch
 xlatch_np latch_n latch_p stage_p vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2, second offset term, also divided by the preamplifier gain
 xlatch_nn latch_p latch_n stage_n vss sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xlatch_np
-xlatch_pp latch_n latch_p vdd vdd sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ strong enough that both latch nodes never sag to the output threshold
-xlatch_pn latch_p latch_n vdd vdd sg13_lv_pmos w=4u l=0.2u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ matches xlatch_pp
+xlatch_pp latch_n latch_p vdd vdd sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ 1.2 um2 for matching, strong enough that both latch nodes never sag to the output threshold
+xlatch_pn latch_p latch_n vdd vdd sg13_lv_pmos w=6u l=0.2u as=2.04p ad=2.04p ps=12.68u pd=12.68u $ matches xlatch_pp
 
 * reset while strobe is low
 xreset_lp latch_p strobe vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ resets 20 fF well inside the 15 ns low time

@@ -104,8 +104,8 @@ xpre_a_inp pre_a_n sum_a_p pre_a_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=
 xpre_a_inn pre_a_p sum_a_n pre_a_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ matches xpre_a_inp
 xpre_a_loadp pre_a_p pre_a_p vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ diode load, short and wide for a low vsg, so the input pair stays saturated with its gates at vrefp
 xpre_a_loadn pre_a_n pre_a_n vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ matches xpre_a_loadp
-xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ 0.93 of the diode, gain 5 to 8 with the recovery inside a 64 MHz window
-xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ matches xpre_a_crossp
+xpre_a_crossp pre_a_p pre_a_n vdd vdd sg13_lv_pmos w=8.7u l=0.15u as=2.96p ad=2.96p ps=18.08u pd=18.08u $ 0.97 of the diode for gain, low enough to recover inside a 64 MHz window
+xpre_a_crossn pre_a_n pre_a_p vdd vdd sg13_lv_pmos w=8.7u l=0.15u as=2.96p ad=2.96p ps=18.08u pd=18.08u $ matches xpre_a_crossp
 
 xpre_a_cmp pre_a_p vss cap_cmim w=5.72u l=5.72u $ 50 fF, holds the preamplifier outputs against the strobe kick
 xpre_a_cmn pre_a_n vss cap_cmim w=5.72u l=5.72u $ matches xpre_a_cmp
@@ -115,8 +115,8 @@ xpre_b_inp pre_b_n sum_b_p pre_b_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=
 xpre_b_inn pre_b_p sum_b_n pre_b_tail vss sg13_lv_nmos w=12u l=0.5u as=4.08p ad=4.08p ps=24.68u pd=24.68u $ as xpre_a_inp
 xpre_b_loadp pre_b_p pre_b_p vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ as xpre_a_loadp
 xpre_b_loadn pre_b_n pre_b_n vdd vdd sg13_lv_pmos w=9u l=0.15u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ as xpre_a_loadp
-xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ as xpre_a_crossp
-xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=8.4u l=0.15u as=2.86p ad=2.86p ps=17.48u pd=17.48u $ as xpre_a_crossp
+xpre_b_crossp pre_b_p pre_b_n vdd vdd sg13_lv_pmos w=8.7u l=0.15u as=2.96p ad=2.96p ps=18.08u pd=18.08u $ as xpre_a_crossp
+xpre_b_crossn pre_b_n pre_b_p vdd vdd sg13_lv_pmos w=8.7u l=0.15u as=2.96p ad=2.96p ps=18.08u pd=18.08u $ as xpre_a_crossp
 
 xpre_b_cmp pre_b_p vss cap_cmim w=5.72u l=5.72u $ as xpre_a_cmp
 xpre_b_cmn pre_b_n vss cap_cmim w=5.72u l=5.72u $ as xpre_a_cmp
