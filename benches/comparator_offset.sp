@@ -95,6 +95,12 @@ cvbpc vbpc 0 20f
 cvbn vbn 0 20f
 cvbnc vbnc 0 20f
 
+* Operating-point hints. Without them one slow_cold mismatch sample failed its operating point
+* in gmin and source stepping, and the run gave no value.
+.nodeset v(xquant.sum_a_p)={vrefp} v(xquant.sum_a_n)={vrefp} v(xquant.sum_b_p)={vrefp} v(xquant.sum_b_n)={vrefp}
+.nodeset v(xquant.cmp_a_p)={vrefp} v(xquant.cmp_a_n)={vrefp} v(xquant.cmp_b_p)={vrefp} v(xquant.cmp_b_n)={vrefp}
+.nodeset v(xquant.pre_a_p)={vdd - 0.5} v(xquant.pre_a_n)={vdd - 0.5} v(xquant.pre_b_p)={vdd - 0.5} v(xquant.pre_b_n)={vdd - 0.5}
+
 .control
 set num_threads=1
 save da_p da_n db_p db_n strobe xquant.sum_a_p xquant.sum_a_n
