@@ -9,7 +9,7 @@ comparator decision delay at 1 mV and 0.1 mV on the sum nodes
 .param narrow=0 wider=0
 .param period={wider > 0.5 ? 15.625n : narrow > 0.5 ? 78.125n : 31.25n} du1=0.03 du2=-0.03 du3=0.03
 .param move_at={1n + 1.75 * period}
-.param settle={max(70n, 1n + 2.25 * period)}
+.param settle={1n + 2.25 * period}
 .param tstop={settle + 0.9 * period}
 .csparam settle={settle}
 .csparam tstop={tstop}

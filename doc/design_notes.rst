@@ -340,6 +340,108 @@ Comparator offset above 0.028 of Vref at slow_hot (still open)
    repair of the modulator decks was not tried on it. The CI run of the
    same day gave 0.022 (A) and 0.028 (B, 0.0278) at tt over 30 samples.
 
+Stored preamplifier offset lost at the strobe
+   The preamplifier stores its output offset on the coupling capacitors,
+   yet only about 70 % of it was cancelled. We measured this with a 5 mV
+   source in series with one gate of each preamplifier input pair, in hand
+   runs of the comparator_offset deck without mismatch (schematic,
+   2026-12-21). At slow_hot it moved both thresholds by 0.030 of Vref,
+   which is 1.5 mV at the sum where 5 mV would mean no cancellation at
+   all. The storage itself was complete. With and without the source, the
+   comparator inputs differed by less than 0.01 mV at the end of phi2e and
+   by 0.6 mV at the strobe.
+
+   The loss came during the decision. When the strobe rises, the StrongARM
+   input pair turns on and its drains discharge, which pulls both
+   comparator inputs down by 120 to 180 mV within 0.5 ns. The coupling
+   capacitors pass most of that step to the preamplifier outputs (90 to
+   110 mV in common mode). The preamplifier input pair, only 0.2 V from triode
+   with its gates at vrefp, then loses about 30 % of its gain for the
+   length of the decision. Its amplified offset no longer matches the one
+   stored on the capacitors, and the difference goes straight into the
+   decision. The signal loses the same fraction of its gain.
+
+   A small NMOS on each comparator input with its source and drain on the
+   strobe cancelled the channel charge, which arrives at the edge, but not
+   the drain discharge, which comes 0.2 to 0.5 ns later, so it was not
+   kept. The fix is a 50 fF capacitor from each preamplifier output to
+   vss, which holds the outputs against the step. The preamplifier tail
+   went from four to six vbn units, and the loads were widened, to keep
+   the recovery time with the extra capacitance. The uncancelled part is
+   now 7 % at slow_hot in the wide mode and 11 % in the wider mode, against
+   30 % and 38 % before (same hand runs).
+
+Preamplifier gain against recovery at 64 MHz
+   The preamplifier gain is set by its cross-coupled loads. With the cross
+   pair at the full width of the diode, the output conductance alone sets
+   the gain, and the stored gain (output offset over the 5 mV source at the
+   end of phi2e) reached 8.6 to 14.6 over the four corners and three modes
+   (12/0.5 um pair, 10/0.25 um loads, four vbn units, no output capacitor).
+   That gain came with a slow differential recovery. With 10/0.25 um loads
+   and the cross pair at 0.98 (and the strobe compensation above), the
+   preamplifier took about 3.5 ns to
+   recover from the previous decision, 5 mV of it was still on its outputs
+   when the offset storage ended, and the thresholds without mismatch moved
+   to -0.014 (A) and +0.024 (B) of Vref at slow_hot in the wide mode.
+   The window at 64 MHz is half as long.
+
+   The preamplifier now has a 12/0.5 um pair, 9/0.15 um diode loads and a
+   cross pair at 0.97 of the diode. Its stored gain at slow_hot is 6.4 in
+   the wide mode and 5.8 in the wider mode, against 5.0 and 4.3 before.
+   The gain at the strobe from the sum to the StrongARM input, taken
+   between the 1 mV and 0.1 mV cases of comparator_delay, is given in the
+   table of the late-phase entry below. A gain of 8 was not reached at
+   slow_hot. Without mismatch the thresholds at slow_hot lie at -0.004 (A)
+   and +0.008 (B) of Vref in the wide mode and -0.006 and +0.016 in the
+   wider mode, where comparator B decides one cycle after a level 1.0
+   above its threshold. Even at 0.97 the loop gain of the cross pair stays
+   well below one under mismatch, because the output conductance is about
+   a sixth of the diode's (estimate from the gains at full width).
+
+Quantizer switches at 64 MHz
+   At slow_cold a 64 MHz phase lasts about 6.9 ns, so a switch must have a
+   time constant of 1.5 ns or less to settle to 1 %. The x2 plates (2.3 ns),
+   the x1 plates (1.9 ns), the u plates (1.8 ns) and the auto-zero ties of
+   the comparator inputs (1.5 ns, which must also settle the StrongARM reset
+   late in the window) missed it. The figures are ss, 1.08 V, -40 C, scaled
+   from the 6 kohm of a 10/10 um transmission gate.
+
+   ============================ ========== ========== =========== ===========
+   Switch                       Old size   New size   Worst R     Tau
+   ============================ ========== ========== =========== ===========
+   u plates (tg)                3/3 um     4/4 um     15 kohm     1.35 ns
+   x1 plates (tg)               8/8 um     11/11 um   5.5 kohm    1.4 ns
+   x2 plates (tg)               6/6 um     10/10 um   6 kohm      1.4 ns
+   comparator input ties (pmos) 1 um       2 um       5 kohm      0.75 ns
+   ============================ ========== ========== =========== ===========
+
+   The bottom-plate resets (0.3 to 0.6 ns), the sum resets (0.9 ns) and the
+   threshold switches (under 0.1 ns) already met the rule and were kept.
+
+Late comparator phase at 64 MHz
+   The late phase is timed by a vbn current, so it shortens with the wider
+   mode's current. Bench comparator_delay now runs the narrow mode at its
+   own 12.8 MHz clock and prints the time from the clock's falling edge to
+   the end of the late phase (late_edge_ns). Figures below are from the
+   schematic (``signoff sim signoff/inis_dual.toml comparator_delay
+   --corner tt,slow_hot,slow_cold,fast_cold --at wider=1``, and with
+   narrow=1 and narrow=0, 2026-12-22).
+
+@@DELAYTABLE
+
+   The latest edge is @@LATEST, inside the time-step guard windows of the
+   dsm_core decks (6, 7 and 11 ns).
+
+Offset runs stopped at the late phase and at the operating point
+   The comparator offset deck now carries the time-step guard of the
+   dsm_core decks over the late comparator phase. With it, one slow_cold
+   sample still failed, this time at the operating point (gmin and source
+   stepping both failed). Its preamplifier outputs were 35 and 45 mV apart
+   at the operating point, an ordinary offset and not a latched state.
+   Node hints on the sums, the comparator inputs and the preamplifier
+   outputs let that sample complete, so the deck now carries them as
+   .nodeset lines. They change no converged result.
+
 Offset bench scatter with the time step
    For the circuit of attempt 1, the nominal threshold of one comparator
    moved by up to 0.012 of Vref between maximum steps of 50 ps, 0.2 ns and
