@@ -283,7 +283,7 @@ Offset stored at one common mode and used at another
    low source-gate voltage, which keeps the input pair saturated with its
    gates at vrefp (at least 0.18 V across it at every corner).
 
-Comparator offset above 0.028 of Vref at slow_hot (still open)
+Comparator offset above 0.028 of Vref at slow_hot
    The first cut had an offset sigma of 0.035 of Vref at y at tt, against
    0.028, and the preamplifier gate load brought the sum gain down to about
    33 mV per unit of y. The bench comparator_offset finds both thresholds
@@ -305,6 +305,10 @@ Comparator offset above 0.028 of Vref at slow_hot (still open)
            48 uA, StrongARM reset on a late phase           slow_hot  0.053 (-0.010)   0.049 (-0.010)
                                                             slow_cold 0.027 (-0.002)   0.026 (-0.004)
                                                             fast_cold 0.035 (-0.000)   0.033 (-0.010)
+   4       50 fF on each preamplifier output, six vbn       tt        0.019 (+0.001)   0.017 (+0.002)
+           units, 12/0.5 um pair, cross pair at 0.97,       slow_hot  0.026 (+0.000)   0.025 (+0.008)
+           StrongARM pair 10/0.4 um, latch 4/0.5 and        slow_cold 0.013 (-0.000)   0.013 (+0.008)
+           6/0.2 um, guard and hints in the deck            fast_cold 0.018 (+0.002)   0.016 (-0.001)
    ======= ================================================ ========= ================ ================
 
    Attempts 1 and 2 clocked the StrongARM with the NOR of phi1e and phi2e,
@@ -340,6 +344,18 @@ Comparator offset above 0.028 of Vref at slow_hot (still open)
    repair of the modulator decks was not tried on it. The CI run of the
    same day gave 0.022 (A) and 0.028 (B, 0.0278) at tt over 30 samples.
 
+   Attempt 4 followed the stored offset that the strobe kick undid and the
+   move to 64 MHz (the entries below). Its figures come from the same
+   command on 2026-12-21 and 2026-12-22, and all 30 runs completed at every
+   corner. slow_hot ran before the operating-point hints were added to the
+   deck, and all 30 of its operating points converged without them. The
+   budget is met at the four corners in the wide mode. In the wider mode
+   slow_hot gives 0.032 (-0.000) for A and 0.030 (+0.015) for B (``--at
+   wider=1``), where the gain to the StrongARM input falls to 4.5 and 11 %
+   of the preamplifier offset stays uncancelled. An intermediate step with
+   the cross pair at 0.93 and 4/0.2 um latch PMOS gave 0.029 and 0.029 at
+   slow_hot in the wide mode.
+
 Stored preamplifier offset lost at the strobe
    The preamplifier stores its output offset on the coupling capacitors,
    yet only about 70 % of it was cancelled. We measured this with a 5 mV
@@ -369,7 +385,11 @@ Stored preamplifier offset lost at the strobe
    went from four to six vbn units, and the loads were widened, to keep
    the recovery time with the extra capacitance. The uncancelled part is
    now 7 % at slow_hot in the wide mode and 11 % in the wider mode, against
-   30 % and 38 % before (same hand runs).
+   30 % and 38 % before (same hand runs). The quantizer now draws 0.226 mW
+   in the wide mode, 0.103 mW in the narrow mode and 0.422 mW in the
+   wider mode at tt, against 0.159 and 0.072 mW before, and the whole
+   modulator 2.234, 0.950 and 4.266 mW (bench power_blocks, integrator1
+   extracted, the other blocks schematic, 2026-12-22).
 
 Preamplifier gain against recovery at 64 MHz
    The preamplifier gain is set by its cross-coupled loads. With the cross
@@ -427,10 +447,37 @@ Late comparator phase at 64 MHz
    --corner tt,slow_hot,slow_cold,fast_cold --at wider=1``, and with
    narrow=1 and narrow=0, 2026-12-22).
 
-@@DELAYTABLE
+   ======= ========= ====== ====== ======= ========= ======= ======= ======= ======
+   Mode    Corner    1 mV   0.1 mV Window  Late edge Preamp  Latch   Shift   Tail
+                     (ns)   (ns)   (ns)    (ns)      gain    gain    (mV)    (uA)
+   ======= ========= ====== ====== ======= ========= ======= ======= ======= ======
+   wide    tt        0.50   0.61   2.43    2.49      8.3     6.9     0.23    79    
+   wide    slow_hot  0.86   1.08   2.88    2.95      6.5     5.4     0.60    72    
+   wide    slow_cold 0.77   0.98   3.64    3.72      8.7     7.3     0.48    65    
+   wide    fast_cold 0.31   0.39   2.00    2.04      9.3     7.6     0.05    91    
+   wider   tt        0.50   0.63   1.55    1.60      8.0     6.6     1.00    145   
+   wider   slow_hot  0.89   1.09   1.91    1.98      5.4     4.5     1.87    132   
+   wider   slow_cold 0.80   0.97   2.35    2.43      8.1     6.8     1.98    119   
+   wider   fast_cold 0.31   0.39   1.24    1.29      9.0     7.4     0.31    166   
+   narrow  tt        0.50   0.61   4.67    4.72      8.7     7.2     0.02    37    
+   narrow  slow_hot  0.85   1.06   5.37    5.43      7.1     6.0     0.09    33    
+   narrow  slow_cold 0.77   0.97   6.66    6.74      9.2     7.8     0.04    32    
+   narrow  fast_cold 0.31   0.39   3.83    3.86      9.8     8.0     0.00    43    
+   ======= ========= ====== ====== ======= ========= ======= ======= ======= ======
 
-   The latest edge is @@LATEST, inside the time-step guard windows of the
-   dsm_core decks (6, 7 and 11 ns).
+   The latest edge after the clock's fall is 2.43 ns in the wider mode,
+   3.72 ns in the wide mode and 6.74 ns in the narrow mode, each at
+   slow_cold, inside the time-step guard windows of the dsm_core decks
+   (6, 7 and 11 ns). Every decision at 0.1 mV ends at least 0.8 ns before
+   the StrongARM reset.
+
+   The wider mode leaves the preamplifier too little time to recover from
+   a large decision. One cycle after u = -1, 1.0 to 2.0 mV of it is still
+   at the sum at tt, slow_hot and slow_cold (0.3 mV at fast_cold), against
+   0.6 mV at most in the wide mode. The 1 mV decision after it is still
+   right. Before this change the bench read the wider mode three cycles
+   after the large input, where nothing was left, so the earlier wider
+   figures hid this. It is open.
 
 Offset runs stopped at the late phase and at the operating point
    The comparator offset deck now carries the time-step guard of the

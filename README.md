@@ -137,31 +137,45 @@ Other records, each with the runs that made it:
   fix.
 
 Comparator offset over the corners, referred to y in units of Vref (bench
-comparator_offset, 30 fixed seeds a corner, `make offset`, schematic). CI
-holds tt to 0.028. slow_hot misses that budget after three recorded
-attempts (design notes) and stays in `signoff/pending`; at slow_cold and
-fast_cold some offset runs stopped in ngspice, and the sigma is taken over
-those that completed.
+comparator_offset, 30 fixed seeds a corner, `make offset`, schematic
+quantizer of commit baf7578). CI holds tt to 0.028. The fourth attempt
+(design notes) meets the budget at all four corners in the wide mode, with
+every run complete. In the wider mode slow_hot still misses it and stays in
+`signoff/pending`.
 
 | Corner | Run | Samples | A sigma | A mean | B sigma | B mean |
 |---|---|---|---|---|---|---|
-| tt | CI run above | 30 | 0.0222 | | 0.0278 | |
-| slow_hot | `signoff sim ... comparator_offset --samples 30`, 2026-12-21 04:20 | 30 | 0.034 | -0.001 | 0.044 | -0.005 |
-| slow_cold | the same command, 2026-12-21 04:52 | 27 of 30 | 0.021 | -0.001 | 0.027 | +0.005 |
-| fast_cold | the same command, 2026-12-21 04:52 | 29 of 30 | 0.019 | -0.002 | 0.023 | -0.003 |
+| tt | `signoff sim ... comparator_offset --samples 30`, 2026-12-22 01:02 | 30 | 0.0194 | +0.001 | 0.0173 | +0.002 |
+| slow_hot | the same command, 2026-12-21 23:51 | 30 | 0.0255 | +0.000 | 0.0245 | +0.008 |
+| slow_cold | the same command, 2026-12-22 00:14 | 30 | 0.0133 | -0.000 | 0.0126 | +0.008 |
+| fast_cold | the same command, 2026-12-22 00:45 | 30 | 0.0183 | +0.002 | 0.0165 | -0.001 |
+| slow_hot, wider | the same command with `--at wider=1`, 2026-12-22 00:37 | 30 | 0.0324 | -0.000 | 0.0297 | +0.015 |
 
-Bench comparator_delay (`make review`, schematic, 2026-12-20, before two
-inverters were added to the late comparator phase) gives these decision
-times from the strobe on the feedforward sum, and a 1 mV input decides
-correctly right after a cycle at u = -1 (y 1.5 below the threshold) at
-every corner. The shift is what is left of the large input at the sum.
+Bench comparator_delay (`signoff sim signoff/inis_dual.toml
+comparator_delay --corner tt,slow_hot,slow_cold,fast_cold`, with `--at
+wider=1` and `--at narrow=1`, schematic, 2026-12-22) gives these decision
+times from the strobe on the feedforward sum. Every mode runs at its own
+clock, and a 1 mV input decides correctly right after a cycle at u = -1
+(y 1.5 below the threshold) at every corner. The window is the time the
+StrongARM has before its reset, the late edge is the end of the late
+comparator phase after the clock's falling edge, the gains are taken at
+the strobe from the sum to the preamplifier output and to the StrongARM
+input, and the shift is what is left of the large input at the sum.
 
-| Corner | 1 mV | 0.1 mV | Decision window | Shift after u = -1 | Preamplifier tail, wide | Preamplifier tail, narrow |
-|---|---|---|---|---|---|---|
-| tt | 0.52 ns | 0.62 ns | 2.7 ns | 0.06 mV | 51.6 uA | 23.3 uA |
-| slow_hot | 0.91 ns | 1.13 ns | 3.3 ns | 0.18 mV | 47.0 uA | 21.2 uA |
-| slow_cold | 0.82 ns | 1.02 ns | 4.1 ns | 0.20 mV | 42.5 uA | 20.3 uA |
-| fast_cold | 0.33 ns | 0.40 ns | 2.2 ns | 0.01 mV | 59.4 uA | 27.5 uA |
+| Mode | Corner | 1 mV | 0.1 mV | Window | Late edge | Preamplifier gain | Gain to the StrongARM | Shift after u = -1 | Preamplifier tail |
+|---|---|---|---|---|---|---|---|---|---|
+| wide | tt | 0.50 ns | 0.61 ns | 2.43 ns | 2.49 ns | 8.3 | 6.9 | 0.23 mV | 79 uA |
+| wide | slow_hot | 0.86 ns | 1.08 ns | 2.88 ns | 2.95 ns | 6.5 | 5.4 | 0.60 mV | 72 uA |
+| wide | slow_cold | 0.77 ns | 0.98 ns | 3.64 ns | 3.72 ns | 8.7 | 7.3 | 0.48 mV | 65 uA |
+| wide | fast_cold | 0.31 ns | 0.39 ns | 2.00 ns | 2.04 ns | 9.3 | 7.6 | 0.05 mV | 91 uA |
+| wider | tt | 0.50 ns | 0.63 ns | 1.55 ns | 1.60 ns | 8.0 | 6.6 | 1.00 mV | 145 uA |
+| wider | slow_hot | 0.89 ns | 1.09 ns | 1.91 ns | 1.98 ns | 5.4 | 4.5 | 1.87 mV | 132 uA |
+| wider | slow_cold | 0.80 ns | 0.97 ns | 2.35 ns | 2.43 ns | 8.1 | 6.8 | 1.98 mV | 119 uA |
+| wider | fast_cold | 0.31 ns | 0.39 ns | 1.24 ns | 1.29 ns | 9.0 | 7.4 | 0.31 mV | 166 uA |
+| narrow | tt | 0.50 ns | 0.61 ns | 4.67 ns | 4.72 ns | 8.7 | 7.2 | 0.02 mV | 37 uA |
+| narrow | slow_hot | 0.85 ns | 1.06 ns | 5.37 ns | 5.43 ns | 7.1 | 6.0 | 0.09 mV | 33 uA |
+| narrow | slow_cold | 0.77 ns | 0.97 ns | 6.66 ns | 6.74 ns | 9.2 | 7.8 | 0.04 mV | 32 uA |
+| narrow | fast_cold | 0.31 ns | 0.39 ns | 3.83 ns | 3.86 ns | 9.8 | 8.0 | 0.00 mV | 43 uA |
 
 Simulation cost. The dsm_core decks use trapezoidal integration with
 reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt = 1e12, a maximum
