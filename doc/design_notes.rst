@@ -399,10 +399,10 @@ Preamplifier gain against recovery at 64 MHz
    (12/0.5 um pair, 10/0.25 um loads, four vbn units, no output capacitor).
    That gain came with a slow differential recovery. With 10/0.25 um loads
    and the cross pair at 0.98 (and the strobe compensation above), the
-   preamplifier took about 3.5 ns to
-   recover from the previous decision, 5 mV of it was still on its outputs
-   when the offset storage ended, and the thresholds without mismatch moved
-   to -0.014 (A) and +0.024 (B) of Vref at slow_hot in the wide mode.
+   preamplifier took about 3.5 ns to recover from the previous decision,
+   5 mV of it was still on its outputs when the offset storage ended, and
+   the thresholds without mismatch moved to -0.014 (A) and +0.024 (B) of
+   Vref at slow_hot in the wide mode.
    The window at 64 MHz is half as long.
 
    The preamplifier now has a 12/0.5 um pair, 9/0.15 um diode loads and a
@@ -445,7 +445,9 @@ Late comparator phase at 64 MHz
    the end of the late phase (late_edge_ns). Figures below are from the
    schematic (``signoff sim signoff/inis_dual.toml comparator_delay
    --corner tt,slow_hot,slow_cold,fast_cold --at wider=1``, and with
-   narrow=1 and narrow=0, 2026-12-22).
+   narrow=1 and narrow=0, 2026-12-22). The wider rows come from the run
+   after the bench was set to read the first strobe after the large input
+   in every mode.
 
    ======= ========= ====== ====== ======= ========= ======= ======= ======= ======
    Mode    Corner    1 mV   0.1 mV Window  Late edge Preamp  Latch   Shift   Tail
@@ -474,7 +476,8 @@ Late comparator phase at 64 MHz
    The wider mode leaves the preamplifier too little time to recover from
    a large decision. One cycle after u = -1, 1.0 to 2.0 mV of it is still
    at the sum at tt, slow_hot and slow_cold (0.3 mV at fast_cold), against
-   0.6 mV at most in the wide mode. The 1 mV decision after it is still
+   0.6 mV at most in the wide mode (0.18 mV there before this change, at
+   slow_hot). The 1 mV decision after it is still
    right. Before this change the bench read the wider mode three cycles
    after the large input, where nothing was left, so the earlier wider
    figures hid this. It is open.
@@ -487,7 +490,8 @@ Offset runs stopped at the late phase and at the operating point
    at the operating point, an ordinary offset and not a latched state.
    Node hints on the sums, the comparator inputs and the preamplifier
    outputs let that sample complete, so the deck now carries them as
-   .nodeset lines. They change no converged result.
+   .nodeset lines. A hint only sets where the operating-point iteration
+   starts.
 
 Offset bench scatter with the time step
    For the circuit of attempt 1, the nominal threshold of one comparator

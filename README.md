@@ -160,7 +160,8 @@ clock, and a 1 mV input decides correctly right after a cycle at u = -1
 StrongARM has before its reset, the late edge is the end of the late
 comparator phase after the clock's falling edge, the gains are taken at
 the strobe from the sum to the preamplifier output and to the StrongARM
-input, and the shift is what is left of the large input at the sum.
+input, and the shift is what is left of the large input at the sum. In
+the wider mode that shift reaches 2.0 mV, which the design notes keep open.
 
 | Mode | Corner | 1 mV | 0.1 mV | Window | Late edge | Preamplifier gain | Gain to the StrongARM | Shift after u = -1 | Preamplifier tail |
 |---|---|---|---|---|---|---|---|---|---|
