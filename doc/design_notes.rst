@@ -1051,3 +1051,34 @@ OTA noise read at the output
    plates, and only the spectra of the OTA's own devices are summed,
    because the model counts the kT/C of the switches itself. OTA1 then
    gives 1.6e-8 V^2 at the same point.
+
+Overload and the wider mode's benches
+-------------------------------------
+
+Overload bench read the reference during reset
+   The first overload run took Vref from the reference pins at time zero,
+   where the DAC switches still shorted VREFP to VREFN in reset (before
+   the DAC drivers took rst_b), and read 0.39 V. The swing limits came out
+   22 % low. The bench now reads the reference at its sources.
+
+Overload recovery counted one decision late
+   The bench reads each decision a quarter period into the phase after
+   its strobe, where the integrators already hold the states that the
+   decision produced. Reading the states at the same instant paired each
+   decision with the states after it, so the 16-decision window after
+   recovery began on a state still outside the swing. At slow_hot the mean
+   code came out +0.125 and -0.125 in the wide and wider modes (schematic
+   quantizer before its resize, integrator1 extracted, 2026-12-22). The
+   states are now read one period before each decision, which gave 13 and
+   9 cycles and mean codes of +0.0625 and 0 on the same records.
+
+Block runs repeated at every agreement point
+   Each agreement point simulated its mode's block parameters again, about
+   60 s (wider) to 100 s (wide) of ngspice for a set that the other two
+   points of the corner and the model bench at the same corner also
+   simulate. The first bench to ask now measures the set under a file lock
+   in build/block_params, keyed by a digest of the mode, the header
+   without the row parameters (narrow, wider, dc_input), the netlist and
+   every file of benches/, blocks/ and inis_dual/, and the others read it.
+   The rows are unchanged, because the block runs never read those three
+   parameters from the header.
