@@ -1,9 +1,11 @@
 inis-dual params_timing: DAC connection against the fall of phi2 in the running modulator
-* The integrators stay in reset, so y = u and every decision has the same margin. The
-* comparators, the decision lines and the DAC drivers run as in the modulator.
+* Reset ends one cycle before the two measured decisions, because no DAC switch closes in reset.
+* From zero states at dc_input 0.25, y is 0.25 and then 0.75, so comparator A decides with 0.25
+* of Vref to spare both times and comparator B with more. The comparators, the decision lines
+* and the DAC drivers run as in the modulator.
 .include $ROOT/benches/frontend.spice
 .param narrow=0 wider=0 dc_input=0.25 cycles=2.5
-.param reset_cycles=1000
+.param reset_cycles=1
 .param tstop={clock_start + (cycles + 0.75) * period}
 
 .csparam tstop={tstop}

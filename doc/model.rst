@@ -230,7 +230,7 @@ under the run, and nothing is cached or shared between runs.
    * - offset_a, offset_b
      - ``benches/comparator_offset.sp`` with 7 halvings (4e-3 of Vref) under the run's seed
    * - dead_time_s
-     - ``benches/params_timing.sp``, the running modulator with its integrators in reset at dc_input 0.25; half a period less the shortest time from the later DAC half's connection to the fall of phi2
+     - ``benches/params_timing.sp``, the running modulator on the first two decisions after reset at dc_input 0.25; half a period less the shortest time from the later DAC half's connection to the fall of phi2
    * - cs1_half_ratio_mean
      - 0.99998, the figure of bench cs1_halves on the extracted mirrored integrator1 (``signoff/integrator1.toml``, tt, 2026-12-21 evening), written in the code; the charge deck measures each capacitor alone, so this is the part of the half mismatch that the wiring adds
 

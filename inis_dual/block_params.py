@@ -85,8 +85,8 @@ NOTES = (
     "on the sampling capacitor's top plates, the OTA's own devices only (ngspice has no periodic noise analysis)",
     "csum_a and csum_b come from the attenuation of u onto each sum at 1 MHz, quantizer held in phi1 "
     "(AC on the operating point)",
-    "dead_time_s is measured in the running modulator with its integrators in reset at dc_input 0.25, "
-    "so each comparator decides with 0.25 of Vref to spare",
+    "dead_time_s is measured in the running modulator on the first two decisions after reset at dc_input 0.25, "
+    "where comparator A decides with 0.25 of Vref to spare and comparator B with more",
     "cs1_half_ratio_mean is the extracted integrator1 figure of bench cs1_halves (tt, 2026-12-21), not a run here",
 )
 
