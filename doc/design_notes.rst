@@ -1082,3 +1082,12 @@ Block runs repeated at every agreement point
    every file of benches/, blocks/ and inis_dual/, and the others read it.
    The rows are unchanged, because the block runs never read those three
    parameters from the header.
+
+Dead-time block run held in reset
+   The model's dead time came from a block run that held the integrators
+   in reset, so that y = u gave every decision the same margin. Once the
+   DAC drivers took rst_b, no DAC half connected in that run, and the
+   model bench stopped ("a DAC half did not connect", slow_hot,
+   2026-12-22). Reset now ends one cycle before the two measured
+   decisions. From zero states at dc_input 0.25 the sum is 0.25 and then
+   0.75, so comparator A still decides with 0.25 of Vref to spare.
