@@ -304,8 +304,21 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
        gain of 3.4, and the stored preamplifier offset is only 72 to 78 %
        cancelled.
      - costs margin
-     - Belongs to the wider mode, where the decision window halves.
-     - Pending (``wider_mode``, ``comparator_offset_corners``).
+     - The StrongARM's drain discharge at the strobe kicked the preamplifier
+       outputs through the coupling capacitors and cut the preamplifier gain
+       for the decision, so the stored offset no longer matched. 50 fF on
+       each preamplifier output holds them (7 % left uncancelled at
+       slow_hot, against 30 %), the preamplifier runs on six vbn units with
+       a cross pair at 0.97 of its diode loads, and the StrongARM input and
+       latch devices are larger. The preamplifier gain reaches 8.0 to 9.8
+       at tt, slow_cold and fast_cold and 6.5 (wide) and 5.4 (wider) at
+       slow_hot, where a gain of 8 cost recovery time that the 64 MHz
+       window does not have (design notes).
+     - ``comparator_offset`` over 30 samples (``make offset``): 0.013 to
+       0.026 of Vref at all four corners in the wide mode, 0.032 at slow_hot
+       in the wider mode (pending, ``comparator_offset_corners``); CI holds
+       tt. ``comparator_delay`` in all three modes at every corner (``make
+       review``).
    * - 25
      - No case overloads the loop, and no long idle record exists.
      - untested

@@ -453,7 +453,8 @@ def test_key_ignores_the_row_parameters_only(setup, tmp_path):
     key = bp.share_key(setup, "wide")
     header = tmp_path / "header.spice"
     text = header.read_text()
-    header.write_text(text + ".param dc_input=0.25\n.param narrow=0\n.param WIDER=1\n")
+    header.write_text(text.replace("* tt", "* tt dc_input=0.25 narrow=0")
+                      + ".param dc_input=0.25\n.param narrow=0\n.param WIDER=1\n")
     assert bp.share_key(setup, "wide") == key
     assert bp.share_key(setup, "wider") != key
     header.write_text(text.replace("seed=3", "seed=4"))
