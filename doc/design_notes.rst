@@ -1081,7 +1081,10 @@ Block runs repeated at every agreement point
    without the row parameters (narrow, wider, dc_input), the netlist and
    every file of benches/, blocks/ and inis_dual/, and the others read it.
    The rows are unchanged, because the block runs never read those three
-   parameters from the header.
+   parameters from the header. The first key also took the comment lines,
+   where signoff names the bench and the row parameters, so no two runs
+   shared a set in the CI run of commit cc75897; comment lines are now
+   left out.
 
 Dead-time block run held in reset
    The model's dead time came from a block run that held the integrators

@@ -690,20 +690,22 @@ SOURCES = ("benches", "blocks", "inis_dual")
 
 
 def share_key(setup, mode):
-    """Digest of all that decides a mode's parameter set: the mode, the header less its comments
-    and the row parameters, the netlist, and every file of the benches, blocks and this package."""
+    """Digest of all that decides a mode's parameter set: the mode, the header less the row
+    parameters, the netlist, and every file of the benches, blocks and this package. Comment
+    lines are left out, because signoff names the bench and the row parameters in them."""
     digest = hashlib.sha256(f"{mode}\n{setup.vrefp!r} {setup.vrefn!r} {setup.temp!r} {setup.cells!r}\n".encode())
     with open(setup.header) as handle:
         for line in handle:
             words = line.strip().lower().split()
-            # signoff names the run's row parameters in the title comment too
             if not words or words[0].startswith("*"):
                 continue
             if len(words) >= 2 and words[0] == ".param" and words[1].split("=")[0] in ROW_PARAMETERS:
                 continue
             digest.update(line.encode())
-    with open(setup.netlist, "rb") as handle:
-        digest.update(handle.read())
+    with open(setup.netlist) as handle:
+        for line in handle:
+            if not line.lstrip().startswith("*"):
+                digest.update(line.encode())
     for folder in SOURCES:
         base = os.path.join(ROOT, folder)
         for name in sorted(os.listdir(base)):

@@ -465,6 +465,8 @@ def test_key_ignores_the_row_parameters_only(setup, tmp_path):
 
 def test_key_follows_the_netlist(setup, tmp_path):
     key = bp.share_key(setup, "wide")
+    (tmp_path / "cells.spice").write_text("* The cells of bench agreement\n* cells\n")
+    assert bp.share_key(setup, "wide") == key
     (tmp_path / "cells.spice").write_text(".subckt quantizer a b c\n.ends\n")
     assert bp.share_key(setup, "wide") != key
 
