@@ -375,7 +375,11 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
        period, held near 0.2 ns over the quantizer's self-timed edge by a
        time-step guard, and ``make test`` runs pytest and both
        configurations side by side.
-     - The CPU table in the README, from the fresh-clone CI run.
+     - The CPU table in the README, from the fresh-clone CI run. The wider
+       mode added its model block runs inside the one model run a corner and
+       sample, and the agreement points and the model bench now share their
+       block parameter sets (design notes); the CI aim of 45 minutes is
+       missed with the wider rows (README).
    * - 31
      - OTA1's CMFB loop gain was 6 to 10 dB, 5.7 dB at sf_hot.
      - costs margin
