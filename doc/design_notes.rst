@@ -1094,3 +1094,15 @@ Dead-time block run held in reset
    2026-12-22). Reset now ends one cycle before the two measured
    decisions. From zero states at dc_input 0.25 the sum is 0.25 and then
    0.75, so comparator A still decides with 0.25 of Vref to spare.
+
+Clock gap past 1 ns after the switches were doubled
+   The switches doubled for the 64 MHz phases (integrator1 top-plate,
+   summing and DAC drivers, integrator2 sampling and short, quantizer
+   plates) loaded the phase drivers of clock_gen, and the longest gap grew
+   from 0.92 to 1.06 ns at slow_hot and 1.02 ns at slow_cold in all three
+   modes (clock_gap in the fresh-clone CI run of commit cc75897), past the
+   project's 1.0 ns. The phase gates and every phase driver were doubled,
+   which gave 0.286 to 0.754 ns, and the two late inverters were lengthened
+   from 0.2 to 0.3 um, which gave 0.324 ns at fast_cold to 0.839 ns at
+   slow_hot in every mode (``signoff sim signoff/inis_dual.toml clock_gap
+   --corner slow_hot,fast_cold,slow_cold,tt``, 2026-12-22).
