@@ -120,6 +120,39 @@ same 0.78 %). With the first drawing the wide-mode runs came
 out one decision low at 11 of 12 points, which the offset bench traced to
 the layout (design notes, Offset of -3.8 mV from one clock line).
 
+### Wider mode (2 MHz at 64 MHz)
+
+The figures below come from the run folders of the fresh-clone CI run of
+commit cc75897 (`.ci/run`, empty HOME, CI=true, started 01:42 UTC on
+2026-12-22); the table above still gives the run of afc2921 for the wide
+and narrow modes. That run holds the wider rows of
+`signoff/wider.limits.toml` and `signoff/integrator1_wider.limits.toml`
+and the project's rows on reset current, overload and the clock gap in
+all three modes. Its clock_gap_max rows read 1.02 to 1.06 ns at slow_hot
+and slow_cold in every mode, past the 1.0 ns bound, because the switches
+doubled for the 64 MHz phases loaded clock_gen; the commit after it
+doubles the clock drivers (0.32 to 0.84 ns at four corners in every mode,
+`signoff sim ... clock_gap`, design notes), and no whole CI run has been
+made on it.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | sf_hot | Source |
+|---|---|---|---|---|---|---|---|
+| wider_peak_sndr (model) | >= 48 dB | 52.71 dB | 52.79 dB | 52.57 dB | 52.78 dB | | model |
+| transistor_dc_tracking_wider, model_agreement_wider (three DC points) | <= 2 % | 0 / 0 to 0.78 % | 0 / 0 | 0 / 0 | 0 / 0 | | extracted |
+| wider_power | <= 4.5 mW | 4.33 mW | | | | | extracted |
+| int1_settling_wider (merged / Magic's netlist) | <= 0.5 % | 0.087 / 0.088 % | 0.954 / 0.949 % | 0.518 / 0.517 % | 0.015 / 0.015 % | 0.777 % | extracted, pending |
+| ota1_dc_gain_wider | >= 55 dB | 61.8 dB | 56.9 dB | 61.2 dB | 63.7 dB | 55.4 dB | extracted |
+| ota1_phase_margin_wider, cm | >= 60, >= 45 deg | 83.2, 118.6 | 86.5, 119.7 | 88.5, 114.8 | 80.5, 119.4 | 85.2, 119.0 | extracted |
+| reset_current (three modes, clock low and high) | <= 10 uA | 0.0021 uA | 0.0077 uA | 0.00045 uA | 0.0035 uA | | extracted |
+| overload_recovery, wide / wider | <= 16 cycles | 10 / 14 | 13 / 9 | 15 / 9 | 15 / 15 | | extracted |
+| overload_mean_code, wide / wider | within 1/16 | 0 / +0.0625 | +0.0625 / 0 | 0 / -0.0625 | 0 / 0 | | extracted |
+
+The wide-mode 512-cycle sine gave 55.10 dB in the same run. Figures that
+the run had not printed when this was written (the wider sine, the
+comparator offset over 30 samples, the faults) are in its report, not
+here. `int1_settling_wider` misses 0.5 % at slow_hot, slow_cold and
+sf_hot and stands in `signoff/pending` with its three attempts.
+
 Other records, each with the runs that made it:
 - `doc/datasheet.rst`: pins, operating conditions, every row with its
   margin, power by block, area and the estimates, with the plots of
