@@ -1,0 +1,48 @@
+Overload and idle tones
+=======================
+
+A second-order loop with a three-level quantizer stays stable up to about
+full scale, and above it the integrators run to their rails. The bench
+``overload`` drives 1.2 of full scale into the transistor-level modulator
+for 32 cycles from reset, then zero through the same 50 ohm source, and
+``inis_dual/overload_post.py`` reads the integrator outputs with every
+decision, as the states that the decision was made from. The modulator
+has recovered once x1 and x2 stay, to the end of the 48-cycle record after
+the overload, within the largest swing that a -1 dBFS tone gives them in
+the ideal loop (0.552 and 0.948 of Vref, that is 0.276 V and 0.474 V
+differential). ``recover_cycles`` counts the decisions from the end of the
+overload to that point, and ``mean_code`` is the mean of the 16 decisions
+after it. The project's rows hold recover_cycles to 16 or fewer and the
+mean code within 1/16 of zero, in the wide and the wider mode at every
+corner.
+
+The loop recovers by itself. After the overload x1 swings through the
+rails once or twice while the quantizer sits at full scale, and then the
+zero-input pattern (0, -1, +1, 0 and its kin) takes over. No overload
+detector was added to ``dsm_digital``.
+
+Figures from the fresh-clone CI run of commit cc75897 (2026-12-22,
+integrator1 extracted, other blocks schematic):
+
+========== ================= ================= ================== ==================
+Corner     Recovery, wide    Recovery, wider   Mean code, wide    Mean code, wider
+========== ================= ================= ================== ==================
+tt         10                14                0                  +0.0625
+slow_hot   13                9                 +0.0625            0
+slow_cold  15                9                 0                  -0.0625
+fast_cold  15                15                0                  0
+========== ================= ================= ================== ==================
+
+Idle tones
+----------
+
+``make idle`` runs the bench ``idle``: 1024 decisions from reset at zero
+input and at +0.45 of full scale at fast_cold, where the design review saw
+one 16-cycle code pattern repeat eight times at +0.45.
+``inis_dual/idle_post.py`` prints the mean code over the last 960
+decisions, its error against the input, the shortest exact repeat of the
+code pattern over the second half of the record (0 when none up to 128),
+and the largest in-band tone for OSR 16 and OSR 64 against a full-scale
+sine. The first run of the target (started 2026-12-22 01:43 beside a CI
+run) had not finished when this page was written, so no idle figure is
+recorded here yet.
