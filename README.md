@@ -167,6 +167,10 @@ Other records, each with the runs that made it:
   temperature, process skew and passive ranges (`make crossings`).
 - `doc/mismatch.rst`: capacitor ratios over 30 samples and the sine bench
   over three mismatch samples (`make mismatch`).
+- `doc/overload.rst`: the overload bench and its figures, and the idle
+  target (`make idle`).
+- `doc/switches.rst`: every switch's time constant in a 64 MHz phase at
+  slow_cold.
 - `doc/design_review.rst` and `doc/design_notes.rst`: the review findings
   with what covers each, and every design failure met with its cause and
   fix.
