@@ -44,5 +44,5 @@ decisions, its error against the input, the shortest exact repeat of the
 code pattern over the second half of the record (0 when none up to 128),
 and the largest in-band tone for OSR 16 and OSR 64 against a full-scale
 sine. The first run of the target (started 2026-12-22 01:43 beside a CI
-run) had not finished when this page was written, so no idle figure is
-recorded here yet.
+run, under a time limit of its own) was stopped by that limit before its
+two runs ended, so no idle figure is recorded here yet.
