@@ -147,10 +147,14 @@ made on it.
 | overload_recovery, wide / wider | <= 16 cycles | 10 / 14 | 13 / 9 | 15 / 9 | 15 / 15 | | extracted |
 | overload_mean_code, wide / wider | within 1/16 | 0 / +0.0625 | +0.0625 / 0 | 0 / -0.0625 | 0 / 0 | | extracted |
 
-The wide-mode 512-cycle sine gave 55.10 dB in the same run. Figures that
-the run had not printed when this was written (the wider sine, the
-comparator offset over 30 samples, the faults) are in its report, not
-here. `int1_settling_wider` misses 0.5 % at slow_hot, slow_cold and
+In the same run the 512-cycle sine at -6 dBFS gave 55.10 dB (wide) and
+48.16 dB (wider, row at least 40 dB), the model over 10 mismatch samples
+at tt 52.22 to 53.30 dB (wide), 75.54 to 77.42 dB (narrow) and 51.94 to
+53.18 dB (wider), and the comparator offset sigma over 30 samples at tt
+0.019 (A) and 0.017 (B). Its spec check ended with 41 of 45 items met:
+the three clock_gap_max rows (fixed in the commit after it) and
+int1_settling_wider (pending). Its faults check had not ended when this
+was written. `int1_settling_wider` misses 0.5 % at slow_hot, slow_cold and
 sf_hot and stands in `signoff/pending` with its three attempts.
 
 Other records, each with the runs that made it:
