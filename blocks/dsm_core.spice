@@ -30,7 +30,7 @@ xint2 x1p x1n x2p x2n vrefn_local vcm_local vbp vbpc vbn vbnc
 xquant vinp vinn x1p x1n x2p x2n vrefp_local vrefn_local vcm_local vbn phi1 phi1b phi1e phi2 phi2b phi2e
 + da_p da_n db_p db_n qa qb vdd vss quantizer
 
-* wire between blocks, estimated for a 300 um core (integrator1 alone is now drawn 404 x 465 um; not re-estimated)
+* wire between blocks, estimated for a 300 um core (integrator1 alone is now drawn 174.6 x 347.2 um; not re-estimated)
 cwire_phi1 phi1 vss 30f
 cwire_phi1b phi1b vss 30f
 cwire_phi1e phi1e vss 30f
