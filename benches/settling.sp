@@ -77,9 +77,23 @@ cwire_vbnc vbnc 0 20f
 * half supply for the edge measures
 vhalf half 0 {dvdd / 2}
 
+* Time-step guard, on nodes of their own. The reset cycles only settle the common mode and the held
+* tail only gives the final value, so they run at a 0.2 ns maximum step, the step that the modulator
+* decks keep across the quantizer's self-timed late edge. From half a period before release until half a
+* period after the clock stops, two gated sines in quadrature hold the step near 50 ps through their
+* capacitors' truncation error (at 2.8 GHz; 700 MHz holds the modulator decks near 0.2 ns), so both
+* step cycles, the start value and the 0.4 Ts sample are taken as with a 50 ps maximum step everywhere.
+.param guard_hz=2.8g
+.param guard_open={release - period / 2}
+.param guard_close={stop_clock + period / 2}
+vguard_window guard_window 0 pwl(0 0 {guard_open} 0 {guard_open + edge} 1 {guard_close} 1 {guard_close + edge} 0)
+bguard_sin guard_sin 0 v = v(guard_window) * sin({2 * pi * guard_hz} * time)
+bguard_cos guard_cos 0 v = v(guard_window) * cos({2 * pi * guard_hz} * time)
+cguard_sin guard_sin 0 1p
+cguard_cos guard_cos 0 1p
 .option method=trap reltol=1e-3
 .save v(x1p) v(x1n) v(x2p) v(x2n) v(phi2) v(half) v(da_n) v(db_n)
-.tran 20p {tstop} 0 50p
+.tran 20p {tstop} 0 0.2n
 
 .control
 set num_threads=1

@@ -977,6 +977,61 @@ CI run of 77 minutes
    runs, each of which repeats its mode's block-parameter runs because
    signoff's benches share no results.
 
+Operating point lost at slow_cold in the wider mode
+   A fresh-clone run of ``signoff run signoff/inis_dual.toml`` on commit
+   7910290 (2026-12-22 05:56, empty HOME) ended in ERROR: the agreement
+   run at slow_cold, dc_input -0.25, wider mode and the reset_current run
+   at slow_cold with the clock stopped high in the wider mode gave no
+   value, because ngspice found no operating point (dynamic and true gmin
+   stepping, source stepping and the transient fallback all failed,
+   "trouble with node vrefp"). The CI run of the same commit exited 1
+   after 6,535 s; the part of its log on record shows only the integrator1
+   configuration (SIGNOFF OPEN), so its failing item is not known, and the
+   run above is the stand-in. Many other runs reached their operating
+   point only by source stepping (10 of the 35 other agreement runs, among
+   them all three narrow points at fast_cold and at slow_cold).
+   With reset held and the clock stopped, nodes that only a switch phase
+   defines float: integrator2's sampling plates, the x2 side of
+   integrator1's Cg, the switched-capacitor CMFB plates of both OTAs, the
+   inner nodes of the off DAC NAND stacks and the comparator tails. At
+   rshunt = 1e12 (1 pA at 1 V) the Jacobian at those nodes is nearly
+   singular. Operating points of the failing deck at rshunt = 1e9 and 1e10
+   both converged by dynamic gmin stepping, and those nodes moved by up to
+   0.12 V between the two, the rest by less than 1 mV. At 1e10 the
+   operating point converged without gmin or source stepping in all 61
+   dsm_core decks of that run (36 agreement, 8 overload, 12 clock_gap,
+   3 power, 2 sine), and the reset_current runs of all modes and corners
+   converged (slow_cold with the clock high by source stepping). The
+   configurations now set rshunt = 1e10, 60 pA at 0.6 V on each node. The shunts
+   on each side of a differential pair match, so they move no
+   differential figure: the failing agreement point gave 0.78 % against
+   the input and the model, tt dc_input 0.25 wider gave 0 and 0.78 % as
+   before, and the offset bench at tt gave -0.005 and +0.013 mV (wide,
+   narrow; ``signoff sim``, 2026-12-22 08:00 to 08:20).
+
+Settling runs at a 50 ps step from time zero
+   The settling bench took a 50 ps maximum step over the whole run,
+   although only the two step cycles and the 0.4 Ts sample need it: the
+   reset cycles (10 wide, 24 wider) only bring the output common mode
+   down, and the tail after the clock stops only gives the final value.
+   The bench now runs at a 0.2 ns maximum step, the step that the
+   modulator decks keep across the quantizer's self-timed late edge, with
+   two gated sines at 2.8 GHz (the modulator decks' guard at four times
+   its frequency) holding the step at 44 ps (median) and 50 ps (largest)
+   from half a period before release to half a period after the clock
+   stops (tt, wider). On the merged netlist the old and new decks gave
+   0.005833 / 0.005799 % (tt, wide), 0.002326 / 0.002360 % (slow_cold,
+   wide), 0.0816 / 0.0811 % (tt, wider), 0.8867 / 0.8900 % (slow_hot,
+   wider), 0.4869 / 0.4865 % (slow_cold, wider) and 0.013398 / 0.013419 %
+   (fast_cold, wider); on Magic's netlist 0.8825 / 0.8856 % (slow_hot,
+   wider). The old figures are those of the fresh-clone runs of commit
+   7910290 on 2026-12-22 (``signoff run signoff/inis_dual.toml`` from
+   05:56 and the CI run of that commit), the new ones ``signoff sim ...
+   settling`` on the same netlists between 06:10 and 07:30 with other runs
+   on the machine. ngspice's analysis time fell from 550 to 620 s to 270
+   to 340 s a run on Magic's netlist and from 145 to 190 s to 100 to 170 s
+   on the merged one, measured beside other runs.
+
 Logic back end
 --------------
 

@@ -326,7 +326,10 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
        zero, counting the decisions until both integrators stay inside the
        swing of a -1 dBFS tone. The loop recovers by itself, so no overload
        detector was added to dsm_digital. ``make idle`` runs 1024 decisions at
-       zero and at +0.45 of full scale at fast_cold (``doc/overload.rst``).
+       zero and at +0.45 of full scale at fast_cold (``doc/overload.rst``):
+       mean codes 0 and +0.44896, no exact repeat in the second half of
+       either record, largest in-band tone -67.8 and -60.0 dBFS (OSR 16),
+       run once outside CI.
      - The project's rows ``overload_recovery`` (16 cycles or fewer) and
        ``overload_mean_code`` (within 1/16 of zero) in the wide and the wider
        mode at every corner.

@@ -45,4 +45,28 @@ code pattern over the second half of the record (0 when none up to 128),
 and the largest in-band tone for OSR 16 and OSR 64 against a full-scale
 sine. The first run of the target (started 2026-12-22 01:43 beside a CI
 run, under a time limit of its own) was stopped by that limit before its
-two runs ended, so no idle figure is recorded here yet.
+two runs ended. The second (``make idle`` on commit 7910290, started
+06:00 on 2026-12-22 beside other runs, integrator1 extracted and merged,
+the other blocks schematic, rshunt = 1e12) gave:
+
+=========== ========= ========== ========== ========================== ==========================
+DC input    Mean code Error      Exact      Largest tone, OSR 16 band  Largest tone, OSR 64 band
+                      (% of FS)  repeat
+=========== ========= ========== ========== ========================== ==========================
+0           0         0          none       -67.8 dBFS                 -72.7 dBFS
++0.45       +0.44896  -0.104     none       -60.0 dBFS                 -63.7 dBFS
+=========== ========= ========== ========== ========================== ==========================
+
+Both runs are at the wide mode's 32 MHz clock; the OSR 64 column applies
+the narrow band's share of the clock (1/128) to the same record, not a
+run at 12.8 MHz. At zero input the code is 0 for the first 686
+decisions, then comes in +1/-1 pairs at intervals that shorten from 20
+to 11 decisions, 34 of each sign, so the mean is exactly 0; the largest
+in-band bin is at 0.030 of the clock, near the band edge (0.031). At +0.45
+no pattern repeats exactly over the second half (none up to 128
+decisions; the closest, at 49 decisions, differs in 42 % of places), so
+the 16-cycle pattern that the design review saw repeat eight times does
+not recur in 960 decisions here. The cause of the zero-input pairs was not
+traced further. Each run took about 5,200 to 5,500 s of ngspice analysis
+time beside other runs; the target is outside CI for that reason.
+

@@ -222,7 +222,7 @@ the wider mode that shift reaches 2.0 mV, which the design notes keep open.
 | narrow | fast_cold | 0.31 ns | 0.39 ns | 3.83 ns | 3.86 ns | 9.8 | 8.0 | 0.00 mV | 43 uA |
 
 Simulation cost. The dsm_core decks use trapezoidal integration with
-reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt = 1e12, a maximum
+reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt = 1e10, a maximum
 step of a 64th of the clock period (0.49 ns wide, 1.22 ns narrow), and a
 time-step guard in `benches/frontend_sources.spice` that holds the step
 near 0.2 ns over the quantizer's self-timed late phase (design notes, CI
