@@ -1032,6 +1032,27 @@ Settling runs at a 50 ps step from time zero
    to 340 s a run on Magic's netlist and from 145 to 190 s to 100 to 170 s
    on the merged one, measured beside other runs.
 
+Wide-mode settling step taken before the common mode had settled
+   The fresh-clone CI run of commit 2667eb9 (2026-12-22 07:55 to 09:36)
+   ended with int1_settling at 0.667 % at slow_hot on Magic's netlist
+   (integrator1 configuration), 0.420 % at slow_cold and 0.311 % at
+   sf_hot, against 0.118 % and less before; x1 stood at -0.236 V before
+   the second step cycle instead of -0.249 V. The same deck at rshunt =
+   1e12 gave 0.051 %, and the deck of 7910290 (50 ps step throughout) at
+   rshunt = 1e10 gave 0.667 %, so the step size was not the cause. The
+   wide mode had 10 reset cycles, and at slow_hot the output common mode
+   stayed near 1.076 V for the first 7 of them at rshunt = 1e10 (4 at
+   1e12) before the switched-capacitor CMFB brought it down; the step
+   cycles ran while it was still falling (0.89 to 0.74 V, and 0.65 to
+   0.58 V at 1e12, against vcm = 0.6 V). The earlier wide figures were
+   taken on that falling common mode too, which is why slow_hot and
+   slow_cold read about 0.11 %. Both modes now take 24 reset cycles, as the
+   wider mode already did: int1_settling reads 0.0059, 0.0120, 0.0019,
+   0.00006 and 0.0229 % at tt, slow_hot, slow_cold, fast_cold and sf_hot on
+   Magic's netlist and 0.0059, 0.0113, 0.0019 and 0.00002 % on the merged
+   one, with the wider figures unchanged (``signoff sim ... settling`` at
+   every corner of both configurations, 2026-12-22 15:26 to 15:38).
+
 Logic back end
 --------------
 
