@@ -228,8 +228,10 @@ script and extraction were read, with short runs of the reviewers' own.
 The plan for the work beyond the specification (the redrawn integrator1,
 the wider mode and the decimation filter) was then read by one more
 reviewer. Findings 24 to 30 and 32 belong to the wider mode and the
-decimation filter and are covered there. Until those parts are built they
-stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
+decimation filter and are covered there. The wider mode is built; what it
+leaves open stands in ``signoff/pending`` under ``comparator_offset_corners``
+(finding 24) and ``int1_settling_wider`` (finding 27), and finding 26 under
+``decimation_filter`` until the filter is built.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +289,9 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
      - 404 x 465 um, of which 80 % was wiring and empty space.
      - costs area
      - A new floorplan with the device rows under the capacitor array and
-       metal 4 columns over the rows: 170.0 x 347.9 um, 59,148 um2.
+       metal 4 columns over the rows: 170.0 x 347.9 um, 59,148 um2; with
+       the switches resized for 64 MHz phases 174.6 x 347.2 um, 60,633 um2
+       (fresh-clone CI run of bd97df9).
      - Stretch row ``integrator1_area``.
    * - 23
      - At sf, 1.08 V, 125 C the boosters' drain-source voltage (a PMOS Vsg
@@ -354,8 +358,9 @@ stand in ``signoff/pending`` under ``wider_mode`` and ``decimation_filter``.
        ``int1_settling_wider`` in both configurations. bias_gen's third
        level adds five legs to vbp and one to vbpc, and the OTA1 PMOS
        cascodes are 300 um, so the gain holds 55.4 dB at sf_hot. The
-       settling row misses 0.5 % at slow_hot, slow_cold and sf_hot and is
-       pending with three attempts (design notes).
+       settling row misses 0.5 % at slow_hot (0.878 %) and sf_hot (0.699 %),
+       meets it at slow_cold (0.485 %), and is pending with three attempts
+       (design notes).
    * - 28
      - The wider mode's OTA1 rows would never meet sf_hot.
      - hides a row's worst case

@@ -21,17 +21,25 @@ rails once or twice while the quantizer sits at full scale, and then the
 zero-input pattern (0, -1, +1, 0 and its kin) takes over. No overload
 detector was added to ``dsm_digital``.
 
-Figures from the fresh-clone CI run of commit cc75897 (2026-12-22,
-integrator1 extracted, other blocks schematic):
+Figures from the fresh-clone CI run of commit bd97df9 (2026-12-22 15:39
+to 16:31 UTC, integrator1 extracted, other blocks schematic), with those of
+the run of commit cc75897, before the clock drivers were doubled, in
+brackets:
 
 ========== ================= ================= ================== ==================
 Corner     Recovery, wide    Recovery, wider   Mean code, wide    Mean code, wider
 ========== ================= ================= ================== ==================
-tt         10                14                0                  +0.0625
-slow_hot   13                9                 +0.0625            0
-slow_cold  15                9                 0                  -0.0625
-fast_cold  15                15                0                  0
+tt         10 (10)           14 (14)           0 (0)              +0.0625 (+0.0625)
+slow_hot   13 (13)           8 (9)             0 (+0.0625)        0 (0)
+slow_cold  9 (15)            16 (9)            -0.0625 (0)        0 (-0.0625)
+fast_cold  15 (15)           16 (15)           0 (0)              0 (0)
 ========== ================= ================= ================== ==================
+
+The wider mode now takes 16 cycles at slow_cold and fast_cold, at the
+row's bound, and the slow_cold figures moved by 6 and 7 cycles between the
+two runs: the count ends at the first cycle after which both integrators
+stay inside the -1 dBFS swing, so one excursion more or less after the
+overload moves it by several cycles. The row holds with no margin there.
 
 Idle tones
 ----------

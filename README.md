@@ -45,117 +45,114 @@ applies the previous level.
 
 ## Results
 
-Every row below comes from one fresh-clone CI run (`.ci/run` with an empty
-HOME and CI=true, commit afc2921, 20:43 to 21:32 on 2026-12-21), which ran
-`signoff run` on both configurations. The transistor rows of
-`signoff/inis_dual.toml` run on integrator1's extracted layout
-(capacitance only, its parallel fingers merged into devices with m by
-`make extracted`) with the other blocks as schematics and estimated wire
-loads between blocks. The rows of `signoff/integrator1.toml` (the sf_hot
-column and every int1_offset figure) run on Magic's extraction finger by
-finger, and where a row runs in both configurations the two netlists gave
-the same OTA1 figures to the printed digits. The SNDR rows come from the
-behavioural model, whose parameters the model bench simulates from the
-same cells at the same corner or mismatch sample (`doc/model.rst`). The
-logic and flow rows have no analog corner and stand in the tt column.
-`doc/datasheet.rst` gives the rows with their margins.
+Every figure in the two tables below comes from one fresh-clone CI run
+(`.ci/run` with an empty HOME and CI=true, commit bd97df9, 15:39 to 16:31
+UTC on 2026-12-22, 51 minutes, exit 0), which ran `signoff run` on both
+configurations. `signoff run signoff/inis_dual.toml` ended SIGNOFF OPEN
+(spec 44 of 45 rows met in 2660 s, the planted faults 3 of 3 caught in
+395 s) and `signoff run signoff/integrator1.toml` SIGNOFF OPEN (DRC, LVS,
+capacitance extraction, spec 9 of 10 rows, the planted layout fault caught
+by LVS); the one row open in each is int1_settling_wider, which stands in
+`signoff/pending` with its three attempts. Only SIGNOFF PASS is signed
+off. The transistor rows of `signoff/inis_dual.toml` run on integrator1's
+extracted layout (capacitance only, its parallel fingers merged into
+devices with m by `make extracted`) with the other blocks as schematics
+and estimated wire loads between blocks. The rows of
+`signoff/integrator1.toml` (the sf_hot column, every int1_offset figure
+and the OTA1 rows below) run on Magic's extraction finger by finger. The
+SNDR rows come from the behavioural model, whose parameters the model
+bench simulates from the same cells at the same corner or mismatch sample
+(`doc/model.rst`). `doc/datasheet.rst` gives every row with its margin.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold | sf_hot | Source |
-|---|---|---|---|---|---|---|---|
-| wide_peak_sndr, 1 MHz, peak over -12 to -1 dBFS | >= 48 dB | 52.83 dB | 52.83 dB | 52.71 dB | 52.89 dB | | model, bench model |
-| narrow_sndr, 100 kHz, -3 dBFS | >= 72 dB | 77.32 dB | 77.09 dB | 77.83 dB | 77.61 dB | | model, bench model |
-| wide_peak_sndr_stretch, narrow_sndr_stretch (printed) | >= 51, >= 76 dB | met | met | met | met | | model |
-| wide_peak_sndr_mismatch, 10 samples | >= 48 dB | 51.99 to 53.43 dB | | | | | model, bench model |
-| narrow_sndr_mismatch, 10 samples | >= 72 dB | 75.42 to 77.49 dB | | | | | model, bench model |
-| model_agreement, 128 cycles from reset, six points a corner | <= 2 % | 0 % | 0 to 0.78 % | 0 % | 0 % | | model against extracted, bench agreement |
-| transistor_dc_tracking, six points a corner | <= 2 % | 0 % | 0 to 0.78 % | 0 % | 0 % | | extracted, bench agreement |
-| transistor_sndr, wide, 512 cycles at -6 dBFS | >= 40 dB | 57.53 dB | | | | | extracted, bench sine |
-| int1_settling, 32 MHz, full-scale step (merged / Magic's netlist) | <= 0.5 % | 0.0020 / 0.0026 % | 0.110 / 0.118 % | 0.102 / 0.116 % | 0.0016 / 0.0017 % | 0.022 % | extracted, bench settling |
-| int1_offset, wide / narrow | -0.5 to 0.5 mV | +0.010 / +0.002 mV | +0.011 / +0.003 | +0.014 / +0.006 | +0.008 / +0.0001 | +0.010 / +0.002 | extracted, bench offset |
-| ota1_dc_gain, mid swing | >= 55 dB | 64.5 dB | 60.4 dB | 64.0 dB | 66.3 dB | 59.6 dB | extracted, bench ota1_loop |
-| ota1_phase_margin | >= 60 deg | 86.9 | 90.3 | 89.5 | 83.7 | 88.8 | extracted |
-| ota1_cm_phase_margin | >= 45 deg | 115.0 | 114.7 | 109.0 | 116.3 | 114.8 | extracted |
-| ota2_phase_margin | >= 60 deg | 90.1 | 90.4 | 94.5 | 87.2 | | extracted integrator1 with OTA2 schematic, bench ota2_loop |
-| ota2_cm_phase_margin | >= 45 deg | 104.8 | 110.7 | 102.2 | 103.9 | | the same |
-| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | 5.0 mV | 21.4 mV | 14.1 mV | 14.1 mV | | extracted, bench startup |
-| wide_power | <= 2.5 mW | 2.14 mW | | | | | extracted, bench power |
-| narrow_power | <= 1.2 mW | 0.91 mW | | | | | extracted, bench power |
-| logic_bench, 2132-cycle stream from the model | 0 failures | 0 | | | | | RTL in Icarus, bench logic |
-| logic_reset | 0 unknown outputs | 0 | | | | | RTL in Icarus, bench logic |
-| flow_violations | 0 | 0 | | | | | routed logic, bench flow |
-| flow_setup_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 12.31 ns | | | | | routed logic, bench flow |
-| flow_hold_slack, slow and fast Liberty, 5 % derate | >= 0 ns | 0.118 ns | | | | | routed logic, bench flow |
-| clock_gap_min, clock_gap_max (project rows) | 0.3 to 1.0 ns | 0.49 to 0.59 | 0.77 to 0.92 | 0.74 to 0.90 | 0.33 to 0.39 | | extracted, bench clock_gap |
-| comparator_a/b_offset_sigma, 30 samples (project rows) | <= 0.028 of Vref | 0.0222 / 0.0278 | | | | | schematic, bench comparator_offset |
-| integrator1_area (reported) | | 59,148 um2 (170.0 x 347.9 um) | | | | | extracted layout |
+The three modes side by side (worst corner in brackets):
 
-The CMFB loop gain of OTA1, which no row holds, is 21.9 to 24.5 dB at the
-five corners (ota1_loop on Magic's netlist in the same run), against 5.7
-to 9.6 dB before the resize. Supply power is taken from VDD alone; in the same run the 50
-ohm reference sources delivered a further 11.5 uW (wide) and 4.6 uW
-(narrow), which the power bench prints as reference_uw. Power by block is
-in the datasheet. Rows still open are listed in `signoff/pending`, which
-CI prints, and `make test` leaves every row at every corner in
-`build/signoff/*/report.json`.
+| Figure | Narrow, 100 kHz at 12.8 MHz, OSR 64 | Wide, 1 MHz at 32 MHz, OSR 16 | Wider, 2 MHz at 64 MHz, OSR 16 | Source |
+|---|---|---|---|---|
+| SNDR row of the specification | at -3 dBFS, >= 72 dB | peak, >= 48 dB | peak, >= 48 dB | |
+| SNDR, least of four corners | 77.08 dB (slow_hot) | 52.56 dB (slow_hot) | 52.46 dB (slow_cold) | model |
+| SNDR, least of 10 mismatch samples at tt | 75.55 dB | 52.21 dB | 51.83 dB | model |
+| Transistor-level sine, 512 decisions at -6 dBFS, tt (row >= 40 dB) | no row | 50.64 dB | 48.48 dB | extracted |
+| DC tracking and model agreement, worst of 12 points (row <= 2 %) | 0 % | 0 % | 0.78 % (tt, slow_hot, slow_cold), one decision in 128 | extracted |
+| Supply power at tt | 0.96 mW (row 1.2) | 2.25 mW (row 2.5) | 4.36 mW (row 4.5) | extracted |
+| First-integrator settling at 0.4 Ts (row <= 0.5 %) | no row | 0.023 % (sf_hot) | 0.878 % (slow_hot), pending | extracted |
+| OTA1 DC gain, least of five corners (row >= 55 dB) | no row | 61.2 dB (sf_hot) | 55.4 dB (sf_hot) | extracted |
+| OTA1 phase margin, least of five corners (row >= 60 deg) | no row | 79.1 deg (fast_cold) | 80.5 deg (fast_cold) | extracted |
+| First-integrator offset (row within 0.5 mV) | +0.015 mV (slow_cold) | -0.010 mV (fast_cold) | no row | extracted |
+| Overload recovery, worst of four corners (project, <= 16 cycles) | no row | 15 cycles (fast_cold) | 16 cycles (slow_cold, fast_cold) | extracted |
+| Reference current in reset, clock stopped low and high (project, <= 10 uA) | 0.006 uA or less | 0.006 uA or less | 0.006 uA or less | extracted |
+| Clock non-overlap gap (project, 0.3 to 1.0 ns) | 0.32 to 0.83 ns | 0.33 to 0.84 ns | 0.33 to 0.84 ns | extracted |
+| Rows met at every corner | all | all | all but int1_settling_wider | |
 
-In that run pytest passed 247 cases, the symmetry table held all 299 of
-its rows and the kit's antenna deck found no violation. `signoff run
-signoff/inis_dual.toml` ended SIGNOFF PASS after 2509 s of spec checks and
-399 s of faults on 8 cores, with every row met and the three planted
-faults caught: the OTA1 cascode bias by ota1_dc_gain at 54.1 dB (slow_hot,
-and at one more corner), the units of Cs1 half B drawn 2 um small in
-schematic and layout by narrow_sndr at 30.5 dB, and the hold one cycle
-short by logic_bench with 12 failures. `signoff run
-signoff/integrator1.toml` ended SIGNOFF PASS: DRC, LVS, capacitance
-extraction, its rows at five corners on Magic's extracted netlist, and
-the planted layout fault caught by LVS. In that clone, which had no
-`../shared` beside it, signoff's lock comparison had nothing to compare
-(N/A); `signoff lock` in the working tree passed. `.ci/run` took 49
-minutes and exited 0, against 77 minutes for the run of 35b2ee1.
+Every row at every corner, in the same run:
 
-The DC runs now agree with the input at 23 of their 24 points (the
-exception is one decision in 128 at slow_hot, dc_input -0.25, wide, where
-the model agrees with the input and so differs from the transistors by the
-same 0.78 %). With the first drawing the wide-mode runs came
-out one decision low at 11 of 12 points, which the offset bench traced to
-the layout (design notes, Offset of -3.8 mV from one clock line).
+| Row | Limit | Mode | tt | slow_hot | slow_cold | fast_cold | sf_hot | Source |
+|---|---|---|---|---|---|---|---|---|
+| narrow_sndr, 100 kHz, -3 dBFS | >= 72 dB | narrow | 77.28 dB | 77.08 dB | 77.44 dB | 77.74 dB |  | model, bench model |
+| wide_peak_sndr, 1 MHz, peak over -12 to -1 dBFS | >= 48 dB | wide | 52.79 dB | 52.56 dB | 52.86 dB | 52.95 dB |  | model, bench model |
+| wider_peak_sndr, 2 MHz, the same levels | >= 48 dB | wider | 52.63 dB | 52.71 dB | 52.46 dB | 52.84 dB |  | model, bench model |
+| narrow_sndr_mismatch, 10 samples | >= 72 dB | narrow | 75.55 to 77.54 dB |  |  |  |  | model, bench model |
+| wide_peak_sndr_mismatch, 10 samples | >= 48 dB | wide | 52.21 to 53.24 dB |  |  |  |  | model, bench model |
+| wider_peak_sndr_mismatch, 10 samples | >= 48 dB | wider | 51.83 to 53.19 dB |  |  |  |  | model, bench model |
+| transistor_dc_tracking, three DC points | <= 2 % | narrow | 0.00 % | 0.00 % | 0.00 % | 0.00 % |  | extracted, bench agreement |
+| transistor_dc_tracking, three DC points | <= 2 % | wide | 0.00 % | 0.00 % | 0.00 % | 0.00 % |  | extracted, bench agreement |
+| transistor_dc_tracking_wider, three DC points | <= 2 % | wider | 0.00 % | 0.00 to 0.78 % | 0.00 to 0.78 % | 0.00 % |  | extracted, bench agreement |
+| model_agreement, three DC points | <= 2 % | narrow | 0.00 % | 0.00 % | 0.00 % | 0.00 % |  | model against extracted, bench agreement |
+| model_agreement, three DC points | <= 2 % | wide | 0.00 % | 0.00 % | 0.00 % | 0.00 % |  | model against extracted, bench agreement |
+| model_agreement_wider, three DC points | <= 2 % | wider | 0.00 to 0.78 % | 0.00 to 0.78 % | 0.00 to 0.78 % | 0.00 % |  | model against extracted, bench agreement |
+| transistor_sndr, 512 cycles at -6 dBFS | >= 40 dB | wide | 50.64 dB |  |  |  |  | extracted, bench sine |
+| transistor_sndr_wider, the same | >= 40 dB | wider | 48.48 dB |  |  |  |  | extracted, bench sine |
+| int1_settling, full-scale step, 0.4 Ts (merged / Magic's netlist) | <= 0.5 % | wide | 0.0059 / 0.0059 % | 0.0113 / 0.0120 % | 0.0019 / 0.0019 % | 0.0000 / 0.0001 % | 0.0229 % | extracted, bench settling |
+| int1_settling_wider, the same (merged / Magic's netlist) | <= 0.5 % | wider | 0.081 / 0.080 % | 0.878 / 0.877 % | 0.485 / 0.485 % | 0.013 / 0.014 % | 0.699 % | extracted, bench settling; pending |
+| int1_offset (wide / narrow) | -0.5 to 0.5 mV | wide, narrow | -0.005 / +0.013 mV | -0.002 / +0.011 mV | -0.002 / +0.015 mV | -0.010 / +0.012 mV | -0.003 / +0.010 mV | extracted, bench offset |
+| ota1_dc_gain, mid swing | >= 55 dB | wide | 66.2 dB | 62.3 dB | 65.9 dB | 67.9 dB | 61.2 dB | extracted, bench ota1_loop |
+| ota1_dc_gain_wider | >= 55 dB | wider | 61.8 dB | 56.9 dB | 61.2 dB | 63.7 dB | 55.4 dB | extracted, bench ota1_loop |
+| ota1_phase_margin / ota1_cm_phase_margin | >= 60 / >= 45 deg | wide | 81.4 / 115.7 | 83.9 / 115.4 | 86.9 / 112.5 | 79.1 / 117.2 | 82.7 / 115.4 | extracted, bench ota1_loop |
+| ota1_phase_margin_wider / ota1_cm_phase_margin_wider | >= 60 / >= 45 deg | wider | 83.2 / 118.7 | 86.5 / 119.7 | 88.6 / 114.9 | 80.5 / 119.4 | 85.2 / 118.9 | extracted, bench ota1_loop |
+| ota2_phase_margin / ota2_cm_phase_margin | >= 60 / >= 45 deg | wide | 88.7 / 104.1 | 89.9 / 109.8 | 98.1 / 100.8 | 86.6 / 103.2 |  | extracted integrator1, OTA2 schematic, bench ota2_loop |
+| ota2_phase_margin_wider / ota2_cm_phase_margin_wider | >= 60 / >= 45 deg | wider | 90.4 / 106.3 | 91.1 / 137.4 | 101.1 / 108.7 | 87.6 / 104.1 |  | the same |
+| startup, CM error 64 cycles after a 1 us ramp | <= 50 mV | wide | 7.3 mV | 24.1 mV | 18.5 mV | 8.9 mV |  | extracted, bench startup |
+| narrow_power | <= 1.2 mW | narrow | 0.96 mW |  |  |  |  | extracted, bench power |
+| wide_power | <= 2.5 mW | wide | 2.25 mW |  |  |  |  | extracted, bench power |
+| wider_power | <= 4.5 mW | wider | 4.36 mW |  |  |  |  | extracted, bench power |
+| reset_current / reset_current_wider, clock stopped low and high (project) | <= 10 uA | all three | 0.0035 uA | 0.00599 uA | 0.00328 uA | 0.00493 uA |  | extracted, bench reset_current (largest) |
+| overload_recovery / overload_mean_code (project) | <= 16 cycles / within 1/16 | wide | 10 / 0 | 13 / 0 | 9 / -0.0625 | 15 / 0 |  | extracted, bench overload |
+| overload_recovery / overload_mean_code (project) | <= 16 cycles / within 1/16 | wider | 14 / +0.0625 | 8 / 0 | 16 / 0 | 16 / 0 |  | extracted, bench overload |
+| clock_gap_min to clock_gap_max (project) | 0.3 to 1.0 ns | narrow | 0.48 to 0.54 ns | 0.74 to 0.83 ns | 0.69 to 0.79 ns | 0.32 to 0.36 ns |  | extracted, bench clock_gap |
+| clock_gap_min to clock_gap_max (project) | 0.3 to 1.0 ns | wide | 0.48 to 0.54 ns | 0.75 to 0.84 ns | 0.69 to 0.79 ns | 0.33 to 0.36 ns |  | extracted, bench clock_gap |
+| clock_gap_min to clock_gap_max (project) | 0.3 to 1.0 ns | wider | 0.48 to 0.54 ns | 0.75 to 0.84 ns | 0.69 to 0.79 ns | 0.33 to 0.37 ns |  | extracted, bench clock_gap |
+| comparator_a / b_offset_sigma, 30 samples (project) | <= 0.028 of Vref | wide | 0.0193 / 0.0173 |  |  |  |  | schematic, bench comparator_offset |
+| logic_bench, 2132-cycle stream from the model / logic_reset | 0 failures / 0 unknown outputs | all three | 0 / 0 | | | | | RTL in Icarus, bench logic |
+| flow_violations / flow_setup_slack / flow_hold_slack, 64 MHz, slow and fast Liberty, 5 % derate | 0 / >= 0 ns / >= 0 ns | all three | 0 / 4.514 ns / 0.125 ns | | | | | routed logic, bench flow |
+| integrator1_area (reported) | | | 60,633 um2 (174.6 x 347.2 um) | | | | | drawn layout |
 
-### Wider mode (2 MHz at 64 MHz)
+The stretch rows (wide and wider 51 dB, narrow 76 dB) are met at every
+corner, least 52.56, 52.46 and 77.08 dB. The comparator offset row runs
+over 30 mismatch samples at tt only, as samples rows do. The logic and flow
+rows have no analog corner and stand in the tt column. Where a row runs on
+both netlists, the merged and Magic's OTA1 figures agree within 0.004 dB
+and 0.002 deg (the ota1_loop runs of `signoff/inis_dual.toml` at four
+corners). Supply power is taken from
+VDD alone; the 50 ohm reference sources deliver a further 4.6, 11.5 and
+22.9 uW (narrow, wide, wider; reference_uw of the power bench), and power
+by block in the three modes is in the datasheet.
 
-The figures below come from the run folders of the fresh-clone CI run of
-commit cc75897 (`.ci/run`, empty HOME, CI=true, started 01:42 UTC on
-2026-12-22); the table above still gives the run of afc2921 for the wide
-and narrow modes. That run holds the wider rows of
-`signoff/wider.limits.toml` and `signoff/integrator1_wider.limits.toml`
-and the project's rows on reset current, overload and the clock gap in
-all three modes. Its clock_gap_max rows read 1.02 to 1.06 ns at slow_hot
-and slow_cold in every mode, past the 1.0 ns bound, because the switches
-doubled for the 64 MHz phases loaded clock_gen; the commit after it
-doubles the clock drivers (0.32 to 0.84 ns at four corners in every mode,
-`signoff sim ... clock_gap`, design notes), and no whole CI run has been
-made on it.
+The transistor-level sine reads 50.64 dB in the wide mode, against 57.53 dB
+in the CI run of afc2921 and 55.10 dB in that of cc75897. A 512-decision
+record at -6 dBFS scatters: the ideal loop (`inis_dual/loop.py`) with the
+same tone gives 47.8 to 50.1 dB as the sample instants move by a quarter
+of a cycle at a time. The SNDR rows come from the model's long
+records, whose wide figure at tt moved from 52.83 to 52.79 dB between the
+runs of afc2921 and bd97df9.
 
-| Row | Limit | tt | slow_hot | slow_cold | fast_cold | sf_hot | Source |
-|---|---|---|---|---|---|---|---|
-| wider_peak_sndr (model) | >= 48 dB | 52.71 dB | 52.79 dB | 52.57 dB | 52.78 dB | | model |
-| transistor_dc_tracking_wider, model_agreement_wider (three DC points) | <= 2 % | 0 / 0 to 0.78 % | 0 / 0 | 0 / 0 | 0 / 0 | | extracted |
-| wider_power | <= 4.5 mW | 4.33 mW | | | | | extracted |
-| int1_settling_wider (merged / Magic's netlist) | <= 0.5 % | 0.087 / 0.088 % | 0.954 / 0.949 % | 0.518 / 0.517 % | 0.015 / 0.015 % | 0.777 % | extracted, pending |
-| ota1_dc_gain_wider | >= 55 dB | 61.8 dB | 56.9 dB | 61.2 dB | 63.7 dB | 55.4 dB | extracted |
-| ota1_phase_margin_wider, cm | >= 60, >= 45 deg | 83.2, 118.6 | 86.5, 119.7 | 88.5, 114.8 | 80.5, 119.4 | 85.2, 119.0 | extracted |
-| reset_current (three modes, clock low and high) | <= 10 uA | 0.0021 uA | 0.0077 uA | 0.00045 uA | 0.0035 uA | | extracted |
-| overload_recovery, wide / wider | <= 16 cycles | 10 / 14 | 13 / 9 | 15 / 9 | 15 / 15 | | extracted |
-| overload_mean_code, wide / wider | within 1/16 | 0 / +0.0625 | +0.0625 / 0 | 0 / -0.0625 | 0 / 0 | | extracted |
-
-In the same run the 512-cycle sine at -6 dBFS gave 55.10 dB (wide) and
-48.16 dB (wider, row at least 40 dB), the model over 10 mismatch samples
-at tt 52.22 to 53.30 dB (wide), 75.54 to 77.42 dB (narrow) and 51.94 to
-53.18 dB (wider), and the comparator offset sigma over 30 samples at tt
-0.019 (A) and 0.017 (B). Its spec check ended with 41 of 45 items met:
-the three clock_gap_max rows (fixed in the commit after it) and
-int1_settling_wider (pending). Its faults check had not ended when this
-was written. `int1_settling_wider` misses 0.5 % at slow_hot, slow_cold and
-sf_hot and stands in `signoff/pending` with its three attempts.
+The planted faults of that run were caught: the OTA1 cascode bias by
+ota1_dc_gain at 53.6 dB (slow_hot, three of four corners outside), the
+units of Cs1 half B drawn 2 um small in schematic and layout by
+narrow_sndr at 30.5 dB, the reset hold one cycle short by logic_bench with
+22 failures, and one Cs1 unit's bottom plate on the other half by
+integrator1's LVS. pytest passed 285 cases, the symmetry table held all
+299 of its rows and the kit's antenna deck found no violation. signoff's
+lock comparison passed in both configurations (the clone had the shared
+lock beside it).
 
 Other records, each with the runs that made it:
 - `doc/datasheet.rst`: pins, operating conditions, every row with its
@@ -184,7 +181,7 @@ comparator_offset, 30 fixed seeds a corner, `make offset`, schematic
 quantizer of commit baf7578). CI holds tt to 0.028. The fourth attempt
 (design notes) meets the budget at all four corners in the wide mode, with
 every run complete. In the wider mode slow_hot still misses it and stays in
-`signoff/pending`.
+`signoff/pending`. The CI run above gives 0.0193 (A) and 0.0173 (B) at tt.
 
 | Corner | Run | Samples | A sigma | A mean | B sigma | B mean |
 |---|---|---|---|---|---|---|
@@ -223,46 +220,53 @@ the wider mode that shift reaches 2.0 mV, which the design notes keep open.
 
 Simulation cost. The dsm_core decks use trapezoidal integration with
 reltol = 1e-3, abstol = 1e-10, vntol = 1e-5 and rshunt = 1e10, a maximum
-step of a 64th of the clock period (0.49 ns wide, 1.22 ns narrow), and a
-time-step guard in `benches/frontend_sources.spice` that holds the step
-near 0.2 ns over the quantizer's self-timed late phase (design notes, CI
-run of 77 minutes). The run of 35b2ee1 used a 0.2 ns step throughout. On
-the cost bench at tt with integrator1 extracted (`signoff sim
-signoff/inis_dual.toml cost --corner tt`, and with `--at narrow=1`,
-2026-12-21 19:31, machine loaded) the new decks take 3.06 s of CPU a
-cycle in the wide mode and 3.87 s in the narrow mode, against 3.80 s and
-6.17 s with the 0.2 ns step. `make test` runs pytest and both
-configurations side by side.
+step of a 64th of the clock period (0.24 ns wider, 0.49 ns wide, 1.22 ns
+narrow), and a time-step guard in `benches/frontend_sources.spice` that
+holds the step near 0.2 ns over the quantizer's self-timed late phase
+(design notes). The settling bench runs at a 0.2 ns step with a guard that
+holds it near 50 ps over its two step cycles. `make test` runs pytest and
+both configurations side by side.
 
 CPU seconds of ngspice analysis and block runs by bench in the CI run
 above (`make cpu-table` on its run folders; fault runs included, logic and
-flow untimed):
+flow untimed; the machine has 8 cores of an AMD EPYC, of which `lscpu`
+names no more, and each ngspice run takes one thread):
 
 | Bench | Runs | CPU sum (s) | Longest (s) | Longest at |
 |---|---:|---:|---:|---|
-| agreement | 24 | 10428 | 490 | slow_cold_dc_input_0.25_narrow_1 |
-| model | 18 | 3271 | 226 | slow_cold |
-| settling | 9 | 2812 | 419 | integrator1 slow_cold |
-| offset | 10 | 1805 | 219 | integrator1 slow_cold_narrow_0 |
-| sine | 1 | 1314 | 1314 | tt |
-| startup | 4 | 821 | 214 | fast_cold |
-| power | 2 | 670 | 347 | tt_narrow_1 |
-| ota1_loop | 13 | 180 | 34 | integrator1 slow_cold |
-| clock_gap | 4 | 104 | 31 | fast_cold |
-| comparator_offset | 30 | 101 | 4 | tt_sample_19 |
-| ota2_loop | 4 | 10 | 3 | tt |
-| all | 119 | 21516 | 1314 | |
+| agreement | 36 | 8180 | 276 | inis_dual:slow_cold_dc_input_0.0_narrow_1 |
+| settling | 18 | 3348 | 346 | integrator1:slow_cold |
+| model | 18 | 3284 | 237 | inis_dual:slow_cold |
+| sine | 2 | 1663 | 872 | inis_dual:tt |
+| offset | 10 | 1543 | 186 | integrator1:slow_cold_narrow_1 |
+| overload | 8 | 1098 | 160 | inis_dual:fast_cold_narrow_0_wider_0 |
+| power | 3 | 723 | 321 | inis_dual:tt_narrow_1 |
+| startup | 4 | 504 | 139 | inis_dual:fast_cold |
+| clock_gap | 12 | 232 | 30 | inis_dual:fast_cold_narrow_1 |
+| ota1_loop | 22 | 223 | 25 | integrator1:fast_cold |
+| reset_current | 24 | 125 | 11 | inis_dual:slow_cold_clock_rest_1_narrow_1 |
+| comparator_offset | 30 | 59 | 3 | inis_dual:tt_sample_1 |
+| ota2_loop | 8 | 13 | 2 | inis_dual:slow_cold |
+| all | 195 | 20995 | 872 | |
 
-The sum, 21,516 s on 8 cores, is about 45 minutes of the 49 that
-`.ci/run` took, so the run is bound by CPU and not by its longest run. The
-35b2ee1 run spent about 25,500 s on the modulator's rows alone. The
-agreement runs take half of it, and their block-parameter runs (about 100 s
-a point) are repeated at every point, because signoff's benches
-share no results. Measured and not adopted (each would need its own round
-of checks): `trtol = 14` with the guard retuned (12 to 13 % fewer
-iterations), a maximum step of a 32nd of the period (about 9 % fewer) and
-`gminsteps = 0` in the comparator offset deck (39 to 35 s). On a 2-core
-machine the same CPU would take about three hours, beyond CI's two.
+The sum, 20,995 s, is 44 minutes of 8 cores: `.ci/run` took 51 minutes,
+of which the modulator's spec check took 44 (2660 s) and its faults 6.6
+(395 s), so the run is bound by CPU, not by its longest run (the wide
+sine, 872 s). It misses the 45-minute aim by 6 minutes. Runs in the
+wider mode take 5,272 s of the sum, and the project's overload,
+reset-current and clock-gap rows in all three modes 2,909 s (the wider
+runs of those rows are in both figures). The agreement points now share each
+corner's block-parameter set with the model bench (design notes, Block
+runs repeated at every agreement point), so 36 of them take 8,180 s
+against 10,428 s for 24 in the CI run of afc2921, which took 49 minutes
+in all. The agreement points are still 39 % of the CPU, nearly all of it
+their 128-cycle transistor runs. Measured and not adopted (each would need
+its own round of checks): KLU as the sparse solver (8 to 20 % faster
+under load, not measured on an idle machine), `trtol = 14` with the guard
+retuned (12 to 13 % fewer iterations), a maximum step of a 32nd of the
+period (about 9 % fewer) and `gminsteps = 0` in the comparator offset
+deck (39 to 35 s). On a 2-core machine the same CPU would take about three
+hours, beyond CI's two.
 
 ## integrator1 layout
 
@@ -304,18 +308,21 @@ against the other half's within 0.2 fF. A pair outside fails the target.
 which signoff's DRC leaves out, and fails on any violation; `make test`
 runs it.
 
-In the CI run above integrator1 measures 170.0 x 347.9 um (59,148 um2,
-against 404 x 465 um for the first drawing), and the table of `make
+In the CI run above integrator1 measures 174.6 x 347.2 um (60,633 um2,
+against 404 x 465 um for the first drawing and 170.0 x 347.9 um before its
+switches were resized for 64 MHz phases), and the table of `make
 extracted` holds all 299 of its rows: phi2b, which coupled 7.88 fF onto
 top_side_n and 0.002 fF onto top_side_p in the first drawing, now couples
-0.07 fF onto each, and each Cs1 half's coupling onto the summing nodes is
-within 0.03 fF of the other's. The charge gain of each Cs1 half on the
-extracted netlist (bench cs1_halves, `signoff sim signoff/integrator1.toml
-cs1_halves --corner tt`, 2026-12-21 20:40) is 0.24988 for half A and
-0.24989 for half B, a ratio of 0.99998 (0.99995 on the first drawing), and
-the behavioural model takes that ratio as the mean of its half mismatch.
-The offset bench on the first drawing gave -3.84 mV (wide) and +1.37 mV
-(narrow) at tt, and on this one +0.010 and +0.002 mV.
+less than 0.05 fF onto each (the table prints no smaller coupling), and
+each Cs1 half's coupling onto the summing nodes is within 0.013 fF of the
+other's. The charge gain of each Cs1 half on the extracted netlist (bench
+cs1_halves, `signoff sim signoff/integrator1.toml cs1_halves --corner tt`,
+2026-12-22 16:45, this drawing) is 0.24993 for half A and 0.24994 for
+half B, a ratio of 0.99997 (0.99998 before the switch resize and 0.99995
+on the first drawing); the behavioural model keeps 0.99998 as the mean of
+its half mismatch, 0.001 % from this figure, and was not updated. The
+offset bench on the first drawing gave -3.84 mV (wide) and +1.37 mV
+(narrow) at tt, and on this one -0.005 and +0.013 mV.
 
 ## Logic back end
 
