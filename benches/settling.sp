@@ -1,7 +1,7 @@
 inis-dual settling: first integrator, full-scale step at 32 MHz (64 MHz with wider = 1) into its real load
 .param wider=0
 .param period={wider > 0.5 ? 15.625n : 31.25n} edge=100p
-.param reset_cycles=24
+.param reset_cycles={wider > 0.5 ? 40 : 24}
 .param release={reset_cycles * period}
 .param stop_clock={(reset_cycles + 2) * period}
 .param tstop={stop_clock + 90n}
@@ -15,10 +15,13 @@ inis-dual settling: first integrator, full-scale step at 32 MHz (64 MHz with wid
 * wider = 1), later than the 0.4 Ts sample (12.5 or 6.25 ns after phi2 rises), so this one run gives
 * both the sample and the held final value. Reset, the input step and the stop all count in periods.
 * The operating point leaves the OTA outputs near vdd, and the switched-capacitor CMFB brings the
-* common mode down in about 16 cycles at slow_cold. Both modes get 24 reset cycles, so the step starts
-* from a settled common mode. After 10 cycles at 64 MHz the outputs still sat 0.3 V high and the PMOS
-* side of OTA1 in triode, which read 2.9 % in place of 0.6 %; at 32 MHz on Magic's netlist at slow_hot
-* the common mode began to fall only after 7 of 10 cycles (rshunt 1e10) and the step read 0.67 %.
+* common mode down in about 16 cycles at slow_cold. The wide mode gets 24 reset cycles and the wider
+* mode 40, so the step starts from a settled common mode: at 64 MHz it undershoots vcm by 30 mV near
+* cycle 20 at slow_hot and sf_hot and is flat to 0.1 mV from cycle 34. After 10 cycles at 64 MHz the
+* outputs still sat 0.3 V high and the PMOS side of OTA1 in triode, which read 2.9 % in place of 0.6 %;
+* after 24 the common mode still moved by 5 mV a cycle, which read 0.878 % in place of 0.913 %. At
+* 32 MHz on Magic's netlist at slow_hot the common mode began to fall only after 7 of 10 cycles
+* (rshunt 1e10) and the step read 0.67 %; 24 and 40 cycles give the same wide figure.
 vclk clk_s 0 pulse(0 {dvdd} 0 {edge} {edge} {period/2 - edge} {period} {reset_cycles + 2})
 rclk clk_s clk 50
 vnarrow narrow_s 0 0

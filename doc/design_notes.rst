@@ -1052,6 +1052,18 @@ Wide-mode settling step taken before the common mode had settled
    Magic's netlist and 0.0059, 0.0113, 0.0019 and 0.00002 % on the merged
    one, with the wider figures unchanged (``signoff sim ... settling`` at
    every corner of both configurations, 2026-12-22 15:26 to 15:38).
+   The wider mode's 24 cycles were not enough either: in the fresh-clone
+   CI run of bd97df9 its common mode at slow_hot and sf_hot undershot vcm
+   by about 30 mV near cycle 20 and still moved by 5 mV a cycle when the
+   step began, and int1_settling_wider read 0.878 % (merged) and 0.877 %
+   (Magic's) at slow_hot and 0.699 % at sf_hot. With 40 cycles the common
+   mode is flat to 0.1 mV from cycle 34, and the same netlists read 0.913
+   and 0.910 % at slow_hot, 0.756 % at sf_hot and 0.487 % at slow_cold (both
+   netlists), against 0.485 % before; the wide mode gives the same figures
+   with 24 or 40 cycles (``signoff sim ... settling`` with 40 cycles in
+   both modes, 2026-12-22 17:10 to 17:25). The wider mode now takes 40
+   reset cycles and the wide mode keeps 24, so the row reads its figure
+   from a settled start; the row was missed before and is missed now.
 
 Logic back end
 --------------
