@@ -114,7 +114,7 @@ Results
 -------
 
 Every figure below comes from one fresh-clone CI run (``.ci/run`` with an
-empty HOME, commit bd97df9, 15:39 to 16:31 UTC on 2026-12-22), in which
+empty HOME, commit b88385c, 17:02 to 17:59 UTC on 2026-12-22), in which
 ``signoff run`` ended SIGNOFF OPEN for both configurations: every row is
 met at every corner but int1_settling_wider, which stands in
 ``signoff/pending`` with three recorded attempts. The worst corner is given
@@ -138,7 +138,7 @@ SNDR, model, 10 samples at tt   75.55 dB              52.21 dB              51.8
 Sine, 512 decisions, -6 dBFS    no row                50.64 dB              48.48 dB
 DC tracking, 12 points          0 %                   0 %                   0.78 %
 Supply power, tt                0.96 mW               2.25 mW               4.36 mW
-int1 settling at 0.4 Ts         no row                0.023 % (sf_hot)      0.878 % (slow_hot), pending
+int1 settling at 0.4 Ts         no row                0.023 % (sf_hot)      0.913 % (slow_hot), pending
 OTA1 DC gain                    no row                61.2 dB (sf_hot)      55.4 dB (sf_hot)
 Overload recovery               no row                15 cycles             16 cycles
 Reference current in reset      0.006 uA or less      0.006 uA or less      0.006 uA or less
@@ -166,7 +166,7 @@ model_agreement_wider            wider  <= 2 %       0.78 %           1.22 %    
 transistor_sndr (-6 dBFS)        wide   >= 40 dB     50.64 dB         10.6 dB      tt                      extracted
 transistor_sndr_wider (-6 dBFS)  wider  >= 40 dB     48.48 dB         8.48 dB      tt                      extracted
 int1_settling                    wide   <= 0.5 %     0.0229 %         0.477 %      sf_hot                  extracted
-int1_settling_wider              wider  <= 0.5 %     0.878 %          missed       slow_hot (also sf_hot)  extracted, pending
+int1_settling_wider              wider  <= 0.5 %     0.913 %          missed       slow_hot (also sf_hot)  extracted, pending
 int1_offset                      narrow +/-0.5 mV    +0.015 mV        0.485 mV     slow_cold               extracted
 int1_offset                      wide   +/-0.5 mV    -0.010 mV        0.490 mV     fast_cold               extracted
 ota1_dc_gain                     wide   >= 55 dB     61.25 dB         6.25 dB      sf_hot                  extracted
@@ -341,8 +341,9 @@ Estimates and limits of the figures
   each sample's own offsets.
 * int1_settling_wider misses 0.5 % at slow_hot and sf_hot after three
   recorded attempts (``signoff/pending``), so the wider mode's first
-  integrator leaves up to about 0.9 % of a full-scale step at 0.4 Ts
-  there. The model's settling comes from OTA1's simulated slew rate and
+  integrator leaves up to 0.91 % of a full-scale step at 0.4 Ts there
+  (0.913 % merged and 0.910 % Magic's at slow_hot, 0.756 % at sf_hot, CI
+  run of the Results section). The model's settling comes from OTA1's simulated slew rate and
   unity-gain frequency at each corner (``doc/model.rst``), not from this
   bench, and leaves out the reference recovery; the transistor-level
   sine and DC rows of the wider mode run at tt and at the four corners

@@ -291,7 +291,7 @@ leaves open stands in ``signoff/pending`` under ``comparator_offset_corners``
      - A new floorplan with the device rows under the capacitor array and
        metal 4 columns over the rows: 170.0 x 347.9 um, 59,148 um2; with
        the switches resized for 64 MHz phases 174.6 x 347.2 um, 60,633 um2
-       (fresh-clone CI run of bd97df9).
+       (fresh-clone CI runs of bd97df9 and b88385c).
      - Stretch row ``integrator1_area``.
    * - 23
      - At sf, 1.08 V, 125 C the boosters' drain-source voltage (a PMOS Vsg
@@ -358,9 +358,9 @@ leaves open stands in ``signoff/pending`` under ``comparator_offset_corners``
        ``int1_settling_wider`` in both configurations. bias_gen's third
        level adds five legs to vbp and one to vbpc, and the OTA1 PMOS
        cascodes are 300 um, so the gain holds 55.4 dB at sf_hot. The
-       settling row misses 0.5 % at slow_hot (0.878 %) and sf_hot (0.699 %),
-       meets it at slow_cold (0.485 %), and is pending with three attempts
-       (design notes).
+       settling row misses 0.5 % at slow_hot (0.913 %) and sf_hot (0.756 %),
+       meets it at slow_cold (0.487 %), and is pending with three attempts
+       (design notes; fresh-clone CI run of b88385c).
    * - 28
      - The wider mode's OTA1 rows would never meet sf_hot.
      - hides a row's worst case

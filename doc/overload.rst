@@ -21,8 +21,8 @@ rails once or twice while the quantizer sits at full scale, and then the
 zero-input pattern (0, -1, +1, 0 and its kin) takes over. No overload
 detector was added to ``dsm_digital``.
 
-Figures from the fresh-clone CI run of commit bd97df9 (2026-12-22 15:39
-to 16:31 UTC, integrator1 extracted, other blocks schematic), with those of
+Figures from the fresh-clone CI run of commit b88385c (2026-12-22 17:02
+to 17:59 UTC, integrator1 extracted, other blocks schematic), with those of
 the run of commit cc75897, before the clock drivers were doubled, in
 brackets:
 

@@ -46,11 +46,11 @@ applies the previous level.
 ## Results
 
 Every figure in the two tables below comes from one fresh-clone CI run
-(`.ci/run` with an empty HOME and CI=true, commit bd97df9, 15:39 to 16:31
-UTC on 2026-12-22, 51 minutes, exit 0), which ran `signoff run` on both
+(`.ci/run` with an empty HOME and CI=true, commit b88385c, 17:02 to 17:59
+UTC on 2026-12-22, 57 minutes, exit 0), which ran `signoff run` on both
 configurations. `signoff run signoff/inis_dual.toml` ended SIGNOFF OPEN
-(spec 44 of 45 rows met in 2660 s, the planted faults 3 of 3 caught in
-395 s) and `signoff run signoff/integrator1.toml` SIGNOFF OPEN (DRC, LVS,
+(spec 44 of 45 rows met in 2987 s, the planted faults 3 of 3 caught in
+383 s) and `signoff run signoff/integrator1.toml` SIGNOFF OPEN (DRC, LVS,
 capacitance extraction, spec 9 of 10 rows, the planted layout fault caught
 by LVS); the one row open in each is int1_settling_wider, which stands in
 `signoff/pending` with its three attempts. Only SIGNOFF PASS is signed
@@ -74,7 +74,7 @@ The three modes side by side (worst corner in brackets):
 | Transistor-level sine, 512 decisions at -6 dBFS, tt (row >= 40 dB) | no row | 50.64 dB | 48.48 dB | extracted |
 | DC tracking and model agreement, worst of 12 points (row <= 2 %) | 0 % | 0 % | 0.78 % (tt, slow_hot, slow_cold), one decision in 128 | extracted |
 | Supply power at tt | 0.96 mW (row 1.2) | 2.25 mW (row 2.5) | 4.36 mW (row 4.5) | extracted |
-| First-integrator settling at 0.4 Ts (row <= 0.5 %) | no row | 0.023 % (sf_hot) | 0.878 % (slow_hot), pending | extracted |
+| First-integrator settling at 0.4 Ts (row <= 0.5 %) | no row | 0.023 % (sf_hot) | 0.913 % (slow_hot), pending | extracted |
 | OTA1 DC gain, least of five corners (row >= 55 dB) | no row | 61.2 dB (sf_hot) | 55.4 dB (sf_hot) | extracted |
 | OTA1 phase margin, least of five corners (row >= 60 deg) | no row | 79.1 deg (fast_cold) | 80.5 deg (fast_cold) | extracted |
 | First-integrator offset (row within 0.5 mV) | +0.015 mV (slow_cold) | -0.010 mV (fast_cold) | no row | extracted |
@@ -102,7 +102,7 @@ Every row at every corner, in the same run:
 | transistor_sndr, 512 cycles at -6 dBFS | >= 40 dB | wide | 50.64 dB |  |  |  |  | extracted, bench sine |
 | transistor_sndr_wider, the same | >= 40 dB | wider | 48.48 dB |  |  |  |  | extracted, bench sine |
 | int1_settling, full-scale step, 0.4 Ts (merged / Magic's netlist) | <= 0.5 % | wide | 0.0059 / 0.0059 % | 0.0113 / 0.0120 % | 0.0019 / 0.0019 % | 0.0000 / 0.0001 % | 0.0229 % | extracted, bench settling |
-| int1_settling_wider, the same (merged / Magic's netlist) | <= 0.5 % | wider | 0.081 / 0.080 % | 0.878 / 0.877 % | 0.485 / 0.485 % | 0.013 / 0.014 % | 0.699 % | extracted, bench settling; pending |
+| int1_settling_wider, the same (merged / Magic's netlist) | <= 0.5 % | wider | 0.081 / 0.081 % | 0.913 / 0.910 % | 0.487 / 0.487 % | 0.013 / 0.014 % | 0.756 % | extracted, bench settling; pending |
 | int1_offset (wide / narrow) | -0.5 to 0.5 mV | wide, narrow | -0.005 / +0.013 mV | -0.002 / +0.011 mV | -0.002 / +0.015 mV | -0.010 / +0.012 mV | -0.003 / +0.010 mV | extracted, bench offset |
 | ota1_dc_gain, mid swing | >= 55 dB | wide | 66.2 dB | 62.3 dB | 65.9 dB | 67.9 dB | 61.2 dB | extracted, bench ota1_loop |
 | ota1_dc_gain_wider | >= 55 dB | wider | 61.8 dB | 56.9 dB | 61.2 dB | 63.7 dB | 55.4 dB | extracted, bench ota1_loop |
@@ -142,7 +142,7 @@ record at -6 dBFS scatters: the ideal loop (`inis_dual/loop.py`) with the
 same tone gives 47.8 to 50.1 dB as the sample instants move by a quarter
 of a cycle at a time. The SNDR rows come from the model's long
 records, whose wide figure at tt moved from 52.83 to 52.79 dB between the
-runs of afc2921 and bd97df9.
+runs of afc2921 and b88385c.
 
 The planted faults of that run were caught: the OTA1 cascode bias by
 ota1_dc_gain at 53.6 dB (slow_hot, three of four corners outside), the
@@ -224,7 +224,8 @@ step of a 64th of the clock period (0.24 ns wider, 0.49 ns wide, 1.22 ns
 narrow), and a time-step guard in `benches/frontend_sources.spice` that
 holds the step near 0.2 ns over the quantizer's self-timed late phase
 (design notes). The settling bench runs at a 0.2 ns step with a guard that
-holds it near 50 ps over its two step cycles. `make test` runs pytest and
+holds it near 50 ps over its two step cycles, after 24 reset cycles (wide)
+or 40 (wider). `make test` runs pytest and
 both configurations side by side.
 
 CPU seconds of ngspice analysis and block runs by bench in the CI run
@@ -234,33 +235,36 @@ names no more, and each ngspice run takes one thread):
 
 | Bench | Runs | CPU sum (s) | Longest (s) | Longest at |
 |---|---:|---:|---:|---|
-| agreement | 36 | 8180 | 276 | inis_dual:slow_cold_dc_input_0.0_narrow_1 |
-| settling | 18 | 3348 | 346 | integrator1:slow_cold |
-| model | 18 | 3284 | 237 | inis_dual:slow_cold |
-| sine | 2 | 1663 | 872 | inis_dual:tt |
-| offset | 10 | 1543 | 186 | integrator1:slow_cold_narrow_1 |
-| overload | 8 | 1098 | 160 | inis_dual:fast_cold_narrow_0_wider_0 |
-| power | 3 | 723 | 321 | inis_dual:tt_narrow_1 |
-| startup | 4 | 504 | 139 | inis_dual:fast_cold |
-| clock_gap | 12 | 232 | 30 | inis_dual:fast_cold_narrow_1 |
-| ota1_loop | 22 | 223 | 25 | integrator1:fast_cold |
-| reset_current | 24 | 125 | 11 | inis_dual:slow_cold_clock_rest_1_narrow_1 |
-| comparator_offset | 30 | 59 | 3 | inis_dual:tt_sample_1 |
-| ota2_loop | 8 | 13 | 2 | inis_dual:slow_cold |
-| all | 195 | 20995 | 872 | |
+| agreement | 36 | 8970 | 312 | inis_dual:slow_hot_dc_input_-0.25_narrow_1 |
+| settling | 18 | 4518 | 413 | integrator1:slow_cold |
+| model | 18 | 3528 | 286 | inis_dual:slow_cold |
+| offset | 10 | 1910 | 230 | integrator1:tt_narrow_1 |
+| sine | 2 | 1814 | 991 | inis_dual:tt |
+| overload | 8 | 1291 | 189 | inis_dual:fast_cold_narrow_0_wider_0 |
+| power | 3 | 832 | 383 | inis_dual:tt_narrow_1 |
+| startup | 4 | 647 | 163 | inis_dual:slow_hot |
+| clock_gap | 12 | 226 | 26 | inis_dual:fast_cold_narrow_1 |
+| ota1_loop | 22 | 220 | 23 | integrator1:fast_cold |
+| reset_current | 24 | 110 | 8 | inis_dual:fast_cold_clock_rest_0_narrow_1 |
+| comparator_offset | 30 | 63 | 3 | inis_dual:tt_sample_5 |
+| ota2_loop | 8 | 16 | 3 | inis_dual:slow_cold_wider_1 |
+| all | 195 | 24146 | 991 | |
 
-The sum, 20,995 s, is 44 minutes of 8 cores: `.ci/run` took 51 minutes,
-of which the modulator's spec check took 44 (2660 s) and its faults 6.6
-(395 s), so the run is bound by CPU, not by its longest run (the wide
-sine, 872 s). It misses the 45-minute aim by 6 minutes. Runs in the
-wider mode take 5,272 s of the sum, and the project's overload,
-reset-current and clock-gap rows in all three modes 2,909 s (the wider
-runs of those rows are in both figures). The agreement points now share each
-corner's block-parameter set with the model bench (design notes, Block
-runs repeated at every agreement point), so 36 of them take 8,180 s
-against 10,428 s for 24 in the CI run of afc2921, which took 49 minutes
-in all. The agreement points are still 39 % of the CPU, nearly all of it
-their 128-cycle transistor runs. Measured and not adopted (each would need
+The sum, 24,146 s, is 50 minutes of 8 cores: `.ci/run` took 57 minutes,
+of which the modulator's spec check took 50 (2987 s) and its faults 6.4
+(383 s), so the run is bound by CPU, not by its longest run (the wide
+sine, 991 s). It misses the 45-minute aim by 12 minutes. The same decks
+took 7 to 28 % more CPU than in the CI run of bd97df9 an hour before
+(20,995 s in all, 51 minutes; agreement 8,180 s, wide sine 872 s), with
+no other simulation on the machine in either; the 40 reset cycles that the wider
+settling runs now take add about 300 s. Runs in the wider mode take 6,037
+s of the sum, and the project's overload, reset-current and clock-gap rows
+in all three modes 3,257 s (the wider runs of those rows are in both
+figures). The agreement points share each corner's block-parameter set
+with the model bench (design notes, Block runs repeated at every agreement
+point), so 36 of them take 8,970 s against 10,428 s for 24 in the CI run
+of afc2921, which took 49 minutes in all. The agreement points are still
+37 % of the CPU, nearly all of it their 128-cycle transistor runs. Measured and not adopted (each would need
 its own round of checks): KLU as the sparse solver (8 to 20 % faster
 under load, not measured on an idle machine), `trtol = 14` with the guard
 retuned (12 to 13 % fewer iterations), a maximum step of a 32nd of the
