@@ -269,8 +269,8 @@ its own round of checks): KLU as the sparse solver (8 to 20 % faster
 under load, not measured on an idle machine), `trtol = 14` with the guard
 retuned (12 to 13 % fewer iterations), a maximum step of a 32nd of the
 period (about 9 % fewer) and `gminsteps = 0` in the comparator offset
-deck (39 to 35 s). On a 2-core machine the same CPU would take about three
-hours, beyond CI's two.
+deck (39 to 35 s). On a 2-core machine the same CPU would take over three
+hours (about 3.4), beyond CI's two.
 
 ## integrator1 layout
 
