@@ -167,8 +167,8 @@ transistor_sndr (-6 dBFS)        wide   >= 40 dB     50.64 dB         10.6 dB   
 transistor_sndr_wider (-6 dBFS)  wider  >= 40 dB     48.48 dB         8.48 dB      tt                      extracted
 int1_settling                    wide   <= 0.5 %     0.0229 %         0.477 %      sf_hot                  extracted
 int1_settling_wider              wider  <= 0.5 %     0.913 %          missed       slow_hot (also sf_hot)  extracted, pending
-int1_offset                      narrow +/-0.5 mV    +0.015 mV        0.485 mV     slow_cold               extracted
-int1_offset                      wide   +/-0.5 mV    -0.010 mV        0.490 mV     fast_cold               extracted
+int1_offset, no mismatch         narrow +/-0.5 mV    +0.015 mV        0.485 mV     slow_cold               extracted
+int1_offset, no mismatch         wide   +/-0.5 mV    -0.010 mV        0.490 mV     fast_cold               extracted
 ota1_dc_gain                     wide   >= 55 dB     61.25 dB         6.25 dB      sf_hot                  extracted
 ota1_dc_gain_wider               wider  >= 55 dB     55.35 dB         0.35 dB      sf_hot                  extracted
 ota1_phase_margin                wide   >= 60 deg    79.1 deg         19.1 deg     fast_cold               extracted
@@ -348,6 +348,9 @@ Estimates and limits of the figures
   bench, and leaves out the reference recovery; the transistor-level
   sine and DC rows of the wider mode run at tt and at the four corners
   respectively.
+* The int1_offset figures are taken without device mismatch. The offset
+  is untrimmed, and with the kit's mismatch draws the first integrator's
+  offset falls outside 0.5 mV in some samples at tt.
 * The wider mode's reference: the figures take VREFP, VREFN and VCM from
   50 ohm sources with 10 pF of decoupling on the core side; with stiff
   references the same netlist settles to 0.40 % at slow_hot (design

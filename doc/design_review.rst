@@ -405,3 +405,10 @@ leaves open stands in ``signoff/pending`` under ``comparator_offset_corners``
        clock level (``signoff sim``, 2026-12-22).
      - The project's rows ``reset_current`` and ``reset_current_wider``
        (10 uA or less) at every corner, clock stopped low and high.
+   * - 33
+     - int1_offset was quoted without saying that its bench draws no device
+       mismatch.
+     - misleads a reader
+     - README and datasheet label it "no mismatch" and say the untrimmed
+       offset exceeds 0.5 mV in some mismatch samples.
+     - Documents only.

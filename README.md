@@ -77,7 +77,7 @@ The three modes side by side (worst corner in brackets):
 | First-integrator settling at 0.4 Ts (row <= 0.5 %) | no row | 0.023 % (sf_hot) | 0.913 % (slow_hot), pending | extracted |
 | OTA1 DC gain, least of five corners (row >= 55 dB) | no row | 61.2 dB (sf_hot) | 55.4 dB (sf_hot) | extracted |
 | OTA1 phase margin, least of five corners (row >= 60 deg) | no row | 79.1 deg (fast_cold) | 80.5 deg (fast_cold) | extracted |
-| First-integrator offset (row within 0.5 mV) | +0.015 mV (slow_cold) | -0.010 mV (fast_cold) | no row | extracted |
+| First-integrator offset, no mismatch (row within 0.5 mV) | +0.015 mV (slow_cold) | -0.010 mV (fast_cold) | no row | extracted |
 | Overload recovery, worst of four corners (project, <= 16 cycles) | no row | 15 cycles (fast_cold) | 16 cycles (slow_cold, fast_cold) | extracted |
 | Reference current in reset, clock stopped low and high (project, <= 10 uA) | 0.006 uA or less | 0.006 uA or less | 0.006 uA or less | extracted |
 | Clock non-overlap gap (project, 0.3 to 1.0 ns) | 0.32 to 0.83 ns | 0.33 to 0.84 ns | 0.33 to 0.84 ns | extracted |
@@ -103,7 +103,7 @@ Every row at every corner, in the same run:
 | transistor_sndr_wider, the same | >= 40 dB | wider | 48.48 dB |  |  |  |  | extracted, bench sine |
 | int1_settling, full-scale step, 0.4 Ts (merged / Magic's netlist) | <= 0.5 % | wide | 0.0059 / 0.0059 % | 0.0113 / 0.0120 % | 0.0019 / 0.0019 % | 0.0000 / 0.0001 % | 0.0229 % | extracted, bench settling |
 | int1_settling_wider, the same (merged / Magic's netlist) | <= 0.5 % | wider | 0.081 / 0.081 % | 0.913 / 0.910 % | 0.487 / 0.487 % | 0.013 / 0.014 % | 0.756 % | extracted, bench settling; pending |
-| int1_offset (wide / narrow) | -0.5 to 0.5 mV | wide, narrow | -0.005 / +0.013 mV | -0.002 / +0.011 mV | -0.002 / +0.015 mV | -0.010 / +0.012 mV | -0.003 / +0.010 mV | extracted, bench offset |
+| int1_offset, no mismatch (wide / narrow) | -0.5 to 0.5 mV | wide, narrow | -0.005 / +0.013 mV | -0.002 / +0.011 mV | -0.002 / +0.015 mV | -0.010 / +0.012 mV | -0.003 / +0.010 mV | extracted, bench offset |
 | ota1_dc_gain, mid swing | >= 55 dB | wide | 66.2 dB | 62.3 dB | 65.9 dB | 67.9 dB | 61.2 dB | extracted, bench ota1_loop |
 | ota1_dc_gain_wider | >= 55 dB | wider | 61.8 dB | 56.9 dB | 61.2 dB | 63.7 dB | 55.4 dB | extracted, bench ota1_loop |
 | ota1_phase_margin / ota1_cm_phase_margin | >= 60 / >= 45 deg | wide | 81.4 / 115.7 | 83.9 / 115.4 | 86.9 / 112.5 | 79.1 / 117.2 | 82.7 / 115.4 | extracted, bench ota1_loop |
