@@ -350,7 +350,9 @@ Estimates and limits of the figures
   respectively.
 * The int1_offset figures are taken without device mismatch. The offset
   is untrimmed, and with the kit's mismatch draws the first integrator's
-  offset falls outside 0.5 mV in some samples at tt.
+  offset falls outside 0.5 mV in some samples at tt (seen in a run
+  outside the project's benches; none of them measures this offset with
+  mismatch).
 * The wider mode's reference: the figures take VREFP, VREFN and VCM from
   50 ohm sources with 10 pF of decoupling on the core side; with stiff
   references the same netlist settles to 0.40 % at slow_hot (design

@@ -253,8 +253,8 @@ leaves open stands in ``signoff/pending`` under ``comparator_offset_corners``
      - integrator1 redrawn mirror-symmetric about the differential axis, so
        every clock and switching line meets both halves alike. The Cg top
        sides run as top plates between shields. The offset is +0.0001 to
-       +0.014 mV at the five corners in both modes (extracted, bench
-       ``offset``, fresh-clone CI run of afc2921).
+       +0.014 mV at the five corners in both modes without device mismatch
+       (extracted, bench ``offset``, fresh-clone CI run of afc2921).
      - Row ``int1_offset`` (extracted, both modes, five corners) and the
        symmetry table of ``make extracted``.
    * - 19
